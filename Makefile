@@ -1,0 +1,23 @@
+PYTHON ?= python3
+IVERILOG ?= iverilog
+
+all: build/unapa28_seq.vvp
+
+build/unapa28_seq.vvp: rtl/unapa28_seq.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
+
+loadpull:
+	$(PYTHON) benches/loadpull.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ but the locked limits files
+check: test
+	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
+
+clean:
+	rm -rf build
+
+.PHONY: all loadpull test check clean

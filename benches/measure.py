@@ -1,0 +1,186 @@
+"""Reductions shared by the post scripts: S-parameters, Fourier power, gain and ringing."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# FILE READERS
+
+def read_wrdata(path, columns=None):
+    """Rows of an ngspice wrdata file as a float array, one column a value.
+
+    wrdata writes a scale column before every vector, so a file of n vectors has 2n
+    columns. A missing, empty or partly written file raises MeasureError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}")
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: rows of unequal length")
+    if columns is not None and width != columns:
+        raise MeasureError(f"{path}: {width} columns, expected {columns}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return data
+
+
+def read_touchstone(path):
+    import skrf
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise MeasureError(f"{path}: unreadable Touchstone file ({error})")
+    if network.frequency.npoints < 2 or not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"{path}: too few points or non-finite data")
+    return network
+
+
+# S-PARAMETERS
+
+def _band(network, f_lo, f_hi):
+    f = network.frequency.f
+    inside = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {f_lo:g} and {f_hi:g} Hz")
+    return inside
+
+
+def s21_min_db(network, f_lo, f_hi):
+    inside = _band(network, f_lo, f_hi)
+    return float(np.min(20 * np.log10(np.abs(network.s[inside, 1, 0]))))
+
+
+def loss_max_db(network, f_lo, f_hi):
+    """Largest insertion loss in the band, as a positive number of dB."""
+    inside = _band(network, f_lo, f_hi)
+    return float(np.max(-20 * np.log10(np.abs(network.s[inside, 1, 0]))))
+
+
+def stability(network, f_lo, f_hi):
+    """Lowest Rollett K and highest |delta| in the band."""
+    inside = _band(network, f_lo, f_hi)
+    s = network.s[inside]
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    # a unilateral point has K at infinity, which is stable
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+    k = np.where(np.abs(s12 * s21) == 0, np.inf, k)
+    return float(np.min(k)), float(np.max(np.abs(delta)))
+
+
+# LARGE SIGNAL
+
+def fundamental(t, v, f0, t_start, t_stop):
+    """Complex peak phasor of v at f0, over the whole periods between t_start and t_stop.
+
+    The waveform is resampled on a uniform grid of 64 points a period, because the
+    simulator's time step varies.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value arrays differ or are too short")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    periods = math.floor((t_stop - t_start) * f0 + 1e-6)
+    if periods < 1 or t_start < t[0] - 1e-15 or t_start + periods / f0 > t[-1] * (1 + 1e-9):
+        raise MeasureError("the window holds no whole period of the data")
+    points = 64 * periods
+    grid = t_start + np.arange(points) / (64 * f0)
+    samples = np.interp(grid, t, v)
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * f0 * grid))
+
+
+def dbm(peak_volts, r_ohm):
+    power = abs(peak_volts) ** 2 / (2 * r_ohm)
+    if power <= 0:
+        raise MeasureError("zero power has no dBm")
+    return 10 * math.log10(power / 1e-3)
+
+
+def gain_deviation_db(pout_dbm, gain_db, pout_max_dbm):
+    """Largest |G - G0| over the steps whose output is at most pout_max_dbm.
+
+    G0 is the gain of the weakest drive step, which must lie at least 10 dB below the
+    output limit so that it is small-signal.
+    """
+    pout = np.asarray(pout_dbm, float)
+    gain = np.asarray(gain_db, float)
+    if pout.shape != gain.shape or pout.size < 2:
+        raise MeasureError("need two or more drive steps")
+    weakest = int(np.argmin(pout))
+    if pout[weakest] > pout_max_dbm - 10:
+        raise MeasureError("the weakest step is not small-signal")
+    inside = pout <= pout_max_dbm
+    return float(np.max(np.abs(gain[inside] - gain[weakest])))
+
+
+# RINGING
+
+def _window(t, v, t0, t1):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape:
+        raise MeasureError("time and value arrays differ")
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 3 or t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise MeasureError(f"the data does not cover {t0:g} to {t1:g} s")
+    return t[inside], v[inside]
+
+
+def detrended_p2p(t, v, t0, t1):
+    """Peak-to-peak of v between t0 and t1 after removing a least-squares line."""
+    tw, vw = _window(t, v, t0, t1)
+    slope, offset = np.polyfit(tw - tw[0], vw, 1)
+    rest = vw - (offset + slope * (tw - tw[0]))
+    return float(np.max(rest) - np.min(rest))
+
+
+def mean_removed_p2p(t, v, t0, t1):
+    tw, vw = _window(t, v, t0, t1)
+    return float(np.max(vw) - np.min(vw))
+
+
+# THRESHOLDS
+
+def crossing(x, y, level, edge):
+    """First x where y crosses level on a rising or falling edge, interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.shape != y.shape or x.size < 2:
+        raise MeasureError("x and y differ or are too short")
+    above = y > level
+    for i in range(1, x.size):
+        if edge == "rise" and above[i] and not above[i - 1]:
+            break
+        if edge == "fall" and above[i - 1] and not above[i]:
+            break
+    else:
+        raise MeasureError(f"no {edge} through {level:g}")
+    return float(x[i - 1] + (level - y[i - 1]) * (x[i] - x[i - 1]) / (y[i] - y[i - 1]))
