@@ -184,3 +184,15 @@ def crossing(x, y, level, edge):
     else:
         raise MeasureError(f"no {edge} through {level:g}")
     return float(x[i - 1] + (level - y[i - 1]) * (x[i] - x[i - 1]) / (y[i] - y[i - 1]))
+
+
+def transducer_gain_db(t, v_out, v_source, f0, t_start, t_stop, r_load, r_source):
+    """Power delivered to r_load over the power available from a source of open-circuit
+    voltage v_source behind r_source, at f0."""
+    out = fundamental(t, v_out, f0, t_start, t_stop)
+    source = fundamental(t, v_source, f0, t_start, t_stop)
+    if abs(source) == 0:
+        raise MeasureError("the source has no power at f0")
+    delivered = abs(out) ** 2 / (2 * r_load)
+    available = abs(source) ** 2 / (8 * r_source)
+    return 10 * math.log10(delivered / available)

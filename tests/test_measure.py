@@ -179,3 +179,16 @@ def test_crossing_absent_or_bad_edge():
         measure.crossing(x, np.zeros(4), 0.6, "rise")
     with pytest.raises(MeasureError):
         measure.crossing(x, x, 0.6, "up")
+
+
+def test_transducer_gain_known_answer():
+    # a matched 100 ohm source of 0.2 V open circuit gives 50 uW; 0.5 V peak into 50 ohm is 2.5 mW
+    f0 = 28e9
+    t = np.linspace(0, 2e-9, 20001)
+    source = 0.2 * np.sin(2 * np.pi * f0 * t)
+    out = 0.5 * np.sin(2 * np.pi * f0 * t + 1.0)
+    gain = measure.transducer_gain_db(t, out, source, f0, 0.5e-9, 2e-9, 50, 100)
+    assert gain == pytest.approx(10 * math.log10(2.5e-3 / 50e-6), abs=0.01)
+    # swapped: 0.2 V into 50 ohm is 0.4 mW against 0.3125 mW available
+    swapped = measure.transducer_gain_db(t, source, out, f0, 0.5e-9, 2e-9, 50, 100)
+    assert swapped == pytest.approx(10 * math.log10(0.4 / 0.3125), abs=0.01)
