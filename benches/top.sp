@@ -1,0 +1,100 @@
+* unapa28 whole IP: self-test, then TX from the pins at 28 GHz
+.include "../cells/unapa28.spice"
+.include "../rtl/unapa28_seq_cosim.spice"
+
+* SUPPLIES AND REFERENCE
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+iref vcc iref dc 100u
+rref vcc iref 100meg
+
+* TESTER PINS
+* Each pin is driven from 50 ohm into 1 pF, about 110 ps from 10 to 90%. test_en rises
+* at 50 ns and st_start at 300 ns. Once the self-test is done the run pauses, test_en is
+* dropped and tx_en raised by altering the DC sources in series, and the run resumes.
+vtest p_test 0 pwl(0 0 50n 0 50.1n {vddd})
+vtestoff p_test_off p_test dc 0
+vstart p_start 0 pwl(0 0 300n 0 300.1n {vddd})
+vtx p_tx 0 dc 0
+vrx p_rx 0 dc 0
+rtest p_test_off test_en 50
+rstart p_start st_start 50
+rtx p_tx tx_en 50
+rrx p_rx rx_en 50
+ctest test_en 0 1p
+cstart st_start 0 1p
+ctx tx_en 0 1p
+crx rx_en 0 1p
+
+* RF SOURCE
+* 100 ohm differential, started 150 ns after TX is set, once the bias has settled, and
+* read over the last 1 ns of 2 ns. -39 dBm available keeps the chain small-signal.
+vrfp src_p 0 dc 0 sin(0 0 28g 1)
+vrfn src_n 0 dc 0 sin(0 0 28g 1)
+rsp src_p rfin_p 50
+rsn src_n rfin_n 50
+
+* LOADS
+rant ant 0 50
+rlna rxo 0 50
+cw6 st_word6 0 20f
+cw5 st_word5 0 20f
+cw4 st_word4 0 20f
+cw3 st_word3 0 20f
+cw2 st_word2 0 20f
+cw1 st_word1 0 20f
+cw0 st_word0 0 20f
+
+xip rfin_p rfin_n ant rxo iref tx_en rx_en test_en st_start
++ st_word6 st_word5 st_word4 st_word3 st_word2 st_word1 st_word0 vcc vddd 0 unapa28
+
+.options method=gear klu
+.control
+* SELF-TEST
+* No RF runs here, so SPICE's default reltol serves and halves the run time. The run
+* pauses once done is high (or at 8 us, which the slowest clock of 30 MHz reaches with
+* some 2 us to spare) and the word is read 30 ns later.
+option reltol=1e-3
+save v(st_word6) v(st_word5) v(st_word4) v(st_word3) v(st_word2) v(st_word1) v(st_word0)
+save v(ant) v(src_p) v(src_n)
+stop when v(st_word6) > 0.8
+tran 1n 8u
+let t_done = time[length(time)-1]
+let t_word = t_done + 30n
+delete all
+stop when time > $&t_word
+resume
+let half = @vddd[dc]/2
+let fails = 0
+let code = 0
+foreach bit 6 5 4 3 2 1 0
+  meas tran word$bit find v(st_word$bit) at=$&t_word
+  let high = word$bit gt half
+  let fails = fails + 1 - high
+  let code = 2*code + high
+end
+let selftest_us = 1e6*t_done
+echo "selftest_us = $&selftest_us"
+echo "st_code = $&code"
+echo "st_fail = $&fails"
+
+* TX AT 28 GHZ
+* The sequencer's Icarus image cannot be loaded twice in one ngspice process, so TX
+* follows in the same transient, after a pause, rather than in a second one.
+let t_rf = t_word + 150n
+let t_stop = t_rf + 2.05n
+let logic_high = @vddd[dc]
+let logic_low = -logic_high
+let rf_amp = 5m
+let rf_amp_n = -rf_amp
+delete all
+alter vtestoff dc = $&logic_low
+alter vtx dc = $&logic_high
+alter @vrfp[sin] = [ 0 $&rf_amp 28g $&t_rf ]
+alter @vrfn[sin] = [ 0 $&rf_amp_n 28g $&t_rf ]
+option reltol=1e-4
+stop when time > $&t_stop
+resume
+wrdata top_rf.txt v(ant) v(src_p) v(src_n)
+.endc
+.end

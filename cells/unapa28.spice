@@ -1,0 +1,48 @@
+* unapa28 whole IP
+.include "../passives/xfmr_in.spice"
+.include "../passives/xfmr_is.spice"
+.include "../passives/balun_out.spice"
+.include "../passives/lambda4.spice"
+.include "../passives/le_line.spice"
+
+* ANALOG CORE
+* The two centre-tap supplies are pins of their own so that the kick bench can feed
+* them through separate package models. unapa28 ties both to vcc.
+.subckt unapa28_core rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en
++ cmp_lo cmp_hi clk vcc vcc_drv vcc_out vddd gnd
+
+* RF chain
+xin rfin_p rfin_n b1_p b1_n vb_drv gnd xfmr_in
+xdrv b1_p b1_n c1_p c1_n vb_drv isense gnd pa_driver
+xis c1_p c1_n vcc_drv b2_p b2_n vb_out gnd xfmr_is
+xout b2_p b2_n e2_p e2_n c2_p c2_n vb_out vcas isense gnd pa_output
+xle e2_p e2_n gnd le_line
+xbal c2_p c2_n vcc_out ant gnd balun_out
+xsw ant rxo sw_on gnd trx_switch
+xl4 ant rxo lambda4
+
+* cascode base divider
+xrcas1 vcc vcas gnd rppd w=1u l=14u b=0 m=1
+xrcas2 vcas gnd gnd rppd w=1u l=25u b=0 m=1
+xccas vcas gnd cap_cmim w=20u l=20u m=1
+
+* bias and reference
+xref iref en_drv en_out i_drv i_out i_win i_osc vcc gnd iref_dist
+xbias_drv i_drv en_drv vb_drv vcc gnd pa_bias
+xbias_out i_out en_out vb_out vcc gnd pa_bias
+
+* self-test
+xwin isense i_win test_en cmp_lo cmp_hi vcc vddd gnd wincmp
+xosc test_en i_osc clk vddd gnd st_osc
+.ends unapa28_core
+
+* WHOLE IP
+* unapa28_seq_cosim comes from rtl/unapa28_seq_cosim.spice, which the deck includes
+* because it needs the Icarus image built by make.
+.subckt unapa28 rfin_p rfin_n ant rxo iref tx_en rx_en test_en st_start
++ st_word6 st_word5 st_word4 st_word3 st_word2 st_word1 st_word0 vcc vddd gnd
+xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
++ vcc vcc vcc vddd gnd unapa28_core
+xseq clk tx_en rx_en test_en st_start cmp_lo cmp_hi en_drv en_out sw_on
++ st_word6 st_word5 st_word4 st_word3 st_word2 st_word1 st_word0 vddd gnd unapa28_seq_cosim
+.ends unapa28
