@@ -1,0 +1,79 @@
+* unapa28 supply-step kick in TX with no drive
+.include "../cells/unapa28.spice"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+* SUPPLY STEP
+* 100 mV up to the corner's vdd at 0.5 ns, fed to the three supply pins through separate
+* package models, each with a damped decoupling capacitor at the pin.
+vsup sup 0 pwl(0 {vdd - 0.1} 0.5n {vdd - 0.1} 0.55n {vdd})
+lpkg sup pkg 0.3n
+rpkg pkg vcc 0.1
+cdec vcc dec 20p
+rdec dec 0 0.5
+lpkgd sup pkgd 0.3n
+rpkgd pkgd vcc_drv 0.1
+cdecd vcc_drv decd 20p
+rdecd decd 0 0.5
+lpkgo sup pkgo 0.3n
+rpkgo pkgo vcc_out 0.1
+cdeco vcc_out deco 20p
+rdeco deco 0 0.5
+vddd vddd 0 {vddd}
+iref vcc iref dc 100u
+rref vcc iref 10meg
+
+* MODE PINS, TX
+vdrv a_drv 0 {vddd}
+vout a_out 0 {vddd}
+vsw a_sw 0 {vddd}
+vtest a_test 0 0
+xbdrv en_drv a_drv vddd 0 sg13g2_buf_1
+xbout en_out a_out vddd 0 sg13g2_buf_1
+xbsw sw_on a_sw vddd 0 sg13g2_buf_1
+xbtest test_en a_test vddd 0 sg13g2_buf_1
+
+* CORE
+xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
++ vcc vcc_drv vcc_out vddd 0 unapa28_core
+
+* INPUT, A 1 MV STEP ON ONE SIDE
+vkp srcp 0 pwl(0 0 0.5n 0 0.52n 1m)
+rsrcp srcp rfin_p 50
+rsrcn rfin_n 0 50
+
+* LOADS
+rant ant 0 50
+rlna rxo 0 50
+
+.control
+* lv MOS nets, written by benches/rf_nets.py --update
+save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
++ v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb) v(xcore.xbias_out.gk)
++ v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1) v(xcore.xosc.sn2)
++ v(xcore.xosc.sn3) v(xcore.xosc.sn4) v(xcore.xosc.sn5) v(xcore.xosc.sp1) v(xcore.xosc.sp2) v(xcore.xosc.sp3)
++ v(xcore.xosc.sp4) v(xcore.xosc.sp5) v(xcore.xosc.x1) v(xcore.xosc.x2) v(xcore.xosc.x3) v(xcore.xosc.x4)
++ v(xcore.xosc.x5) v(xcore.xosc.y1) v(xcore.xref.cutd) v(xcore.xref.cuto) v(xcore.xref.gd) v(xcore.xref.go)
++ v(xcore.xref.pgd) v(xcore.xref.pgo) v(xcore.xref.vhalf) v(xcore.xref.xd) v(xcore.xref.xo) v(xcore.xsw.gate)
++ v(xcore.xwin.cs_hi) v(xcore.xwin.cs_lo) v(xcore.xwin.ct_hi) v(xcore.xwin.ct_lo) v(xcore.xwin.ds3_hi) v(xcore.xwin.ds3_lo)
++ v(xcore.xwin.dt3_hi) v(xcore.xwin.dt3_lo) v(xcore.xwin.enb) v(xcore.xwin.enbuf) v(xcore.xwin.g) v(xcore.xwin.mr_hi)
++ v(xcore.xwin.mr_lo) v(xcore.xwin.out_hi) v(xcore.xwin.out_lo) v(xcore.xwin.outb_hi) v(xcore.xwin.outb_lo) v(xcore.xwin.s3_hi)
++ v(xcore.xwin.s3_lo) v(xcore.xwin.vsw)
+* end of lv MOS nets
+save v(ant) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
+tran 1p 200n 0 4p
+set wr_singlescale
+wrdata kick.dat v(ant) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
+* lv MOS nets, written by benches/rf_nets.py --update
+wrdata kick_mos.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
++ v(vddd) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb)
++ v(xcore.xbias_out.gk) v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1)
++ v(xcore.xosc.sn2) v(xcore.xosc.sn3) v(xcore.xosc.sn4) v(xcore.xosc.sn5) v(xcore.xosc.sp1) v(xcore.xosc.sp2)
++ v(xcore.xosc.sp3) v(xcore.xosc.sp4) v(xcore.xosc.sp5) v(xcore.xosc.x1) v(xcore.xosc.x2) v(xcore.xosc.x3)
++ v(xcore.xosc.x4) v(xcore.xosc.x5) v(xcore.xosc.y1) v(xcore.xref.cutd) v(xcore.xref.cuto) v(xcore.xref.gd)
++ v(xcore.xref.go) v(xcore.xref.pgd) v(xcore.xref.pgo) v(xcore.xref.vhalf) v(xcore.xref.xd) v(xcore.xref.xo)
++ v(xcore.xsw.gate) v(xcore.xwin.cs_hi) v(xcore.xwin.cs_lo) v(xcore.xwin.ct_hi) v(xcore.xwin.ct_lo) v(xcore.xwin.ds3_hi)
++ v(xcore.xwin.ds3_lo) v(xcore.xwin.dt3_hi) v(xcore.xwin.dt3_lo) v(xcore.xwin.enb) v(xcore.xwin.enbuf) v(xcore.xwin.g)
++ v(xcore.xwin.mr_hi) v(xcore.xwin.mr_lo) v(xcore.xwin.out_hi) v(xcore.xwin.out_lo) v(xcore.xwin.outb_hi) v(xcore.xwin.outb_lo)
++ v(xcore.xwin.s3_hi) v(xcore.xwin.s3_lo) v(xcore.xwin.vsw)
+* end of lv MOS nets
+.endc

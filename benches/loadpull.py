@@ -1,0 +1,257 @@
+"""Load-pull of the two stages at 28 GHz, and the le_line that keeps AM-AM low at the presented load.
+
+The output network is replaced by a load port at the output collectors. At each load the
+two stages take a stepped 28 GHz drive, and the fundamental gives Pout, PAE and AM-AM.
+First the load that balun_out, trx_switch and lambda4 present from 24 to 30 GHz is found,
+then le_line is tried at several values on the presented loads, and the whole load plane
+is mapped with the smallest le_line that meets the AM-AM aim there. Results, failed
+points too, go to runs/loadpull.csv and doc/plots/loadpull.png.
+"""
+
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+F0 = 28e9
+Z_REF = 250.0  # differential, the load plane's reference
+VDD, VDDD, TEMP = 2.5, 1.2, 27
+LE_PH = (40, 70, 100, 130, 160)
+BAND_GHZ = (24.0, 27.0, 30.0)
+RINGS = ((0.0, 1), (0.25, 8), (0.5, 12), (0.7, 12))
+# The presented load should lie inside the 0.4 dB AM-AM contour, as in 'High-linearity
+# wideband power amplifier for millimetre-wave 5G base stations', section 2.
+AMAM_AIM_DB = 0.4
+AMAM_OUT_DBM = 3.0  # at the antenna; the output network's loss is added at the collectors
+WORKERS = 3
+
+# drive steps: available power in dBm, 0.8 ns each, measured over the last 0.4 ns
+LEVELS = (-45, -34, -30, -27, -24, -21, -18, -15, -12, -8, -4)
+STEP, WINDOW, EDGE = 0.8e-9, 0.4e-9, 20e-12
+
+
+def header():
+    models = PDK / "libs.tech/ngspice/models"
+    sections = (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"),
+                ("HBT", "hbt_typ"), ("DIO", "dio_tt"))
+    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections]
+    lines += [".option reltol=1e-4", f".temp {TEMP}", f".param vdd={VDD} vddd={VDDD}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = sorted((PDK / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def le_line(le_ph):
+    """passives/le_line.spice with every inductor and its series resistor scaled to le_ph."""
+    text = (ROOT / "passives/le_line.spice").read_text()
+    inductors = re.findall(r"(?m)^l\w+ \S+ \S+ ([\d.]+)p$", text)
+    if not inductors:
+        raise measure.MeasureError("passives/le_line.spice has no inductor in pH")
+    scale = le_ph / float(inductors[0])
+
+    def scaled(match):
+        return f"{match[1]}{float(match[2]) * scale:.4g}{match[3]}"
+
+    return re.sub(r"(?m)^([lr]\w+ \S+ \S+ )([\d.]+)(p?)$", scaled, text), float(inductors[0])
+
+
+def load_elements(gamma):
+    z = Z_REF * (1 + gamma) / (1 - gamma)
+    omega = 2 * math.pi * F0
+    if z.imag >= 0:
+        return z.real, max(z.imag, 1e-3) / omega, 1.0
+    return z.real, 1e-15, 1 / (omega * -z.imag)
+
+
+def drive():
+    points = ["0 0"]
+    for index, level in enumerate(LEVELS):
+        amplitude = math.sqrt(0.2) * 10 ** (level / 20)
+        points += [f"{(index * STEP + EDGE) * 1e9:.3f}n {amplitude:.5g}", f"{(index + 1) * STEP * 1e9:.3f}n {amplitude:.5g}"]
+    return "venv env 0 pwl(" + " ".join(points) + ")\n"
+
+
+def includes(folder, le_text):
+    (folder / "le_line.spice").write_text(le_text)
+    cells = [ROOT / f"cells/{name}.spice" for name in ("pa_driver", "pa_output", "pa_bias", "iref_dist")]
+    passives = [ROOT / f"passives/{name}.spice" for name in ("xfmr_in", "xfmr_is")] + [folder / "le_line.spice"]
+    return "".join(f'.include "{path}"\n' for path in cells + passives)
+
+
+def run_point(task):
+    """One load and one le_line: (task, rows of the drive steps, or the failure)."""
+    le_ph, gamma = task["le_ph"], task["gamma"]
+    with tempfile.TemporaryDirectory(prefix="loadpull") as name:
+        folder = Path(name)
+        spiceinit(folder)
+        rload, lload, cload = load_elements(gamma)
+        body = (ROOT / "benches/loadpull.sp").read_text().split("\n", 1)[1]
+        deck = ("* load-pull point\n" + header() + includes(folder, le_line(le_ph)[0]) + body + drive()
+                + f".param rload={rload:.6g} lload={lload:.6g} cload={cload:.6g}\n"
+                + ".control\nsave v(env) v(lp) v(lx) i(vcc) v(vcc)\n"
+                + f"tran 0.5p {len(LEVELS) * STEP * 1e9:.3f}n 0 1p\nset wr_singlescale\n"
+                + "wrdata lp.dat v(env) v(lp) v(lx) i(vcc) v(vcc)\n.endc\n.end\n")
+        (folder / "lp.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "lp.sp"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=1800)
+        try:
+            data = measure.read_wrdata(folder / "lp.dat", columns=6)
+        except measure.MeasureError as error:
+            last = [line for line in done.stdout.splitlines() if "rror" in line][:1]
+            return task, f"no data: {error} {' '.join(last)}"[:200]
+    time, env, v_lp, v_lx, i_vcc, v_vcc = data.T
+    if time[-1] < len(LEVELS) * STEP * (1 - 1e-6):
+        return task, f"stopped at {time[-1] * 1e9:.2f} ns"
+    rows = []
+    for index in range(len(LEVELS)):
+        stop = (index + 1) * STEP
+        start = stop - WINDOW
+        inside = (time >= start) & (time <= stop)
+        amplitude = float(np.mean(env[inside]))
+        p_avail = (2 * amplitude) ** 2 / 800
+        current = measure.fundamental(time, (v_lp - v_lx) / rload, F0, start, stop)
+        p_out = abs(current) ** 2 * rload / 2
+        p_dc = float(np.mean(-i_vcc[inside] * v_vcc[inside]))
+        rows.append((10 * math.log10(p_avail / 1e-3), 10 * math.log10(p_out / 1e-3), 100 * (p_out - p_avail) / p_dc))
+    return task, rows
+
+
+def summary(rows, amam_limit_dbm):
+    pin, pout, pae = (np.array(column) for column in zip(*rows))
+    gain = pout - pin
+    # The steps are 3 dB apart, so the gain is read on a 0.25 dB grid of output power
+    # between them; otherwise the last step under the limit would decide the AM-AM.
+    rising = int(np.argmax(np.diff(pout) <= 0)) + 1 if np.any(np.diff(pout) <= 0) else pout.size
+    fine = np.arange(pout[0], min(amam_limit_dbm, pout[rising - 1]) + 1e-9, 0.25)
+    fine_gain = np.interp(fine, pout[:rising], gain[:rising])
+    return {"psat_dbm": float(np.max(pout)), "pae_peak_pct": float(np.max(pae)), "gain_small_db": float(gain[0]),
+            "amam_db": measure.gain_deviation_db(fine, fine_gain, amam_limit_dbm)}
+
+
+def presented_load():
+    """Reflection of the output network at the collectors from 24 to 30 GHz, and its loss at 28 GHz."""
+    with tempfile.TemporaryDirectory(prefix="loadpull") as name:
+        folder = Path(name)
+        spiceinit(folder)
+        parts = [ROOT / f"passives/{n}.spice" for n in ("balun_out", "lambda4")] + [ROOT / "cells/trx_switch.spice"]
+        body = (ROOT / "benches/loadpull_zl.sp").read_text().split("\n", 1)[1]
+        deck = ("* presented load\n" + header() + "".join(f'.include "{p}"\n' for p in parts)
+                + f".param zref={Z_REF}\n" + body + ".end\n")
+        (folder / "zl.sp").write_text(deck)
+        subprocess.run(["ngspice", "-b", "zl.sp"], cwd=folder, capture_output=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        data = measure.read_wrdata(folder / "zl.dat", columns=5)
+    f = data[:, 0]
+    gamma = data[:, 1] + 1j * data[:, 2]
+    s21 = data[:, 3] + 1j * data[:, 4]
+    at = int(np.argmin(abs(f - F0)))
+    loss_db = -10 * math.log10(abs(s21[at]) ** 2 / (1 - abs(gamma[at]) ** 2))
+    return f, gamma, loss_db
+
+
+def grid():
+    points = []
+    for radius, count in RINGS:
+        points += [radius * np.exp(2j * np.pi * (k + 0.5 * (radius == 0.5)) / count) for k in range(count)]
+    return points
+
+
+def sweep(tasks, limit_dbm):
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for task, outcome in pool.map(run_point, tasks):
+            if isinstance(outcome, str):
+                results.append(dict(task, note=outcome))
+                continue
+            try:
+                results.append(dict(task, **summary(outcome, limit_dbm), note="ok"))
+            except measure.MeasureError as error:
+                results.append(dict(task, note=f"failed: {error}"))
+            print(f"  le {task['le_ph']} pH, gamma {task['gamma']:.2f}: {results[-1].get('amam_db', float('nan')):.2f} dB AM-AM, "
+                  f"{results[-1].get('psat_dbm', float('nan')):.1f} dBm", flush=True)
+    return results
+
+
+def plot(path, mapped, f, gamma_l, le_ph):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import matplotlib.tri as tri
+
+    good = [row for row in mapped if row["note"] == "ok"]
+    x = np.array([row["gamma"].real for row in good])
+    y = np.array([row["gamma"].imag for row in good])
+    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=80)
+    mesh = tri.Triangulation(x, y)
+    for axis, title in zip(axes, ("Psat (dBm) and PAE (%)", "AM-AM (dB)")):
+        circle = np.exp(1j * np.linspace(0, 2 * np.pi, 200))
+        axis.plot(circle.real, circle.imag, color="0.6", lw=0.8)
+        axis.plot(gamma_l.real, gamma_l.imag, color="green", lw=2, label="presented, 24 to 30 GHz")
+        axis.plot(x, y, ".", color="0.5", ms=3)
+        axis.set_aspect("equal")
+        axis.set_xlim(-1.05, 1.05)
+        axis.set_ylim(-1.05, 1.05)
+        axis.set_title(title, fontsize=9)
+    lines = axes[0].tricontour(mesh, [row["psat_dbm"] for row in good], colors="blue", linewidths=0.8)
+    axes[0].clabel(lines, fontsize=7, fmt="%.1f")
+    lines = axes[0].tricontour(mesh, [row["pae_peak_pct"] for row in good], colors="red", linewidths=0.8)
+    axes[0].clabel(lines, fontsize=7, fmt="%.0f")
+    lines = axes[1].tricontour(mesh, [row["amam_db"] for row in good], levels=[0.1, 0.2, 0.3, 0.5, 1.0, 2.0], colors="purple", linewidths=0.8)
+    axes[1].clabel(lines, fontsize=7, fmt="%.1f")
+    axes[0].legend(loc="lower left", fontsize=7)
+    figure.suptitle(f"Two stages at 28 GHz, le_line {le_ph:g} pH, reference {Z_REF:g} ohm differential", fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+
+
+def main():
+    f, gamma_l, loss_db = presented_load()
+    limit = AMAM_OUT_DBM + loss_db
+    print(f"output network loss at 28 GHz {loss_db:.2f} dB, AM-AM taken up to {limit:.2f} dBm at the collectors")
+    band = [gamma_l[int(np.argmin(abs(f - g * 1e9)))] for g in BAND_GHZ]
+
+    tried = sweep([dict(le_ph=le, gamma=g, f_ghz=fg) for le in LE_PH for g, fg in zip(band, BAND_GHZ)], limit)
+    meets = [le for le in LE_PH if all(row["note"] == "ok" and row["amam_db"] <= AMAM_AIM_DB for row in tried if row["le_ph"] == le)]
+    chosen = meets[0] if meets else LE_PH[-1]
+    current = le_line(LE_PH[0])[1]
+    print(f"smallest le_line with AM-AM at most {AMAM_AIM_DB} dB on the presented loads: "
+          + (f"{chosen} pH" if meets else f"none of {LE_PH} pH; mapped at {chosen} pH") + f" (passives/le_line.spice has {current:g} pH)")
+
+    mapped = sweep([dict(le_ph=chosen, gamma=g, f_ghz="") for g in grid()], limit)
+
+    out = ROOT / "runs/loadpull.csv"
+    out.parent.mkdir(exist_ok=True)
+    fields = ["kind", "le_ph", "f_ghz", "gamma_re", "gamma_im", "psat_dbm", "pae_peak_pct", "gain_small_db", "amam_db", "note"]
+    with out.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(fields)
+        for fg, g in zip(f, gamma_l):
+            writer.writerow(["presented", "", f"{fg / 1e9:.2f}", f"{g.real:.4f}", f"{g.imag:.4f}", "", "", "", "", f"loss at 28 GHz {loss_db:.2f} dB"])
+        for kind, rows in (("le_sweep", tried), ("map", mapped)):
+            for row in rows:
+                writer.writerow([kind, row["le_ph"], row["f_ghz"], f"{row['gamma'].real:.4f}", f"{row['gamma'].imag:.4f}"]
+                                + [f"{row[key]:.3f}" if key in row else "" for key in fields[5:9]] + [row["note"]])
+    plot(ROOT / "doc/plots/loadpull.png", mapped, f, gamma_l, chosen)
+    failed = sum(row["note"] != "ok" for row in tried + mapped)
+    print(f"wrote {out.relative_to(ROOT)} and doc/plots/loadpull.png, {failed} failed points")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

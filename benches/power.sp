@@ -1,0 +1,88 @@
+* unapa28 stepped 28 GHz drive in TX
+.include "../cells/unapa28.spice"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+* SUPPLIES AND REFERENCE
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+iref vcc iref dc 100u
+rref vcc iref 10meg
+
+* MODE PINS, TX
+vdrv a_drv 0 {vddd}
+vout a_out 0 {vddd}
+vsw a_sw 0 {vddd}
+vtest a_test 0 0
+xbdrv en_drv a_drv vddd 0 sg13g2_buf_1
+xbout en_out a_out vddd 0 sg13g2_buf_1
+xbsw sw_on a_sw vddd 0 sg13g2_buf_1
+xbtest test_en a_test vddd 0 sg13g2_buf_1
+
+* CORE
+xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
++ vcc vcc vcc vddd 0 unapa28_core
+
+* DRIVE
+* Each side's source amplitude in volts, 1 ns a step with 0.1 ns edges, available power
+* from -50 to +2 dBm, in 1.5 dB steps where the output passes 3 dBm at any corner.
+venv env 0 pwl(
++ 0 0 0.10n 0.0014142 1.00n 0.0014142 1.10n 0.0044721 2.00n 0.0044721 2.10n 0.0079527
++ 3.00n 0.0079527 3.10n 0.012604 4.00n 0.012604 4.10n 0.01498 5.00n 0.01498 5.10n 0.017804
++ 6.00n 0.017804 6.10n 0.02116 7.00n 0.02116 7.10n 0.025149 8.00n 0.025149 8.10n 0.029889
++ 9.00n 0.029889 9.10n 0.035523 10.00n 0.035523 10.10n 0.04222 11.00n 0.04222 11.10n 0.050178
++ 12.00n 0.050178 12.10n 0.059637 13.00n 0.059637 13.10n 0.070879 14.00n 0.070879 14.10n 0.084239
++ 15.00n 0.084239 15.10n 0.10012 16.00n 0.10012 16.10n 0.14142 17.00n 0.14142 17.10n 0.19976
++ 18.00n 0.19976 18.10n 0.28217 19.00n 0.28217 19.10n 0.39858 20.00n 0.39858 20.10n 0.56301
++ 21.00n 0.56301 )
+bsrcp srcp 0 v = v(env) * sin(2 * pi * 28e9 * time)
+bsrcn srcn 0 v = -v(env) * sin(2 * pi * 28e9 * time)
+rsrcp srcp rfin_p 50
+rsrcn srcn rfin_n 50
+
+* LOADS
+rant ant 0 50
+rlna rxo 0 50
+
+.control
+* lv MOS nets, written by benches/rf_nets.py --update
+save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
++ v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb) v(xcore.xbias_out.gk)
++ v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1) v(xcore.xosc.sn2)
++ v(xcore.xosc.sn3) v(xcore.xosc.sn4) v(xcore.xosc.sn5) v(xcore.xosc.sp1) v(xcore.xosc.sp2) v(xcore.xosc.sp3)
++ v(xcore.xosc.sp4) v(xcore.xosc.sp5) v(xcore.xosc.x1) v(xcore.xosc.x2) v(xcore.xosc.x3) v(xcore.xosc.x4)
++ v(xcore.xosc.x5) v(xcore.xosc.y1) v(xcore.xref.cutd) v(xcore.xref.cuto) v(xcore.xref.gd) v(xcore.xref.go)
++ v(xcore.xref.pgd) v(xcore.xref.pgo) v(xcore.xref.vhalf) v(xcore.xref.xd) v(xcore.xref.xo) v(xcore.xsw.gate)
++ v(xcore.xwin.cs_hi) v(xcore.xwin.cs_lo) v(xcore.xwin.ct_hi) v(xcore.xwin.ct_lo) v(xcore.xwin.ds3_hi) v(xcore.xwin.ds3_lo)
++ v(xcore.xwin.dt3_hi) v(xcore.xwin.dt3_lo) v(xcore.xwin.enb) v(xcore.xwin.enbuf) v(xcore.xwin.g) v(xcore.xwin.mr_hi)
++ v(xcore.xwin.mr_lo) v(xcore.xwin.out_hi) v(xcore.xwin.out_lo) v(xcore.xwin.outb_hi) v(xcore.xwin.outb_lo) v(xcore.xwin.s3_hi)
++ v(xcore.xwin.s3_lo) v(xcore.xwin.vsw)
+* end of lv MOS nets
+save v(env) v(ant) v(vcc) i(vcc)
++ v(xcore.c1_p) v(xcore.c1_n) v(xcore.b1_p) v(xcore.b1_n) v(xcore.xdrv.ep1) v(xcore.xdrv.en1)
++ v(xcore.c2_p) v(xcore.c2_n) v(xcore.xout.m_p) v(xcore.xout.m_n) v(xcore.b2_p) v(xcore.b2_n)
++ v(xcore.xout.ep1) v(xcore.xout.en1) v(xcore.vcas)
++ @q.xcore.xdrv.xqp1.qnpn13g2[ib] @q.xcore.xdrv.xqp2.qnpn13g2[ib] @q.xcore.xdrv.xqp3.qnpn13g2[ib]
++ @q.xcore.xdrv.xqp4.qnpn13g2[ib] @q.xcore.xdrv.xqp5.qnpn13g2[ib] @q.xcore.xdrv.xqp6.qnpn13g2[ib]
++ @q.xcore.xdrv.xqn1.qnpn13g2[ib] @q.xcore.xdrv.xqn2.qnpn13g2[ib] @q.xcore.xdrv.xqn3.qnpn13g2[ib]
++ @q.xcore.xdrv.xqn4.qnpn13g2[ib] @q.xcore.xdrv.xqn5.qnpn13g2[ib] @q.xcore.xdrv.xqn6.qnpn13g2[ib]
+tran 0.5p 21n 0 1p
+let ib_drv = @q.xcore.xdrv.xqp1.qnpn13g2[ib] + @q.xcore.xdrv.xqp2.qnpn13g2[ib] + @q.xcore.xdrv.xqp3.qnpn13g2[ib] + @q.xcore.xdrv.xqp4.qnpn13g2[ib] + @q.xcore.xdrv.xqp5.qnpn13g2[ib] + @q.xcore.xdrv.xqp6.qnpn13g2[ib] + @q.xcore.xdrv.xqn1.qnpn13g2[ib] + @q.xcore.xdrv.xqn2.qnpn13g2[ib] + @q.xcore.xdrv.xqn3.qnpn13g2[ib] + @q.xcore.xdrv.xqn4.qnpn13g2[ib] + @q.xcore.xdrv.xqn5.qnpn13g2[ib] + @q.xcore.xdrv.xqn6.qnpn13g2[ib]
+set wr_singlescale
+wrdata power.dat v(env) ib_drv v(ant) v(vcc) i(vcc)
++ v(xcore.c1_p) v(xcore.c1_n) v(xcore.b1_p) v(xcore.b1_n) v(xcore.xdrv.ep1) v(xcore.xdrv.en1)
++ v(xcore.c2_p) v(xcore.c2_n) v(xcore.xout.m_p) v(xcore.xout.m_n) v(xcore.b2_p) v(xcore.b2_n)
++ v(xcore.xout.ep1) v(xcore.xout.en1) v(xcore.vcas)
+* lv MOS nets, written by benches/rf_nets.py --update
+wrdata power_mos.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
++ v(vddd) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb)
++ v(xcore.xbias_out.gk) v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1)
++ v(xcore.xosc.sn2) v(xcore.xosc.sn3) v(xcore.xosc.sn4) v(xcore.xosc.sn5) v(xcore.xosc.sp1) v(xcore.xosc.sp2)
++ v(xcore.xosc.sp3) v(xcore.xosc.sp4) v(xcore.xosc.sp5) v(xcore.xosc.x1) v(xcore.xosc.x2) v(xcore.xosc.x3)
++ v(xcore.xosc.x4) v(xcore.xosc.x5) v(xcore.xosc.y1) v(xcore.xref.cutd) v(xcore.xref.cuto) v(xcore.xref.gd)
++ v(xcore.xref.go) v(xcore.xref.pgd) v(xcore.xref.pgo) v(xcore.xref.vhalf) v(xcore.xref.xd) v(xcore.xref.xo)
++ v(xcore.xsw.gate) v(xcore.xwin.cs_hi) v(xcore.xwin.cs_lo) v(xcore.xwin.ct_hi) v(xcore.xwin.ct_lo) v(xcore.xwin.ds3_hi)
++ v(xcore.xwin.ds3_lo) v(xcore.xwin.dt3_hi) v(xcore.xwin.dt3_lo) v(xcore.xwin.enb) v(xcore.xwin.enbuf) v(xcore.xwin.g)
++ v(xcore.xwin.mr_hi) v(xcore.xwin.mr_lo) v(xcore.xwin.out_hi) v(xcore.xwin.out_lo) v(xcore.xwin.outb_hi) v(xcore.xwin.outb_lo)
++ v(xcore.xwin.s3_hi) v(xcore.xwin.s3_lo) v(xcore.xwin.vsw)
+* end of lv MOS nets
+.endc

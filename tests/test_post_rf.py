@@ -1,0 +1,262 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+import measure  # noqa: E402
+import post_kick  # noqa: E402
+import post_power  # noqa: E402
+import post_sp  # noqa: E402
+import rf_nets  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_sp(path, f, s):
+    """An ngspice wrdata file of the S matrix, row by row, after set wr_singlescale."""
+    ports = s.shape[1]
+    columns = [f]
+    for i in range(ports):
+        for j in range(ports):
+            columns += [s[:, i, j].real, s[:, i, j].imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_op(folder, bench, volts=None):
+    """The operating-point file of an sp bench, every MOS net at 0 V unless given."""
+    columns = rf_nets.wrdata_columns(BENCHES / f"{bench}.sp", f"{bench}_op.dat")
+    volts = volts or {}
+    np.savetxt(folder / f"{bench}_op.dat", [[1.0] + [volts.get(column.lower(), 0.0) for column in columns]])
+
+
+def two_port(f, s21_db, s12=0.01, s11=0.2, s22=0.3):
+    s = np.zeros((f.size, 2, 2), complex)
+    s[:, 0, 0], s[:, 0, 1], s[:, 1, 1] = s11, s12, s22
+    s[:, 1, 0] = 10 ** (np.asarray(s21_db) / 20)
+    return s
+
+
+# S-PARAMETERS
+
+def test_touchstone_keeps_each_port_reference(tmp_path):
+    f = np.linspace(1e9, 60e9, 237)
+    write_sp(tmp_path / "sp_tx.dat", f, two_port(f, 20.0))
+    net = post_sp.network(tmp_path / "sp_tx.dat", (100.0, 50.0))
+    assert (tmp_path / "sp_tx.ts").is_file()
+    assert "[Reference] 100.0 50.0" in (tmp_path / "sp_tx.ts").read_text()
+    assert np.allclose(net.z0[0], [100, 50])
+    assert np.allclose(abs(net.s[:, 1, 0]), 10.0)
+
+
+def test_tx_figures_known_answer(tmp_path):
+    f = np.linspace(1e9, 60e9, 237)
+    s21 = np.where((f >= 24.25e9) & (f <= 29.5e9), 20.0 - (f - 24.25e9) / 1e9, 30.0)
+    s21[np.argmin(abs(f - 28e9))] = 16.0
+    write_sp(tmp_path / "sp_tx.dat", f, two_port(f, s21))
+    write_op(tmp_path, "sp_tx", {"v(xcore.xsw.gate)": 1.2, "v(rxo)": 0.01})
+    figures = post_sp.reduce_tx(tmp_path)
+    assert figures["mos_vmax_v"] == pytest.approx(1.2)
+    assert figures["s21_min_db"] == pytest.approx(14.75, abs=1e-6)
+    assert figures["s21_28_db"] == pytest.approx(16.0, abs=1e-6)
+    k, delta = measure.stability(post_sp.network(tmp_path / "sp_tx.dat", (100.0, 50.0)), 1e9, 60e9)
+    assert figures["k_min"] == pytest.approx(k) and figures["delta_max"] == pytest.approx(delta)
+
+
+@pytest.mark.parametrize("weaker", ["receive", "transmit"])
+def test_rx_takes_the_worse_two_port(tmp_path, weaker):
+    f = np.linspace(1e9, 60e9, 237)
+    s = np.zeros((f.size, 3, 3), complex)
+    s[:, 0, 0], s[:, 1, 1], s[:, 2, 2] = 0.3, 0.2, 0.1
+    s[:, 1, 0] = s[:, 0, 1] = 0.01          # rfin to ant, PA off
+    s[:, 2, 1] = s[:, 1, 2] = 10 ** (-2 / 20)  # ant to rxo
+    s[:, 2, 0] = s[:, 0, 2] = 0.001
+    if weaker == "transmit":
+        s[:, 0, 1] = s[:, 1, 0] = 0.5
+        s[:, 2, 1] = s[:, 1, 2] = 0.1
+        s[:, 1, 1] = s[:, 2, 2] = 0.1
+    write_sp(tmp_path / "sp_rx.dat", f, s)
+    write_op(tmp_path, "sp_rx")
+    figures = post_sp.reduce_rx(tmp_path)
+    assert figures["loss_max_db"] == pytest.approx(2.0 if weaker == "receive" else 20.0, abs=1e-6)
+    net = post_sp.network(tmp_path / "sp_rx.dat", (100.0, 50.0, 50.0))
+    ks = [measure.stability(net.subnetwork(ports), 1e9, 60e9) for ports in ([1, 2], [0, 1])]
+    assert figures["k_min"] == pytest.approx(min(k for k, _ in ks))
+    assert figures["delta_max"] == pytest.approx(max(d for _, d in ks))
+    assert figures["k_min"] == pytest.approx(ks[0 if weaker == "receive" else 1][0])
+
+
+@pytest.mark.parametrize("text", [None, "", "1e9 0.1 0\n2e9 0.1\n", "2e9 " + "0.1 " * 8 + "\n1e9 " + "0.1 " * 8 + "\n"])
+def test_sp_rejects_missing_or_garbled(tmp_path, text, capsys):
+    if text is not None:
+        (tmp_path / "sp_tx.dat").write_text(text)
+    assert post_sp.main(["post_sp.py", "tx", str(tmp_path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+# POWER
+
+def power_waves(time, gain_db, compress_from=None):
+    """Every column of power.sp: env steps of the deck's timing and ant at a known gain."""
+    columns = rf_nets.wrdata_columns(post_power.DECK, "power.dat")
+    waves = {column.lower(): np.zeros_like(time) for column in columns}
+    step = np.floor(time / post_power.STEP).astype(int)
+    amplitude = 1e-3 * 2.0 ** step
+    waves["v(env)"] = amplitude
+    # available power (2 a)^2 / (8 * 100); output into 50 ohm
+    p_avail = (2 * amplitude) ** 2 / 800
+    gain = 10 ** (np.asarray(gain_db) / 10) * np.ones_like(time)
+    if compress_from is not None:
+        gain = np.where(step >= compress_from, gain / 2, gain)
+    peak = np.sqrt(2 * 50 * p_avail * gain)
+    waves["v(ant)"] = peak * np.sin(2 * np.pi * post_power.F0 * time)
+    waves["v(vcc)"] = np.full_like(time, 1.0)
+    waves["i(vcc)"] = np.full_like(time, -0.04)
+    return columns, waves
+
+
+def write_mos(folder, name, deck, time, volts=None):
+    """A wrdata file of the deck's lv MOS nets, each at 0 V unless given."""
+    columns = rf_nets.wrdata_columns(deck, name)
+    volts = volts or {}
+    np.savetxt(folder / name, np.column_stack([time] + [np.full_like(time, volts.get(column.lower(), 0.0)) for column in columns]))
+
+
+def write_power(folder, time, columns, waves, volts=None):
+    np.savetxt(folder / "power.dat", np.column_stack([time] + [waves[column.lower()] for column in columns]))
+    write_mos(folder, "power_mos.dat", post_power.DECK, time, volts)
+
+
+def test_power_steps_known_answer(tmp_path):
+    time = np.linspace(0, 6e-9, 6 * 28 * 64 + 1)
+    columns, waves = power_waves(time, 20.0, compress_from=5)
+    waves["v(xcore.c2_p)"] = np.where(time > 3e-9, 3.9, 2.5)
+    waves["v(xcore.c2_n)"] = np.where(time > 4e-9, 4.1, 2.5)
+    waves["v(xcore.vcas)"] = np.full_like(time, 1.6)
+    write_power(tmp_path, time, columns, waves, {"v(xcore.xsw.gate)": 1.25, "v(vcc)": 1.0})
+    rows, figures = post_power.reduce(tmp_path)
+    assert len(rows) == 6
+    assert [row["gain_db"] for row in rows[:5]] == pytest.approx([20.0] * 5, abs=0.01)
+    assert rows[5]["gain_db"] == pytest.approx(20 - 10 * math.log10(2), abs=0.01)
+    p_out = 10 * math.log10(((2 * 1e-3 * 32) ** 2 / 800 * 50) / 1e-3)
+    assert figures["psat_dbm"] == pytest.approx(p_out, abs=0.01)
+    assert rows[0]["pdc_mw"] == pytest.approx(40.0)
+    assert figures["out_cas_vcb_max_v"] == pytest.approx(2.5)
+    assert figures["mos_vmax_v"] == pytest.approx(1.25)
+
+
+def test_power_rejects_missing_column(tmp_path, capsys):
+    time = np.linspace(0, 4e-9, 4 * 28 * 64 + 1)
+    columns, waves = power_waves(time, 20.0)
+    write_power(tmp_path, time, columns[:-1], waves)
+    assert post_power.main(["post_power.py", str(tmp_path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_power_rejects_missing_file(tmp_path):
+    assert post_power.main(["post_power.py", str(tmp_path)]) != 0
+
+
+# KICK
+
+def kick_time():
+    """Fine steps up to 25 ns for the ring window, then 0.1 ns steps."""
+    return np.concatenate([np.linspace(0, 25e-9, 50001)[:-1], np.linspace(25e-9, 200e-9, 1751)])
+
+
+def kick_waves(time):
+    columns = rf_nets.wrdata_columns(post_kick.DECK, "kick.dat")
+    waves = {column.lower(): np.zeros_like(time) for column in columns}
+    return columns, waves
+
+
+def write_kick(folder, time, columns, waves):
+    np.savetxt(folder / "kick.dat", np.column_stack([time] + [waves[column.lower()] for column in columns]))
+    write_mos(folder, "kick_mos.dat", post_kick.DECK, time[::100])
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_kick_ring_and_tail_known_answer(tmp_path, side):
+    time = kick_time()
+    columns, waves = kick_waves(time)
+    # a 2 mV differential ring at 30 GHz on the output collectors, on a ramp that settles
+    ring = 1e-3 * np.sin(2 * np.pi * 30e9 * time) * (time < 21e-9)
+    ramp = 1e-3 * np.minimum(time, 30e-9) / 1e-9
+    waves["v(xcore.c2_p)"] = 2.5 + ramp + (ring if side == "p" else 0)
+    waves["v(xcore.c2_n)"] = 2.5 + ramp - (ring if side == "n" else 0)
+    # a steady 100 MHz common-mode swing of 0.4 mV on the driver, seen only in the tail
+    tail = 0.2e-3 * np.sin(2 * np.pi * 100e6 * time) * (time > 100e-9)
+    waves["v(xcore.c1_p)"] = waves["v(xcore.c1_n)"] = 2.5 + tail
+    write_kick(tmp_path, time, columns, waves)
+    _, figures = post_kick.reduce(tmp_path)
+    # the least-squares line of 30 periods of a sine takes a slope, which adds 3%
+    assert figures["ring_mv"] == pytest.approx(2.0, rel=0.05)
+    assert figures["tail_mv"] == pytest.approx(0.4, rel=0.01)
+    assert figures["tail_growth_db"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_kick_growth_known_answer(tmp_path):
+    time = kick_time()
+    columns, waves = kick_waves(time)
+    waves["v(ant)"] = 1e-4 * np.exp(2e7 * (time - 150e-9)) * np.sin(2 * np.pi * 1e9 * time)
+    write_kick(tmp_path, time, columns, waves)
+    _, figures = post_kick.reduce(tmp_path)
+    # 25 ns at 2e7 per second is 0.5 nepers, 4.3 dB
+    assert figures["tail_growth_db"] == pytest.approx(20 * 0.5 / math.log(10), abs=0.3)
+
+
+@pytest.mark.parametrize("rate", [2e7, -2e7])
+def test_growth_sign(rate):
+    time = np.linspace(140e-9, 200e-9, 60001)
+    wave = 1e-4 * np.exp(rate * (time - 150e-9)) * np.sin(2 * np.pi * 1e9 * time)
+    assert np.sign(post_kick.growth_db(time, wave)) == np.sign(rate)
+
+
+def test_kick_growth_ignores_noise_below_floor(tmp_path):
+    time = kick_time()
+    columns, waves = kick_waves(time)
+    waves["v(ant)"] = 1e-7 * np.sin(2 * np.pi * 1e9 * time) * np.exp(1e8 * (time - 200e-9))
+    write_kick(tmp_path, time, columns, waves)
+    _, figures = post_kick.reduce(tmp_path)
+    assert figures["tail_growth_db"] == 0.0
+
+
+def test_kick_rejects_short_run(tmp_path, capsys):
+    time = np.linspace(0, 20e-9, 2001)
+    columns, waves = kick_waves(time)
+    write_kick(tmp_path, time, columns, waves)
+    assert post_kick.main(["post_kick.py", str(tmp_path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+# NETS
+
+def test_switch_terminals_map_to_deck_nets():
+    terminals = dict(rf_nets.mos_terminals(post_power.DECK))
+    assert terminals["xcore.xsw.xmsw"] == ["rxo", "xcore.xsw.gate", "0", "0"]
+
+
+def test_mos_vmax_takes_any_pair():
+    waves = {"v(a)": np.array([0.0, 1.0]), "v(b)": np.array([1.3, -0.1])}
+    worst, device = rf_nets.mos_vmax(waves, [("m1", ["a", "b", "0", "0"]), ("m2", ["b", "0", "0", "0"])])
+    assert worst == pytest.approx(1.3) and device == "m1"
+    with pytest.raises(MeasureError):
+        rf_nets.mos_vmax(waves, [("m3", ["a", "c", "0", "0"])])
+
+
+@pytest.mark.parametrize("deck, data", [("sp_tx", "sp_tx_op.dat"), ("sp_rx", "sp_rx_op.dat"), ("power", "power_mos.dat"), ("kick", "kick_mos.dat")])
+def test_decks_save_every_mos_net(deck, data):
+    path = BENCHES / f"{deck}.sp"
+    saved = {column.lower() for column in rf_nets.wrdata_columns(path, data)}
+    wanted = {f"v({net})" for _, nets in rf_nets.mos_terminals(path) for net in nets if net != "0"}
+    assert wanted <= saved, f"rerun benches/rf_nets.py on {deck}.sp: {sorted(wanted - saved)[:5]}"
+
+
+def test_update_writes_the_mos_nets_anew(tmp_path):
+    deck = tmp_path / "kick.sp"
+    text = (BENCHES / "kick.sp").read_text()
+    deck.write_text(text.replace("v(xcore.xsw.gate)", "v(gone)"))
+    rf_nets.update(deck)
+    assert deck.read_text() == text
