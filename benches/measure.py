@@ -123,10 +123,11 @@ def dbm(peak_volts, r_ohm):
 
 
 def gain_deviation_db(pout_dbm, gain_db, pout_max_dbm):
-    """Largest |G - G0| over the steps whose output is at most pout_max_dbm.
+    """Largest |G - G0| for output up to pout_max_dbm.
 
     G0 is the gain of the weakest drive step, which must lie at least 10 dB below the
-    output limit so that it is small-signal.
+    output limit so that it is small-signal. Where the steps straddle the limit, the
+    gain at the limit itself is interpolated from the two steps around it.
     """
     pout = np.asarray(pout_dbm, float)
     gain = np.asarray(gain_db, float)
@@ -136,7 +137,14 @@ def gain_deviation_db(pout_dbm, gain_db, pout_max_dbm):
     if pout[weakest] > pout_max_dbm - 10:
         raise MeasureError("the weakest step is not small-signal")
     inside = pout <= pout_max_dbm
-    return float(np.max(np.abs(gain[inside] - gain[weakest])))
+    gains = list(gain[inside])
+    above = np.flatnonzero(~inside)
+    if above.size:
+        lower = np.flatnonzero(inside)[np.argmax(pout[inside])]
+        upper = above[np.argmin(pout[above])]
+        share = (pout_max_dbm - pout[lower]) / (pout[upper] - pout[lower])
+        gains.append(gain[lower] + share * (gain[upper] - gain[lower]))
+    return float(np.max(np.abs(np.array(gains) - gain[weakest])))
 
 
 # RINGING

@@ -143,6 +143,12 @@ def test_gain_deviation_both_directions():
     assert measure.gain_deviation_db(pout, [15, 14.9, 15.2, 15.3, 18], 3) == pytest.approx(0.3)
 
 
+def test_gain_deviation_interpolates_at_the_limit():
+    # the gain falls 2 dB between 1 and 5 dBm out, so 1 dB at the 3 dBm limit
+    assert measure.gain_deviation_db([-20, 1, 5], [15, 15, 13], 3) == pytest.approx(1.0)
+    assert measure.gain_deviation_db([5, -20, 1], [13, 15, 15], 3) == pytest.approx(1.0)
+
+
 def test_gain_deviation_needs_small_signal_step():
     with pytest.raises(MeasureError):
         measure.gain_deviation_db([-5, 0, 3], [15, 15, 15], 3)

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and
+were given only the requirements and the plan. They worked concrete cases by hand from
+the kit's model cards and found eight faults (D1 to D8). A second reading of the plan
+added two cases (R1, R2). Each row gives the failing case, its severity, the fix that
+is now in the design and the run that covers it. Severity is *blocking* where a binding
+row would fail and *major* where a row could pass on a faulty circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit draws every npn13G2 instance's area with a 10% sigma whatever Nx, so one
+       undegenerated replica against a few stage devices gives a ratio sigma of 10 to
+       12% and the trip row fails.
+     - blocking
+     - Stage and replica are built from one unit (npn13G2, Nx = 1, 0.5 mA) with its own
+       emitter resistor of about 300 ohm. Four replica units a stage, threshold
+       mirrors with 250 mV or more of rppd drop, 0.35 V or more of sense at the low
+       edge, comparator inputs of four units or more.
+     - trip, 20 seeds at every corner; replica and comparator errors given apart in
+       the design notes.
+   * - D2
+     - Replicas do not share their stage's temperature or avalanche, which moves the
+       sensed current by 16 to 20%.
+     - blocking
+     - Each replica runs within 0.6 V of its stage's Vce during the self-test. The
+       output replica is cascoded on vcas and the driver replica's collector sits on
+       the sense resistor from vcc.
+     - trip with self-heating on, stage and replica currents printed at each flip.
+   * - D3
+     - iref_dist's npn mirrors can only sink while pa_bias needs current pushed in, and
+       pulling vb low dumps the reference current into the helper.
+     - blocking
+     - sg13_lv PMOS mirrors at vcc source i_drv and i_out, their drains clamped when
+       off. A stage is switched off by cutting its reference sink in iref_dist while a
+       pull-down discharges vb.
+     - idle in RX mode (each stage below 1% of Iq), bias_loop, largest lv MOS voltage
+       printed.
+   * - D4
+     - lambda4 as an L-section presents 4 + j49 ohm at ant in TX and about 25 + j25
+       ohm in RX, costing Psat and RX loss.
+     - blocking
+     - lambda4 is a C-L-C pi, both MIMs in trx_switch and the inductor a lumped model.
+     - sp_tx, sp_rx and power at every corner.
+   * - D5
+     - The driver runs above BVceo, so its base current reverses (0.1 to 0.2 mA out of
+       each base) and a high base feed closes a runaway loop with self-heating.
+     - blocking
+     - Base feed 150 ohm or less through the xfmr_in centre tap, a standing pull-down
+       of 0.3 mA or more in each pa_bias helper, unit emitter resistors.
+     - power and idle print the driver's base current and peak Vce and Vcb.
+   * - D6
+     - A vcc step on a symmetric netlist is pure common mode, so the antenna reads zero
+       whatever rings at the collectors.
+     - major
+     - The kick is asymmetric (separate package models on the two centre taps, a 1 mV
+       step on rfin_p alone), the transformers carry interwinding capacitance, and
+       ring_mv takes ant and both stages' collectors in differential and common mode.
+     - kick at every corner, known-answer test of the detrended peak-to-peak.
+   * - D7
+     - A settle count sized at the slow clock samples wincmp a quarter of the way
+       through the bias settling at ff_cold, and synchronised mode pins never reach TX
+       with no clock running.
+     - blocking
+     - Settle count sized for 90 MHz with twice the worst settling time plus the
+       synchroniser cycles; tx_en and rx_en decoded combinationally.
+     - top at every corner (selftest row).
+   * - D8
+     - A self-test run with the 28 GHz drive present needs about 1.7 M steps, some 30
+       minutes a corner.
+     - major
+     - The self-test runs with no RF at the oscillator's time step and the 28 GHz
+       window comes after it, once TX is set from the pins.
+     - CPU time of every bench at every corner in runs/cpu_time.csv.
+   * - R1
+     - A steady 100 MHz supply-mode oscillation of 20 mV leaves about 1 mV after a
+       linear detrend over a 1 ns window, and a slow common-mode growth reaches only
+       0.55 mV at 20 ns, so the ring row can pass on an oscillating circuit.
+     - major
+     - The kick bench runs on to 200 ns and a row of the project's own judges the
+       mean-removed peak-to-peak over the last 50 ns and its growth.
+     - kick (tail_mv and growth rows).
+   * - R2
+     - In RX at 2.625 V, the off PMOS drain must be clamped at 1.305 V or more, but it
+       is the helper's base while en discharges vb, so either the PMOS sees about
+       1.7 V or the helper conducts heavily into the discharge switch.
+     - major
+     - See the bias notes in design_notes.rst.
+     - idle in RX mode (stage currents, RX supply current, largest lv MOS voltage).
