@@ -5,7 +5,7 @@ all: build/unapa28_seq.vvp
 
 build/unapa28_seq.vvp: rtl/unapa28_seq.sv
 	mkdir -p build
-	$(IVERILOG) -g2012 -o $@ $<
+	$(IVERILOG) -g2012 -Wall -s unapa28_seq_cosim -o $@ $<
 
 loadpull:
 	$(PYTHON) benches/loadpull.py
