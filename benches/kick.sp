@@ -46,7 +46,7 @@ rant ant 0 50
 rlna rxo 0 50
 
 .control
-* lv MOS nets, written by benches/rf_nets.py --update
+* lv MOS nets, written by benches/mos_nets.py --update
 save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
 + v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb) v(xcore.xbias_out.gk)
 + v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1) v(xcore.xosc.sn2)
@@ -63,7 +63,7 @@ save v(ant) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
 tran 1p 200n 0 4p
 set wr_singlescale
 wrdata kick.dat v(ant) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
-* lv MOS nets, written by benches/rf_nets.py --update
+* lv MOS nets, written by benches/mos_nets.py --update
 wrdata kick_mos.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
 + v(vddd) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb)
 + v(xcore.xbias_out.gk) v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1)

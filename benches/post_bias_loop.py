@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import post_idle  # noqa: E402
+import mos_nets  # noqa: E402
 
 LOOPS = ("drv", "out")
 DECK = Path(__file__).resolve().parent / "bias_loop.sp"
@@ -73,7 +73,7 @@ def main(argv):
     try:
         check_breaks(folder / "bias_op.dat")
         margins = {name: phase_margin(*gain) for name, gain in loop_gains(folder / "loop.dat").items()}
-        vmax, device = post_idle.deck_vmax(DECK, folder)
+        vmax, device = mos_nets.mos_vmax_file(folder / "mos_nets.dat", DECK)
     except (measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import rf_nets  # noqa: E402
+import mos_nets  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "kick.sp"
 RING = (19e-9, 20e-9)
@@ -37,7 +37,7 @@ def growth_db(time, wave):
 
 
 def reduce(folder):
-    time, waves = rf_nets.load(folder / "kick.dat", DECK)
+    time, waves = mos_nets.load(folder / "kick.dat", DECK)
     signals = monitored(waves)
     ring = {name: measure.detrended_p2p(time, wave, *RING) for name, wave in signals.items()}
     tail = {name: measure.mean_removed_p2p(time, wave, *TAIL) for name, wave in signals.items()}
@@ -45,7 +45,7 @@ def reduce(folder):
     ring_at = max(ring, key=ring.get)
     tail_at = max(tail, key=tail.get)
     growth_at = max(growth, key=growth.get)
-    mos, _ = rf_nets.mos_vmax_file(folder / "kick_mos.dat", DECK)
+    mos, _ = mos_nets.mos_vmax_file(folder / "kick_mos.dat", DECK)
     notes = [f"  ring largest at {ring_at}, tail at {tail_at}, growth at {growth_at}"]
     figures = {"ring_mv": ring[ring_at] * 1e3, "tail_mv": tail[tail_at] * 1e3,
                "tail_growth_db": growth[growth_at], "mos_vmax_v": mos}

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import rf_nets  # noqa: E402
+import mos_nets  # noqa: E402
 
 F0 = 28e9
 STEP = 1.0e-9
@@ -25,7 +25,7 @@ DECK = Path(__file__).resolve().parent / "power.sp"
 
 
 def load(folder):
-    time, waves = rf_nets.load(folder / "power.dat", DECK)
+    time, waves = mos_nets.load(folder / "power.dat", DECK)
     names = {"env": "v(env)", "ant": "v(ant)", "vcc": "v(vcc)", "i_vcc": "i(vcc)", "ib_drv": "ib_drv",
              "c1_p": "v(xcore.c1_p)", "c1_n": "v(xcore.c1_n)", "b1_p": "v(xcore.b1_p)", "b1_n": "v(xcore.b1_n)",
              "e1_p": "v(xcore.xdrv.ep1)", "e1_n": "v(xcore.xdrv.en1)",
@@ -95,7 +95,7 @@ def reduce(folder):
     ib = np.array([row["ib_drv_ua"] for row in rows])
     figures["drv_ib_min_ua"] = float(np.min(ib))
     figures["drv_ib_max_ua"] = float(np.max(ib))
-    figures["mos_vmax_v"], _ = rf_nets.mos_vmax_file(folder / "power_mos.dat", DECK)
+    figures["mos_vmax_v"], _ = mos_nets.mos_vmax_file(folder / "power_mos.dat", DECK)
     return rows, figures
 
 

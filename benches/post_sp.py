@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import rf_nets  # noqa: E402
+import mos_nets  # noqa: E402
 
 BAND = (24.25e9, 29.5e9)
 SPAN = (1e9, 60e9)
@@ -44,7 +44,7 @@ def network(data_path, z0):
 def mos_vmax(folder, bench):
     """Largest lv MOS terminal voltage at the operating point."""
     deck = Path(__file__).resolve().parent / f"{bench}.sp"
-    return rf_nets.mos_vmax_file(folder / f"{bench}_op.dat", deck)[0]
+    return mos_nets.mos_vmax_file(folder / f"{bench}_op.dat", deck)[0]
 
 
 def reduce_tx(folder):

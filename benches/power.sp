@@ -44,7 +44,7 @@ rant ant 0 50
 rlna rxo 0 50
 
 .control
-* lv MOS nets, written by benches/rf_nets.py --update
+* lv MOS nets, written by benches/mos_nets.py --update
 save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
 + v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb) v(xcore.xbias_out.gk)
 + v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1) v(xcore.xosc.sn2)
@@ -72,7 +72,7 @@ wrdata power.dat v(env) ib_drv v(ant) v(vcc) i(vcc)
 + v(xcore.c1_p) v(xcore.c1_n) v(xcore.b1_p) v(xcore.b1_n) v(xcore.xdrv.ep1) v(xcore.xdrv.en1)
 + v(xcore.c2_p) v(xcore.c2_n) v(xcore.xout.m_p) v(xcore.xout.m_n) v(xcore.b2_p) v(xcore.b2_n)
 + v(xcore.xout.ep1) v(xcore.xout.en1) v(xcore.vcas)
-* lv MOS nets, written by benches/rf_nets.py --update
+* lv MOS nets, written by benches/mos_nets.py --update
 wrdata power_mos.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
 + v(vddd) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb)
 + v(xcore.xbias_out.gk) v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1)

@@ -33,7 +33,7 @@ vrxo rxo 0 dc 0 ac 1 portnum 3 z0 50
 .control
 op
 set wr_singlescale
-* lv MOS nets, written by benches/rf_nets.py --update
+* lv MOS nets, written by benches/mos_nets.py --update
 wrdata sp_rx_op.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
 + v(vddd) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb)
 + v(xcore.xbias_out.gk) v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1)

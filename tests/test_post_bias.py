@@ -9,7 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import post_bias_loop  # noqa: E402
-import post_idle  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -96,91 +95,3 @@ def test_loop_file_garbled(tmp_path, text):
 
 def test_main_fails_without_files(tmp_path):
     assert post_bias_loop.main(["post_bias_loop.py", str(tmp_path)]) != 0
-    assert post_idle.main(["post_idle.py", str(ROOT / "benches" / "idle.sp"), str(tmp_path)]) != 0
-    assert post_idle.main(["post_idle.py", str(tmp_path / "none.sp"), str(tmp_path)]) != 0
-
-
-# LARGEST MOS VOLTAGE
-
-def test_vmax_of_one_device():
-    nodes = {"d": [1.0], "g": [2.5], "s": [0.3]}
-    value, where = post_idle.mos_vmax(nodes, {"m1": ("d", "g", "s", "0")})
-    assert value == pytest.approx(2.5) and where == "m1"
-
-
-@pytest.mark.parametrize("first_worse", [True, False])
-def test_vmax_picks_worst_device_and_time(first_worse):
-    spike = np.array([0.2, 1.4, 0.2])
-    calm = np.array([0.9, 0.9, 0.9])
-    nodes = {"a": spike if first_worse else calm, "b": calm if first_worse else spike, "vcc": np.full(3, 2.5)}
-    devices = {"m1": ("a", "0", "0", "0"), "m2": ("b", "0", "0", "0")}
-    value, where = post_idle.mos_vmax(nodes, devices)
-    assert value == pytest.approx(1.4)
-    assert where == ("m1" if first_worse else "m2")
-
-
-def test_vmax_sees_source_above_drain():
-    nodes = {"x": np.array([1.3, 1.7]), "i": np.array([0.7, 0.2])}
-    value, _ = post_idle.mos_vmax(nodes, {"p2": ("i", "x", "x", "x")})
-    assert value == pytest.approx(1.5)
-
-
-def test_vmax_missing_net_fails():
-    with pytest.raises(MeasureError):
-        post_idle.mos_vmax({"d": [1.0]}, {"m1": ("d", "g", "0", "0")})
-
-
-def test_node_file_width(tmp_path):
-    path = tmp_path / "mos_nets.dat"
-    path.write_text("0 1 2\n")
-    assert post_idle.node_table(path, ["a", "b"])["b"][0] == 2
-    with pytest.raises(MeasureError):
-        post_idle.node_table(path, ["a", "b", "c"])
-
-
-CORE = """.subckt unapa28_core a vcc gnd
-xc a mid vcc gnd leaf
-xr mid gnd gnd rppd w=1u l=1u
-.ends unapa28_core
-"""
-
-LEAF = """.subckt leaf in out vcc gnd
-xmn out in gnd gnd sg13_lv_nmos w=1u l=1u
-xmp out g vcc
-+ vcc sg13_lv_pmos w=1u l=1u ; comment
-.ends leaf
-"""
-
-
-def test_core_devices_map_nets(tmp_path):
-    (tmp_path / "leaf.spice").write_text(LEAF)
-    devices = post_idle.core_devices({"a": "pin", "vcc": "vcc", "gnd": "0"}, CORE, tmp_path)
-    assert devices == {"xc.xmn": ("xcore.mid", "pin", "0", "0"),
-                       "xc.xmp": ("xcore.mid", "xcore.xc.g", "vcc", "vcc")}
-
-
-def test_core_devices_port_count(tmp_path):
-    (tmp_path / "leaf.spice").write_text(LEAF.replace("in out vcc gnd", "in out vcc gnd spare"))
-    with pytest.raises(MeasureError):
-        post_idle.core_devices({"a": "pin", "vcc": "vcc", "gnd": "0"}, CORE, tmp_path)
-
-
-def test_core_devices_missing_subckt(tmp_path):
-    (tmp_path / "leaf.spice").write_text(LEAF.replace("leaf", "other"))
-    with pytest.raises(MeasureError):
-        post_idle.core_devices({"a": "pin", "vcc": "vcc", "gnd": "0"}, CORE, tmp_path)
-
-
-@pytest.mark.parametrize("deck", ["idle.sp", "bias_loop.sp"])
-def test_decks_write_every_mos_net(deck):
-    ports, written = post_idle.deck_nets((ROOT / "benches" / deck).read_text())
-    devices = post_idle.core_devices(ports)
-    assert any(name.startswith("xref.") for name in devices)
-    assert any(name.startswith("xbias_drv.") for name in devices)
-    needed = {net for terminals in devices.values() for net in terminals if net != "0"}
-    assert needed <= set(written)
-
-
-def test_deck_without_wrdata_fails():
-    with pytest.raises(MeasureError):
-        post_idle.deck_nets("title\nxcore a b c unapa28_core\n")

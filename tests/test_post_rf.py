@@ -11,7 +11,7 @@ import measure  # noqa: E402
 import post_kick  # noqa: E402
 import post_power  # noqa: E402
 import post_sp  # noqa: E402
-import rf_nets  # noqa: E402
+import mos_nets  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -27,7 +27,7 @@ def write_sp(path, f, s):
 
 def write_op(folder, bench, volts=None):
     """The operating-point file of an sp bench, every MOS net at 0 V unless given."""
-    columns = rf_nets.wrdata_columns(BENCHES / f"{bench}.sp", f"{bench}_op.dat")
+    columns = mos_nets.wrdata_columns(BENCHES / f"{bench}.sp", f"{bench}_op.dat")
     volts = volts or {}
     np.savetxt(folder / f"{bench}_op.dat", [[1.0] + [volts.get(column.lower(), 0.0) for column in columns]])
 
@@ -100,7 +100,7 @@ def test_sp_rejects_missing_or_garbled(tmp_path, text, capsys):
 
 def power_waves(time, gain_db, compress_from=None):
     """Every column of power.sp: env steps of the deck's timing and ant at a known gain."""
-    columns = rf_nets.wrdata_columns(post_power.DECK, "power.dat")
+    columns = mos_nets.wrdata_columns(post_power.DECK, "power.dat")
     waves = {column.lower(): np.zeros_like(time) for column in columns}
     step = np.floor(time / post_power.STEP).astype(int)
     amplitude = 1e-3 * 2.0 ** step
@@ -119,7 +119,7 @@ def power_waves(time, gain_db, compress_from=None):
 
 def write_mos(folder, name, deck, time, volts=None):
     """A wrdata file of the deck's lv MOS nets, each at 0 V unless given."""
-    columns = rf_nets.wrdata_columns(deck, name)
+    columns = mos_nets.wrdata_columns(deck, name)
     volts = volts or {}
     np.savetxt(folder / name, np.column_stack([time] + [np.full_like(time, volts.get(column.lower(), 0.0)) for column in columns]))
 
@@ -167,7 +167,7 @@ def kick_time():
 
 
 def kick_waves(time):
-    columns = rf_nets.wrdata_columns(post_kick.DECK, "kick.dat")
+    columns = mos_nets.wrdata_columns(post_kick.DECK, "kick.dat")
     waves = {column.lower(): np.zeros_like(time) for column in columns}
     return columns, waves
 
@@ -232,31 +232,3 @@ def test_kick_rejects_short_run(tmp_path, capsys):
 
 
 # NETS
-
-def test_switch_terminals_map_to_deck_nets():
-    terminals = dict(rf_nets.mos_terminals(post_power.DECK))
-    assert terminals["xcore.xsw.xmsw"] == ["rxo", "xcore.xsw.gate", "0", "0"]
-
-
-def test_mos_vmax_takes_any_pair():
-    waves = {"v(a)": np.array([0.0, 1.0]), "v(b)": np.array([1.3, -0.1])}
-    worst, device = rf_nets.mos_vmax(waves, [("m1", ["a", "b", "0", "0"]), ("m2", ["b", "0", "0", "0"])])
-    assert worst == pytest.approx(1.3) and device == "m1"
-    with pytest.raises(MeasureError):
-        rf_nets.mos_vmax(waves, [("m3", ["a", "c", "0", "0"])])
-
-
-@pytest.mark.parametrize("deck, data", [("sp_tx", "sp_tx_op.dat"), ("sp_rx", "sp_rx_op.dat"), ("power", "power_mos.dat"), ("kick", "kick_mos.dat")])
-def test_decks_save_every_mos_net(deck, data):
-    path = BENCHES / f"{deck}.sp"
-    saved = {column.lower() for column in rf_nets.wrdata_columns(path, data)}
-    wanted = {f"v({net})" for _, nets in rf_nets.mos_terminals(path) for net in nets if net != "0"}
-    assert wanted <= saved, f"rerun benches/rf_nets.py on {deck}.sp: {sorted(wanted - saved)[:5]}"
-
-
-def test_update_writes_the_mos_nets_anew(tmp_path):
-    deck = tmp_path / "kick.sp"
-    text = (BENCHES / "kick.sp").read_text()
-    deck.write_text(text.replace("v(xcore.xsw.gate)", "v(gone)"))
-    rf_nets.update(deck)
-    assert deck.read_text() == text

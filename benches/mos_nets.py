@@ -1,11 +1,14 @@
 """Column names of a deck's wrdata files, and the lv MOS terminal nets of the core.
 
-The RF benches save every lv MOS terminal net of unapa28_core, so that their post scripts
-can print the largest terminal-to-terminal voltage. The save and wrdata commands for them
-sit between marker comments in each deck, and `python3 benches/rf_nets.py --update DECK...`
-writes them anew from the present cells. The post scripts refuse data that lacks a net.
+Every bench of unapa28_core saves each lv MOS terminal net of the core, so that its post
+script can print the largest terminal-to-terminal voltage. The save and wrdata commands
+for them sit between marker comments in each deck, and
+`python3 benches/mos_nets.py --update DECK...` writes them anew from the present cells.
+`python3 benches/mos_nets.py --vmax DECK FILE` prints the figure from a run folder's file.
+A net missing from the data fails.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -89,8 +92,10 @@ def mos_terminals(deck, core="unapa28_core", root=ROOT):
             continue
         inner = _subckts(path)
         if cell not in inner:
-            continue
+            raise measure.MeasureError(f"{path.name} has no .subckt {cell}")
         cell_ports, devices = inner[cell]
+        if len(cell_ports) != len(nodes):
+            raise measure.MeasureError(f"{name}: {len(nodes)} nets for the {len(cell_ports)} ports of {cell}")
         local = dict(zip(cell_ports, nodes))
         for device in devices:
             if MOS.match(device[-1]):
@@ -110,7 +115,7 @@ def mos_vmax(waves, terminals):
             elif f"v({net})" in waves:
                 values.append(waves[f"v({net})"])
             else:
-                raise measure.MeasureError(f"the data lacks v({net}) of {device}; rerun benches/rf_nets.py on the deck")
+                raise measure.MeasureError(f"the data lacks v({net}) of {device}; rerun benches/mos_nets.py --update on the deck")
         for i in range(4):
             for j in range(i + 1, 4):
                 peak = float(np.max(np.abs(np.asarray(values[i]) - np.asarray(values[j]))))
@@ -119,7 +124,7 @@ def mos_vmax(waves, terminals):
     return worst, where
 
 
-BEGIN = "* lv MOS nets, written by benches/rf_nets.py --update"
+BEGIN = "* lv MOS nets, written by benches/mos_nets.py --update"
 END = "* end of lv MOS nets"
 
 
@@ -153,9 +158,24 @@ def mos_vmax_file(data_path, deck):
     return mos_vmax(waves, mos_terminals(deck))
 
 
+def main(argv):
+    if len(argv) >= 3 and argv[1] == "--update":
+        for name in argv[2:]:
+            update(Path(name))
+        return 0
+    if len(argv) == 4 and argv[1] == "--vmax":
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        try:
+            value, device = mos_vmax_file(folder / argv[3], Path(argv[2]))
+        except (measure.MeasureError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"mos_vmax_v = {value:.6g}")
+        print(f"worst lv MOS: {device}", file=sys.stderr)
+        return 0
+    print("usage: python3 benches/mos_nets.py --update DECK... | --vmax DECK FILE", file=sys.stderr)
+    return 2
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 3 or sys.argv[1] != "--update":
-        print("usage: python3 benches/rf_nets.py --update DECK...", file=sys.stderr)
-        sys.exit(2)
-    for name in sys.argv[2:]:
-        update(Path(name))
+    sys.exit(main(sys.argv))
