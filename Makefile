@@ -16,6 +16,7 @@ test: all
 # Every configuration in signoff/ but the locked limits files
 check: test
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
+	$(PYTHON) benches/cpu_time.py build/signoff/unapa28
 
 clean:
 	rm -rf build

@@ -204,3 +204,26 @@ def transducer_gain_db(t, v_out, v_source, f0, t_start, t_stop, r_load, r_source
     delivered = abs(out) ** 2 / (2 * r_load)
     available = abs(source) ** 2 / (8 * r_source)
     return 10 * math.log10(delivered / available)
+
+
+# POST SCRIPTS
+
+def run_post(reduce, argv, usage):
+    """Main of a post script: reduce(folder) gives note lines and figures, which are
+    printed as "name = value"; a MeasureError prints nothing and exits 1."""
+    import os
+    import sys
+
+    if len(argv) > 2:
+        print(usage, file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        notes, figures = reduce(folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(notes))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

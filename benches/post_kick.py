@@ -4,7 +4,6 @@ Usage: python3 benches/post_kick.py [RUN_FOLDER]
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -53,19 +52,7 @@ def reduce(folder):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        notes, figures = reduce(folder)
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(notes))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.run_post(reduce, argv, __doc__.strip().splitlines()[-1])
 
 
 if __name__ == "__main__":

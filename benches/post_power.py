@@ -4,7 +4,6 @@ Usage: python3 benches/post_power.py [RUN_FOLDER]
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -100,20 +99,12 @@ def reduce(folder):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
+    def reduce_with_steps(folder):
         rows, figures = reduce(folder)
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for row in rows:
-        print("  step " + " ".join(f"{key} {value:.3f}" for key, value in row.items()))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        notes = ["  step " + " ".join(f"{key} {value:.3f}" for key, value in row.items()) for row in rows]
+        return notes, figures
+
+    return measure.run_post(reduce_with_steps, argv, __doc__.strip().splitlines()[-1])
 
 
 if __name__ == "__main__":

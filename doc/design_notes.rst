@@ -70,3 +70,79 @@ Gain deviation between drive steps
    the limit, so output between the last such step and 3 dBm went unseen. It now
    interpolates the gain at the limit from the two steps around it. The power deck
    keeps 1.5 dB drive steps as well.
+
+Self-test
+---------
+
+Comparator outputs crossing supply domains
+   The first output path of wincmp had wrong signs, and no lv MOS may sit between the
+   vcc and vddd domains once off-state current and the 1.32 V rule are both held. Fix:
+   a PMOS high-side switch feeds the first stage, followers and Vbe-referred dividers
+   take the levels down, and an HBT pair with its collectors on vddd hands over to the
+   CMOS stage. When off, three junctions in series between isense and vddd keep the
+   leakage in the nA range.
+
+Comparator systematic error
+   The first CMOS stage sat in triode (its source about 27 mV below its drains), which
+   gave about 1% of systematic trip error, and a five-transistor OTA after it could not
+   pull its output below 0.57 V. Fix: a long, narrow NMOS pair with wide PMOS diode
+   loads, a symmetric mirrored OTA and a 20 kohm first-stage load. The comparator's own
+   error is now about 0.1% at every corner (nominal devices, scratch runs).
+
+High-side switch gate drive
+   A 0.5/2 um PMOS diode gave 1.29 V of gate drive, close to the 1.32 V rule, and a
+   2/0.5 um device dropped 0.2 V on the switched rail. A 2/1 um device is used.
+
+Enable-edge overshoot at ff_cold
+   The floating source node of a comparator pair reached 1.46 V and the middle node of
+   a NOR stack 1.39 V on the enable edge. Fix: 100 fF of MIM on that node, the NOR
+   replaced by a weak pull-down and a buffer, and 20 fF on enb and the comparator
+   outputs. A kick of a few tens of ps above vddd = 1.32 V remains on enb (1.339 V),
+   out (1.335 V) and lo (1.325 V), as on any CMOS gate driven by a fast edge.
+
+st_osc bias pin too low at ss_cold
+   A PMOS diode on i_osc left the pin at 0.56 V at ss_cold, which saturated the npn sink
+   in iref_dist. The diode is replaced by a PMOS regulated through a follower, which
+   holds the pin at 0.86 V or more.
+
+Double clock edges through the input bridge
+   An adc_bridge with in_low below in_high passes through X, and Icarus counts 0 to X to
+   1 as two rising edges, so the phases ran at half length. The bridge now has a single
+   threshold at half of vddd.
+
+ngspice use-after-free between analyses
+   A second analysis in one control block read freed memory (seen under valgrind),
+   which gave random aborts and a 2.5% error in the output-stage sweep of the trip
+   deck. The trip deck resets before each analysis and quits before the end of its
+   control block. The top deck runs a single transient, paused and resumed, partly for
+   this reason.
+
+Sequencer image loaded twice
+   A reset in the top deck recreated the d_cosim instance, and Icarus refused to run the
+   same image a second time ("This VVP simulation has already run and can not be
+   reused"). The top deck therefore runs one transient: it pauses once done is high,
+   reads the word, alters the tester's DC sources to leave test and set TX, starts the
+   28 GHz source and resumes.
+
+No operating point with every block off
+   With wincmp, st_osc and both stages off at full supply, the operating point failed
+   at tt or ss_hot depending on gmin. The osc deck ramps the supplies and iref from
+   zero, and the reference source carries 100 Mohm of output resistance.
+
+Trip error budget
+   One seeded run at tt (seed 1) splits the error at each flip as follows. Over the 20
+   seeds the comparator error has a sigma of 1.3 to 1.4% and the replica-ratio error
+   1.3 to 1.7%.
+
+   ==============  =============  ================  ===========
+   Stage, edge     Replica ratio  Comparator        Stage error
+   ==============  =============  ================  ===========
+   driver, low     -2.41%         +1.01%            +3.50%
+   driver, high    -2.65%         +0.86%            +3.61%
+   output, low     +5.62%         +1.00%            -4.38%
+   output, high    +5.52%         +0.86%            -4.42%
+   ==============  =============  ================  ===========
+
+   With nominal devices the replica ratio is already off by -2.5 to -3.0% on the driver
+   and +4.5 to +4.9% on the output stage. These systematic parts are not explained yet
+   and take half of the 10% row.

@@ -86,13 +86,19 @@ row would fail and *major* where a row could pass on a faulty circuit.
        linear detrend over a 1 ns window, and a slow common-mode growth reaches only
        0.55 mV at 20 ns, so the ring row can pass on an oscillating circuit.
      - major
-     - The kick bench runs on to 200 ns and a row of the project's own judges the
-       mean-removed peak-to-peak over the last 50 ns and its growth.
-     - kick (tail_mv and growth rows).
+     - The kick bench runs on to 200 ns, and two rows of the project's own judge the
+       mean-removed peak-to-peak over the last 50 ns (ring_tail, at most 1 mV) and
+       its growth from one 25 ns window to the next (ring_growth, at most 1 dB).
+     - kick at every corner (ring_tail and ring_growth).
    * - R2
      - In RX at 2.625 V, the off PMOS drain must be clamped at 1.305 V or more, but it
        is the helper's base while en discharges vb, so either the PMOS sees about
        1.7 V or the helper conducts heavily into the discharge switch.
      - major
-     - See the bias notes in design_notes.rst.
-     - idle in RX mode (stage currents, RX supply current, largest lv MOS voltage).
+     - Run on one pa_bias at ff_cold, the case showed as a latch rather than as the
+       1.7 V: the helper's reversed base current charged the floating iin and held
+       the stage half on. An en-driven npn clamp now holds iin at one VBE when off,
+       and an isolating PMOS with its gate at vcc/2 sits between the mirror and iin.
+       Grounding iin would leave the isolating PMOS a 15 mV window (by analysis).
+     - idle in RX mode (each stage, the RX supply current of 0.53 mA at tt, the
+       largest lv MOS voltage).
