@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and
-were given only the requirements and the plan. They worked concrete cases by hand from
-the kit's model cards and found eight faults (D1 to D8). A second reading of the plan
-added two cases (R1, R2). Each row gives the failing case, its severity, the fix that
-is now in the design and the run that covers it. Severity is *blocking* where a binding
-row would fail and *major* where a row could pass on a faulty circuit.
+The plan was worked through before any design work, with only the requirements and the
+plan at hand, by hand calculation from the kit's model cards. That showed eight faults
+(D1 to D8), and a second reading of the plan added two cases (R1, R2). Each row gives the
+failing case, its severity, the fix that is now in the design and the run that covers
+it. Severity is *blocking* where a binding row would fail and *major* where a row could
+pass on a faulty circuit. The results of those runs are in the README.
 
 .. list-table::
    :header-rows: 1
