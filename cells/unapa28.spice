@@ -1,4 +1,3 @@
-* unapa28 whole IP
 .include "../passives/xfmr_in.spice"
 .include "../passives/xfmr_is.spice"
 .include "../passives/balun_out.spice"
