@@ -146,3 +146,30 @@ Trip error budget
    With nominal devices the replica ratio is already off by -2.5 to -3.0% on the driver
    and +4.5 to +4.9% on the output stage. These systematic parts are not explained yet
    and take half of the 10% row.
+
+AM-AM at ss_hot
+   The first full run gave 0.523 dB of gain deviation at ss_hot against the 0.5 dB row
+   (0.19 to 0.29 dB elsewhere). The gain only compresses. At 3 dBm out the driver's
+   voltage gain drops 0.36 dB and the output stage's 0.25 dB at ss_hot, against 0.27 and
+   0.12 dB at tt. vb_drv, vb_out and vcas move less than 2 mV up to 3.6 dBm out, so the
+   bias loops are not the cause, and forcing vcas to 1.56 V or 1.68 V (0.526 and
+   0.497 dB) showed that the output CE headroom is not either. Three attempts were run
+   with the power bench at ss_hot:
+
+   1. More RF emitter degeneration in the driver (the rsil in series with each emitter
+      bypass from 31 to 45 ohm): 0.520 dB, Psat 10.01 dBm, gain down 0.7 dB. The
+      driver's compression did not move, so it is not set by its emitter feedback. Not
+      kept.
+   2. le_line from 130 to 170 pH (series R 1.525 to 1.994 ohm, wL/Q): 0.427 dB at
+      ss_hot, 0.231 dB at tt. It costs about 0.5 dB of Psat and 1.5 to 2 dB of S21 at
+      every corner, and the driver's peak Vcb at the top drive step rises from 3.58 to
+      3.85 V at ff_cold.
+   3. le_line at 150 pH: 0.463 dB at ss_hot, but the power runs at tt and ss_cold
+      stopped with "timestep too small" on the output stage at 16 and 21 ns, so the
+      value was rejected.
+
+   le_line is now 170 pH. The full run with it meets every built row at every corner
+   (amam 0.427 dB at ss_hot, trip 9.09% at ff_cold), and the README's table is from
+   that run. The load-pull at tt still picks 130 pH, because it judges AM-AM at the
+   typical corner alone, and the driver's peak Vcb at the top drive step now exceeds
+   the 3.8 V BVcbo minimum at ff_cold. Both stand in signoff/pending.
