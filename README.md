@@ -32,9 +32,14 @@ rfin_n  |         |--|  CE, Cn |--|         |--|cascode, Cn|--|           |  |
 
 The transformers, the balun, the quarter-wave inductor and the emitter-degeneration line
 (le_line) are lumped models with Q = 15 at 28 GHz, and stay outside the drawn core. The
-degeneration line is sized by load-pull so that the output stage's AM-AM contour covers
-the load that the output match presents from 24 to 30 GHz, after 'High-linearity wideband
-power amplifier for millimetre-wave 5G base stations', section 2.
+degeneration line is sized so that the output stage's AM-AM contour covers the load that
+the output match presents from 24 to 30 GHz, after 'High-linearity wideband power
+amplifier for millimetre-wave 5G base stations', section 2. The load-pull at tt
+(doc/plots/loadpull.png, runs/loadpull.csv) puts the 0.4 dB contour over that load with
+130 pH. The slow corner needs more, so le_line is 170 pH, from the AM-AM of the whole
+chain at ss_hot (doc/design_notes.rst).
+
+![Load-pull at 28 GHz and tt](doc/plots/loadpull.png)
 
 ## Pins
 
@@ -60,52 +65,55 @@ power amplifier for millimetre-wave 5G base stations', section 2.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and comes from one
-full run, `signoff run signoff/unapa28.toml` on commit RUN_COMMIT, on 8 cores in 9 minutes.
-The worst corner is taken over tt, ss_hot, ss_cold and ff_cold; trip is the worst of 20
-seeded mismatch samples at each corner. ring_tail and ring_growth are rows of the
-project's own on the kick bench.
+full run, `signoff run signoff/unapa28.toml` on commit 2de5399, on 8 cores in 8.5
+minutes. The worst corner is taken over tt, ss_hot, ss_cold and ff_cold, and trip is
+the worst of 20 seeded mismatch samples at each corner. ring_tail and ring_growth are
+rows of the project's own on the kick bench.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| s21 | ≥ 11 dB | 26.5 | 21.9 (ss_hot) | met |
-| k_tx | ≥ 1  | 32.3 | 13.2 (ff_cold) | met |
+| s21 | ≥ 11 dB | 24.8 | 20.3 (ss_hot) | met |
+| k_tx | ≥ 1  | 28.9 | 7.395 (ff_cold) | met |
 | delta_tx | ≤ 1  | 0.807 | 0.809 (ff_cold) | met |
 | k_rx | ≥ 1  | 1.007 | 1.006 (ff_cold) | met |
 | delta_rx | ≤ 1  | 0.876 | 0.881 (ff_cold) | met |
 | rx_loss | ≤ 3 dB | 1.645 | 2.189 (ss_hot) | met |
-| psat | ≥ 8 dBm | 12.4 | 10.1 (ss_hot) | met |
-| amam | ≤ 0.5 dB | 0.290 | 0.523 (ss_hot) | **not met** |
-| ring | ≤ 1 mV | 0.000147 | 0.000189 (ss_hot) | met |
-| pae | ≥ 12 % | 18.8 | tt only | stretch, met |
-| fom | reported | 82.3 | tt only | stretch, met |
-| pdc | ≤ 105 mW | 57.3 | tt only | met |
-| trip | ≤ 10 % | 8.169 | 8.335 (ss_hot) | met |
-| function_tt | ≥ 11 dB | 27.6 | tt only | met |
-| function | ≥ 11 dB | 27.6 | 22.4 (ss_hot) | met |
+| psat | ≥ 8 dBm | 11.9 | 9.674 (ss_hot) | met |
+| amam | ≤ 0.5 dB | 0.231 | 0.427 (ss_hot) | met |
+| ring | ≤ 1 mV | 0.000145 | 0.000186 (ss_hot) | met |
+| pae | ≥ 12 % | 16.5 | tt only | stretch, met |
+| fom | reported | 79.7 | tt only | stretch, met |
+| pdc | ≤ 105 mW | 56.9 | tt only | met |
+| trip | ≤ 10 % | 8.699 | 9.091 (ff_cold) | met |
+| function_tt | ≥ 11 dB | 25.8 | tt only | met |
+| function | ≥ 11 dB | 25.8 | 21.0 (ss_hot) | met |
 | selftest | ≤ 0  | 0 | 0 (tt) | met |
 | bias_loop | ≥ 45 deg | 74.8 | 73.2 (ss_hot) | met |
 | osc_start | ≤ 200 ns | 27.5 | 34.6 (ss_cold) | met |
-| ring_tail | ≤ 1 mV | 0.00346 | 0.0049 (ss_hot) | met |
+| ring_tail | ≤ 1 mV | 0.0034 | 0.00483 (ss_hot) | met |
 | ring_growth | ≤ 1 dB | 0 | 0 (tt) | met |
 
 The model, the sequencer's own testbench and its trip through the flow are not built
 yet, so model_gain, evm, seq_bench, seq_reset, flow_slow, flow_fast and flow_drc stand
-open in signoff/pending together with the amam row at ss_hot.
+open in signoff/pending.
 
 Other figures of the same run, which no row holds:
 
 | Figure | tt | Worst corner | Rule |
 |---|---|---|---|
-| Small-signal gain at 28 GHz (power) | 28.2 dB | 23.2 dB (ss_hot) | |
-| Driver peak Vce, Vcb at full drive (power) | 3.89 V, 3.37 V | 4.13 V, 3.58 V (ff_cold) | Vcb below BVcbo of 3.8 V |
-| Cascode peak Vcb at full drive (power) | 3.44 V | **4.56 V** (ff_cold) | below BVcbo of 3.8 V |
-| Driver base current (power) | -86.7 uA | -103 uA (ff_cold) | flows out of the base |
-| Largest lv MOS terminal voltage (power) | 1.237 V | **1.358 V** (ff_cold) | 1.32 V |
-| Stage currents in RX (idle) | below 1.1e-5% of Iq | tt only | below 1% |
+| S21 at 28 GHz (sp_tx) | 25.5 dB | 21.9 dB (ss_hot) | |
+| 28 GHz gain at -39 dBm available (top) | 25.8 dB | 21.0 dB (ss_hot) | |
+| Driver peak Vce, Vcb at the top drive step (power) | 4.09 V, 3.59 V | 4.40 V, **3.85 V** (ff_cold) | Vcb below BVcbo of 3.8 V |
+| Cascode peak Vcb at the top drive step (power) | 3.54 V | **4.67 V** (ff_cold) | below BVcbo of 3.8 V |
+| Driver base current, most negative (power) | -91.7 uA | -111 uA (ff_cold) | flows out of the base |
+| Largest lv MOS terminal voltage (power) | 1.236 V | **1.357 V** (ff_cold) | 1.32 V |
+| Stage currents in RX (idle) | below 1.1e-5 % of Iq | tt only | below 1% |
 | RX supply current (idle) | 0.53 mA | tt only | |
+| Self-test time, start to done (top) | 1.27 us | 1.51 us (ss_cold) | |
 
-The two rule breaks in bold stand in signoff/pending. The run time of every bench at
-every corner is in runs/cpu_time.csv.
+The rule breaks in bold stand in signoff/pending. At 28 GHz and tt the top bench's
+transient reads 0.3 dB more gain than sp_tx, a difference we have not traced yet. The
+run time of every bench at every corner is in runs/cpu_time.csv.
 
 ## Running it
 
