@@ -98,9 +98,10 @@ def test_replica_and_comparator_split(tmp_path, monkeypatch, capsys):
     assert found["out_lo_cmp_err_pct"] == pytest.approx(3.02, abs=0.01)
 
 
-def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name", ["trip_out_hi.txt", "trip_drv_lo_replica.txt"])
+def test_missing_file_fails(tmp_path, monkeypatch, capsys, name):
     write_all(tmp_path, {key: 0.0 for key in post_trip.EDGES})
-    (tmp_path / "trip_out_hi.txt").unlink()
+    (tmp_path / name).unlink()
     code, out = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0
     assert "err_pct" not in out.out
@@ -124,13 +125,6 @@ def test_flat_output_fails(tmp_path):
     with pytest.raises(MeasureError):
         post_trip.flip(path)
 
-
-def test_missing_replica_fails(tmp_path, monkeypatch, capsys):
-    write_all(tmp_path, {key: 0.0 for key in post_trip.EDGES})
-    (tmp_path / "trip_drv_lo_replica.txt").unlink()
-    code, out = run_main(tmp_path, monkeypatch, capsys)
-    assert code != 0
-    assert "err_pct" not in out.out
 
 
 def test_replica_of_two_points_fails(tmp_path):
