@@ -1,6 +1,8 @@
 """Reductions shared by the post scripts: S-parameters, Fourier power, gain and ringing."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -211,9 +213,6 @@ def transducer_gain_db(t, v_out, v_source, f0, t_start, t_stop, r_load, r_source
 def run_post(reduce, argv, usage):
     """Main of a post script: reduce(folder) gives note lines and figures, which are
     printed as "name = value"; a MeasureError prints nothing and exits 1."""
-    import os
-    import sys
-
     if len(argv) > 2:
         print(usage, file=sys.stderr)
         return 2
@@ -223,7 +222,8 @@ def run_post(reduce, argv, usage):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(notes))
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

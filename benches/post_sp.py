@@ -3,7 +3,6 @@
 Usage: python3 benches/post_sp.py tx|rx [RUN_FOLDER]
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -69,15 +68,8 @@ def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ("tx", "rx"):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = (reduce_tx if argv[1] == "tx" else reduce_rx)(folder)
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    reduce = reduce_tx if argv[1] == "tx" else reduce_rx
+    return measure.run_post(lambda folder: ([], reduce(folder)), [argv[0]] + argv[2:], __doc__.strip().splitlines()[-1])
 
 
 if __name__ == "__main__":

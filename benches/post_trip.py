@@ -1,12 +1,12 @@
 """Trip points of the window comparator from the fine sweeps that benches/trip.sp writes."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from measure import MeasureError, crossing, read_wrdata  # noqa: E402
 
 # Stage and replica current at each window edge (A): 0.75 and 1.25 of nominal.
@@ -58,25 +58,23 @@ def trip_errors(folder):
     return found
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        found = trip_errors(folder)
-    except MeasureError as error:
-        print(f"post_trip: {error}", file=sys.stderr)
-        return 1
+def figures(folder):
+    found = trip_errors(folder)
+    printed = {}
     for (stage, edge), (stage_at, replica_at, stage_err, comparator_err) in found.items():
         units = 12 if stage == "drv" else 24
-        ratio_err = 100 * (replica_at / stage_at * units / 4 - 1)
-        print(f"{stage}_{edge}_stage_ma = {1e3 * stage_at:.5f}")
-        print(f"{stage}_{edge}_replica_ma = {1e3 * replica_at:.5f}")
-        print(f"{stage}_{edge}_ratio_err_pct = {ratio_err:.4f}")
-        print(f"{stage}_{edge}_cmp_err_pct = {comparator_err:.4f}")
-        print(f"{stage}_{edge}_err_pct = {stage_err:.4f}")
-    worst = max(abs(values[2]) for values in found.values())
-    print(f"err_pct = {worst:.4f}")
-    return 0
+        printed[f"{stage}_{edge}_stage_ma"] = 1e3 * stage_at
+        printed[f"{stage}_{edge}_replica_ma"] = 1e3 * replica_at
+        printed[f"{stage}_{edge}_ratio_err_pct"] = 100 * (replica_at / stage_at * units / 4 - 1)
+        printed[f"{stage}_{edge}_cmp_err_pct"] = comparator_err
+        printed[f"{stage}_{edge}_err_pct"] = stage_err
+    printed["err_pct"] = max(abs(values[2]) for values in found.values())
+    return [], printed
+
+
+def main(argv=("post_trip.py",)):
+    return measure.run_post(figures, list(argv), "usage: python3 benches/post_trip.py [RUN_FOLDER]")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -11,7 +11,8 @@ rref vcc iref 100meg
 * TESTER PINS
 * Each pin is driven from 50 ohm into 1 pF, about 110 ps from 10 to 90%. test_en rises
 * at 50 ns and st_start at 300 ns. Once the self-test is done the run pauses, test_en is
-* dropped and tx_en raised by altering the DC sources in series, and the run resumes.
+* dropped through the DC source in series with its PWL, tx_en is raised through its own
+* DC source, and the run resumes.
 vtest p_test 0 pwl(0 0 50n 0 50.1n {vddd})
 vtestoff p_test_off p_test dc 0
 vstart p_start 0 pwl(0 0 300n 0 300.1n {vddd})

@@ -70,29 +70,19 @@ module unapa28_seq #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase     <= IDLE;
-      count     <= '0;
-      off_ok    <= 1'b0;
-      drv_lo_ok <= 1'b0;
-      drv_hi_ok <= 1'b0;
-      out_lo_ok <= 1'b0;
-      out_hi_ok <= 1'b0;
-      done      <= 1'b0;
-      drv_on    <= 1'b0;
-      out_on    <= 1'b0;
+      phase  <= IDLE;
+      count  <= '0;
+      {off_ok, drv_lo_ok, drv_hi_ok, out_lo_ok, out_hi_ok, done} <= '0;
+      drv_on <= 1'b0;
+      out_on <= 1'b0;
     end else begin
       count <= sample ? '0 : count + 1'b1;
       case (phase)
         IDLE, DONE:
         if (start_rise) begin
-          phase     <= BOTH_OFF;
-          count     <= '0;
-          off_ok    <= 1'b0;
-          drv_lo_ok <= 1'b0;
-          drv_hi_ok <= 1'b0;
-          out_lo_ok <= 1'b0;
-          out_hi_ok <= 1'b0;
-          done      <= 1'b0;
+          phase <= BOTH_OFF;
+          count <= '0;
+          {off_ok, drv_lo_ok, drv_hi_ok, out_lo_ok, out_hi_ok, done} <= '0;
         end else count <= '0;
         BOTH_OFF:
         if (sample) begin
