@@ -82,15 +82,17 @@ def loss_max_db(network, f_lo, f_hi):
 
 
 def stability(network, f_lo, f_hi):
-    """Lowest Rollett K and highest |delta| in the band."""
+    """Lowest Rollett K and highest |delta| in the band.
+
+    K is scikit-rf's Network.stability, which takes a unilateral point (S12 S21 = 0) as
+    infinite K, so stable.
+    """
     inside = _band(network, f_lo, f_hi)
+    if network.nports != 2:
+        raise MeasureError(f"stability needs a two-port, not {network.nports} ports")
     s = network.s[inside]
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    # a unilateral point has K at infinity, which is stable
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
-    k = np.where(np.abs(s12 * s21) == 0, np.inf, k)
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    k = network.stability[inside]
     return float(np.min(k)), float(np.max(np.abs(delta)))
 
 

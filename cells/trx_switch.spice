@@ -10,6 +10,9 @@ xcrx rx gnd cap_cmim w=2.42u l=2.42u m=1
 * 46 fingers of 5 um, with the gate behind 10 kohm so that Cgs floats when off
 xmsw rx gate gnd gnd sg13_lv_nmos w=230u l=0.13u ng=46 as=45.2p ad=43.7p ps=258.1u pd=247.5u
 xrg sw_on gate gnd rppd w=0.5u l=20u b=0 m=1
+* The gate sits at 0.93 of sw_on. In TX the drain swings about 70 mV below ground at
+* full power, and a gate at the full 1.32 V would then put 1.36 V across gate and drain.
+xrgd gate gnd gnd rppd w=0.5u l=25.7u b=9 m=1  ; 133 kohm
 
 * WIRE LOADS
 xwant ant gnd cparasitic c=4f

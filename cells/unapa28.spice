@@ -3,6 +3,7 @@
 .include "../passives/balun_out.spice"
 .include "../passives/lambda4.spice"
 .include "../passives/le_line.spice"
+.include "../passives/ct_feed.spice"
 
 * ANALOG CORE
 * The two centre-tap supplies are pins of their own so that the kick bench can feed
@@ -19,14 +20,21 @@ xdrv b1_p b1_n c1_p c1_n vb_drv isense gnd pa_driver
 xis c1_p c1_n vcc_drv b2_p b2_n vb_out gnd xfmr_is
 xout b2_p b2_n e2_p e2_n c2_p c2_n vb_out vcas isense gnd pa_output
 xle e2_p e2_n gnd le_line
-xbal c2_p c2_n vcc_out ant gnd balun_out
+xbal c2_p c2_n ct_out ant gnd balun_out
 xsw ant rxo sw_on gnd trx_switch
 xl4 ant rxo lambda4
 
-* cascode base divider
-xrcas1 vcc vcas gnd rppd w=1u l=14u b=0 m=1
-xrcas2 vcas gnd gnd rppd w=1u l=25u b=0 m=1
-xccas vcas gnd cap_cmim w=20u l=20u m=1
+* second-harmonic trap
+* Even harmonics are common mode at the collectors and flow in the balun centre tap. The
+* tap is fed through a choke and returned through 63 fF, which series-resonates with the
+* halves' common-mode inductance at 56 GHz. 200 ohm across the choke damps its parallel
+* resonance near 20 GHz.
+xct ct_out vcc_out ct_feed
+xcct ct_out gnd cap_cmim w=6.4u l=6.4u m=1
+xrct2 ct_out vcc_out gnd rppd w=1u l=0.5u b=0 m=1
+
+* cascode base bias
+xcas vcas vcc gnd cas_bias
 
 * bias and reference
 xref iref en_drv en_out i_drv i_out i_win i_osc vcc gnd iref_dist

@@ -198,3 +198,12 @@ def test_transducer_gain_known_answer():
     # swapped: 0.2 V into 50 ohm is 0.4 mW against 0.3125 mW available
     swapped = measure.transducer_gain_db(t, source, out, f0, 0.5e-9, 2e-9, 50, 100)
     assert swapped == pytest.approx(10 * math.log10(0.4 / 0.3125), abs=0.01)
+
+
+def test_rollett_refuses_three_ports():
+    import skrf
+
+    net = skrf.Network(frequency=skrf.Frequency.from_f(np.array([1, 2]), unit="GHz"),
+                       s=np.zeros((2, 3, 3), complex), z0=50)
+    with pytest.raises(MeasureError):
+        measure.stability(net, 1e9, 2e9)

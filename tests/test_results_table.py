@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import results_table  # noqa: E402
+from results_table import ResultsError  # noqa: E402
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_worst_of_a_min_row_in_both_orders(tmp_path):
+    row = {"name": "s21", "min": 11}
+    for lines in (["s21,tt,24.8,dB,schematic", "s21,ss_hot,20.3,dB,extracted"],
+                  ["s21,ss_hot,20.3,dB,extracted", "s21,tt,24.8,dB,schematic"]):
+        values = results_table.read_values(write_values(tmp_path / "values.csv", lines))
+        chosen, typical = results_table.worst(row, values["s21"])
+        assert chosen == ("ss_hot", 20.3, "extracted")
+        assert typical[1] == 24.8
+
+
+def test_worst_of_a_max_row_takes_the_largest_sample(tmp_path):
+    row = {"name": "trip", "max": 10}
+    lines = ["trip,tt_sample_1,8.7,%,schematic", "trip,ff_cold_sample_2,9.1,%,schematic",
+             "trip,ff_cold_sample_1,3.0,%,schematic"]
+    values = results_table.read_values(write_values(tmp_path / "values.csv", lines))
+    chosen, typical = results_table.worst(row, values["trip"])
+    assert chosen[:2] == ("ff_cold", 9.1)
+    assert typical[1] == 8.7
+
+
+def test_status_against_each_bound():
+    assert results_table.status({"min": 8}, 9.7) == "met"
+    assert results_table.status({"min": 8}, 7.9) == "not met"
+    assert results_table.status({"max": 0.5}, 0.6) == "not met"
+    assert results_table.status({"min": 12, "stretch": True}, 16.5) == "stretch, met"
+
+
+def test_missing_and_garbled_values_fail(tmp_path):
+    with pytest.raises(ResultsError):
+        results_table.read_values(tmp_path / "none.csv")
+    with pytest.raises(ResultsError):
+        results_table.read_values(write_values(tmp_path / "bad.csv", ["s21,tt,n/a,dB,schematic"]))
+    with pytest.raises(ResultsError):
+        results_table.read_values(write_values(tmp_path / "corner.csv", ["s21,nokit,1,dB,schematic"]))
+    (tmp_path / "other.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(ResultsError):
+        results_table.read_values(tmp_path / "other.csv")
+
+
+def test_rewrite_replaces_only_the_marked_part(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n")
+    results_table.rewrite(readme, ["| a |"], "source")
+    assert readme.read_text() == f"head\n{results_table.BEGIN}\nsource\n\n| a |\n{results_table.END}\ntail\n"
+    readme.write_text("no markers\n")
+    with pytest.raises(ResultsError):
+        results_table.rewrite(readme, ["| a |"], "source")
