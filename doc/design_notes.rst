@@ -173,3 +173,38 @@ AM-AM at ss_hot
    that run. The load-pull at tt still picks 130 pH, because it judges AM-AM at the
    typical corner alone, and the driver's peak Vcb at the top drive step now exceeds
    the 3.8 V BVcbo minimum at ff_cold. Both stand in signoff/pending.
+
+Corners closed on the schematic
+-------------------------------
+
+vcas moved under drive
+   The cascode bases sat on a 3.6 k over 6.5 k rppd divider. In a CW hold at +2 dBm
+   available, vcas rose 113 mV at ff_cold (base current flowing out under avalanche)
+   and fell 100 mV at ss_hot, and was still falling after 20 ns (12 to 21 ns CW hold
+   decks run with ``signoff sim`` at ff_cold and ss_hot, not kept). Fix: cas_bias, a
+   stack of two diode levels of four npn13G2 units each, fed with 2 mA through 400 ohm
+   from vcc and decoupled by 2.4 pF. Its output resistance is about 26 ohm, and it
+   sinks and sources alike with every Vcb at zero and no loop to compensate. In the
+   same hold vcas moved 14 mV at ss_hot and 5 mV at ff_cold. It sits at 1.69 V at tt,
+   1.60 V at ss_hot and 1.79 V at both cold corners, and costs 5 mW.
+
+Second harmonic at the output collectors
+   A stiff vcas alone would have raised the cascode's peak Vcb at ff_cold to about
+   4.3 V, because the collector peak was 6.0 V from a 2.625 V supply. A Fourier split
+   of the collectors in the hold showed 1.22 V of common-mode second harmonic against
+   2.13 V of differential fundamental. Even harmonics flow in the balun centre tap,
+   and with the tap on vcc the halves' common-mode inductance (about 296 pH each)
+   and the collector capacitance left them some 140 ohm at 56 GHz. Fix: the tap is
+   fed through a 1 nH choke (ct_feed) and returned to ground through 63 fF, which
+   series-resonates with the halves at 56 GHz. 200 ohm across the choke damps the
+   parallel resonance near 20 GHz. The differential path does not pass the tap, so
+   S21, K and RX loss did not move (sp_tx and sp_rx at tt, ss_hot and ff_cold). In
+   the CW hold with cas_bias, the common-mode second harmonic fell to 0.39 V at ff_cold
+   and 0.20 V at ss_hot, the peak Vcb to 3.00 V at ff_cold, and the held output was
+   13.2 dBm at ff_cold and 10.97 dBm at ss_hot (9.31 dBm before). The kick bench at
+   ff_cold still reads 0.13 uV of ring and no tail growth.
+
+trx_switch gate against its drain
+   At full power the switch drain at rx swings some 70 mV below ground, so with its
+   gate at 1.32 V the pair reached 1.355 V at ff_cold. Fix: 133 kohm from gate to
+   ground puts the gate at 0.93 of sw_on. The same ff_cold hold read 1.25 V.
