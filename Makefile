@@ -1,11 +1,31 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT ?= klayout
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: build/unapa28_seq.vvp
+DRAWN = pa_bias
+KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+all: build/unapa28_seq.vvp gds
 
 build/unapa28_seq.vvp: rtl/unapa28_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -s unapa28_seq_cosim -o $@ $<
+
+# LAYOUT
+
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(KLAYOUT) -zz -r $<
+
+# The kit's deck on one thread, density aside
+drc: gds
+	set -e; for cell in $(DRAWN); do \
+	  rm -rf build/drc/$$cell; mkdir -p build/drc/$$cell; \
+	  $(PYTHON) $(KIT_DRC) --path=build/gds/$$cell.gds --mp=1 --no_density --run_dir=build/drc/$$cell > build/drc/$$cell.log 2>&1; \
+	  grep -q "No DRC violations" build/drc/$$cell.log || { grep "error(s)" build/drc/$$cell.log | grep -v " 0 error"; echo "$$cell: DRC failed, see build/drc/$$cell.log"; exit 1; }; \
+	  echo "$$cell: DRC clean"; done
 
 loadpull:
 	$(PYTHON) benches/loadpull.py
@@ -21,4 +41,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all loadpull test check clean
+.PHONY: all gds drc loadpull test check clean

@@ -25,8 +25,4 @@ xrkb vcc kb gnd rppd w=0.5u l=38.5u b=9 m=1   ; 200 kohm, 8 uA of base drive whe
 xrgk en gk gnd rppd w=0.5u l=38u b=0 m=1      ; 20 kohm
 xrgk2 gk gnd gnd rppd w=0.5u l=38.5u b=9 m=1  ; 200 kohm
 xmk kb gk gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; holds 12 uA at a few mV
-
-* WIRE LOADS
-xwiin iin gnd cparasitic c=5f
-xwvb vb gnd cparasitic c=10f
 .ends pa_bias
