@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 KLAYOUT ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-DRAWN = pa_bias
+DRAWN = pa_bias trx_switch
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 all: build/unapa28_seq.vvp gds
@@ -23,7 +23,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 drc: gds
 	set -e; for cell in $(DRAWN); do \
 	  rm -rf build/drc/$$cell; mkdir -p build/drc/$$cell; \
-	  $(PYTHON) $(KIT_DRC) --path=build/gds/$$cell.gds --mp=1 --no_density --run_dir=build/drc/$$cell > build/drc/$$cell.log 2>&1; \
+	  $(PYTHON) $(KIT_DRC) --path=build/gds/$$cell.gds --mp=1 --density_thr=1 --no_density --run_dir=build/drc/$$cell > build/drc/$$cell.log 2>&1; \
 	  grep -q "No DRC violations" build/drc/$$cell.log || { grep "error(s)" build/drc/$$cell.log | grep -v " 0 error"; echo "$$cell: DRC failed, see build/drc/$$cell.log"; exit 1; }; \
 	  echo "$$cell: DRC clean"; done
 
