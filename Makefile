@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 KLAYOUT ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-DRAWN = pa_bias trx_switch
+DRAWN = pa_bias trx_switch pa_output
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 all: build/unapa28_seq.vvp gds

@@ -3,40 +3,40 @@
 * CE UNITS, P SIDE
 xqp1 m_p b_p ep1 gnd npn13G2 Nx=1
 xrep1 ep1 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep1 ep1 e_p cap_cmim w=25u l=25u m=1
+xcep1 e_p ep1 cap_cmim w=25u l=25u m=1
 xqp2 m_p b_p ep2 gnd npn13G2 Nx=1
 xrep2 ep2 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep2 ep2 e_p cap_cmim w=25u l=25u m=1
+xcep2 e_p ep2 cap_cmim w=25u l=25u m=1
 xqp3 m_p b_p ep3 gnd npn13G2 Nx=1
 xrep3 ep3 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep3 ep3 e_p cap_cmim w=25u l=25u m=1
+xcep3 e_p ep3 cap_cmim w=25u l=25u m=1
 xqp4 m_p b_p ep4 gnd npn13G2 Nx=1
 xrep4 ep4 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep4 ep4 e_p cap_cmim w=25u l=25u m=1
+xcep4 e_p ep4 cap_cmim w=25u l=25u m=1
 xqp5 m_p b_p ep5 gnd npn13G2 Nx=1
 xrep5 ep5 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep5 ep5 e_p cap_cmim w=25u l=25u m=1
+xcep5 e_p ep5 cap_cmim w=25u l=25u m=1
 xqp6 m_p b_p ep6 gnd npn13G2 Nx=1
 xrep6 ep6 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep6 ep6 e_p cap_cmim w=25u l=25u m=1
+xcep6 e_p ep6 cap_cmim w=25u l=25u m=1
 xqp7 m_p b_p ep7 gnd npn13G2 Nx=1
 xrep7 ep7 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep7 ep7 e_p cap_cmim w=25u l=25u m=1
+xcep7 e_p ep7 cap_cmim w=25u l=25u m=1
 xqp8 m_p b_p ep8 gnd npn13G2 Nx=1
 xrep8 ep8 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep8 ep8 e_p cap_cmim w=25u l=25u m=1
+xcep8 e_p ep8 cap_cmim w=25u l=25u m=1
 xqp9 m_p b_p ep9 gnd npn13G2 Nx=1
 xrep9 ep9 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep9 ep9 e_p cap_cmim w=25u l=25u m=1
+xcep9 e_p ep9 cap_cmim w=25u l=25u m=1
 xqp10 m_p b_p ep10 gnd npn13G2 Nx=1
 xrep10 ep10 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep10 ep10 e_p cap_cmim w=25u l=25u m=1
+xcep10 e_p ep10 cap_cmim w=25u l=25u m=1
 xqp11 m_p b_p ep11 gnd npn13G2 Nx=1
 xrep11 ep11 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep11 ep11 e_p cap_cmim w=25u l=25u m=1
+xcep11 e_p ep11 cap_cmim w=25u l=25u m=1
 xqp12 m_p b_p ep12 gnd npn13G2 Nx=1
 xrep12 ep12 e_p gnd rppd w=2u l=2u b=0 m=1
-xcep12 ep12 e_p cap_cmim w=25u l=25u m=1
+xcep12 e_p ep12 cap_cmim w=25u l=25u m=1
 
 * CASCODE UNITS, P SIDE
 xkp1 c_p vcas m_p gnd npn13G2 Nx=1
@@ -55,40 +55,40 @@ xkp12 c_p vcas m_p gnd npn13G2 Nx=1
 * CE UNITS, N SIDE
 xqn1 m_n b_n en1 gnd npn13G2 Nx=1
 xren1 en1 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen1 en1 e_n cap_cmim w=25u l=25u m=1
+xcen1 e_n en1 cap_cmim w=25u l=25u m=1
 xqn2 m_n b_n en2 gnd npn13G2 Nx=1
 xren2 en2 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen2 en2 e_n cap_cmim w=25u l=25u m=1
+xcen2 e_n en2 cap_cmim w=25u l=25u m=1
 xqn3 m_n b_n en3 gnd npn13G2 Nx=1
 xren3 en3 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen3 en3 e_n cap_cmim w=25u l=25u m=1
+xcen3 e_n en3 cap_cmim w=25u l=25u m=1
 xqn4 m_n b_n en4 gnd npn13G2 Nx=1
 xren4 en4 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen4 en4 e_n cap_cmim w=25u l=25u m=1
+xcen4 e_n en4 cap_cmim w=25u l=25u m=1
 xqn5 m_n b_n en5 gnd npn13G2 Nx=1
 xren5 en5 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen5 en5 e_n cap_cmim w=25u l=25u m=1
+xcen5 e_n en5 cap_cmim w=25u l=25u m=1
 xqn6 m_n b_n en6 gnd npn13G2 Nx=1
 xren6 en6 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen6 en6 e_n cap_cmim w=25u l=25u m=1
+xcen6 e_n en6 cap_cmim w=25u l=25u m=1
 xqn7 m_n b_n en7 gnd npn13G2 Nx=1
 xren7 en7 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen7 en7 e_n cap_cmim w=25u l=25u m=1
+xcen7 e_n en7 cap_cmim w=25u l=25u m=1
 xqn8 m_n b_n en8 gnd npn13G2 Nx=1
 xren8 en8 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen8 en8 e_n cap_cmim w=25u l=25u m=1
+xcen8 e_n en8 cap_cmim w=25u l=25u m=1
 xqn9 m_n b_n en9 gnd npn13G2 Nx=1
 xren9 en9 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen9 en9 e_n cap_cmim w=25u l=25u m=1
+xcen9 e_n en9 cap_cmim w=25u l=25u m=1
 xqn10 m_n b_n en10 gnd npn13G2 Nx=1
 xren10 en10 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen10 en10 e_n cap_cmim w=25u l=25u m=1
+xcen10 e_n en10 cap_cmim w=25u l=25u m=1
 xqn11 m_n b_n en11 gnd npn13G2 Nx=1
 xren11 en11 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen11 en11 e_n cap_cmim w=25u l=25u m=1
+xcen11 e_n en11 cap_cmim w=25u l=25u m=1
 xqn12 m_n b_n en12 gnd npn13G2 Nx=1
 xren12 en12 e_n gnd rppd w=2u l=2u b=0 m=1
-xcen12 en12 e_n cap_cmim w=25u l=25u m=1
+xcen12 e_n en12 cap_cmim w=25u l=25u m=1
 
 * CASCODE UNITS, N SIDE
 xkn1 c_n vcas m_n gnd npn13G2 Nx=1
@@ -124,12 +124,4 @@ xkr3 isense vcas mr3 gnd npn13G2 Nx=1
 xqr4 mr4 vb er4 gnd npn13G2 Nx=1
 xrr4 er4 gnd gnd rppd w=2u l=2u b=0 m=1
 xkr4 isense vcas mr4 gnd npn13G2 Nx=1
-
-* WIRE LOADS
-xwcp c_p gnd cparasitic c=4f
-xwcn c_n gnd cparasitic c=4f
-xwbp b_p gnd cparasitic c=3f
-xwbn b_n gnd cparasitic c=3f
-xwmp m_p gnd cparasitic c=3f
-xwmn m_n gnd cparasitic c=3f
 .ends pa_output

@@ -53,7 +53,7 @@ class Block:
             params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
                       "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2)}
             self.vias[key] = self.layout.create_cell("via_stack", "SG13_dev", params)
-        self.top.insert(pya.DCellInstArray(self.vias[key].cell_index(), pya.DTrans(x, y)))
+        self.top.insert(pya.DCellInstArray(self.vias[key].cell_index(), pya.DTrans(pya.DVector(x, y))))
 
     def label(self, layer, x, y, text):
         self.top.shapes(self.layer(layer, 25)).insert(pya.DText(text, x, y))
@@ -68,12 +68,16 @@ class Block:
 class Channel:
     """Horizontal tracks on one metal, reached by vertical risers on the metal below."""
 
-    def __init__(self, block, nets, y0, pitch, layer="Metal3", riser="Metal2", width=0.5):
+    def __init__(self, block, nets, y0=0, pitch=1, layer="Metal3", riser="Metal2", width=0.5):
         self.block = block
-        self.track = {net: y0 + index * pitch for index, net in enumerate(nets)}
+        if isinstance(nets, dict):
+            self.track = {net: y for net, (y, w) in nets.items()}
+            self.widths = {net: w for net, (y, w) in nets.items()}
+        else:
+            self.track = {net: y0 + index * pitch for index, net in enumerate(nets)}
+            self.widths = {net: width for net in nets}
         self.layer = layer
         self.riser = riser
-        self.width = width
         self.span = {}
 
     def reach(self, net, x, y, from_layer=None, width=0.3):
@@ -102,6 +106,6 @@ class Channel:
     def finish(self, ports=()):
         for net, (low, high) in self.span.items():
             y = self.track[net]
-            self.block.hwire(self.layer, low - 0.4, high + 0.4, y, self.width)
+            self.block.hwire(self.layer, low - 0.4, high + 0.4, y, self.widths[net])
             if net in ports:
                 self.block.label(self.layer, low, y, net)
