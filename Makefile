@@ -27,6 +27,9 @@ drc: gds
 	  grep -q "No DRC violations" build/drc/$$cell.log || { grep "error(s)" build/drc/$$cell.log | grep -v " 0 error"; echo "$$cell: DRC failed, see build/drc/$$cell.log"; exit 1; }; \
 	  echo "$$cell: DRC clean"; done
 
+plots: gds
+	$(KLAYOUT) -zz -r layout/plot.py
+
 loadpull:
 	$(PYTHON) benches/loadpull.py
 
@@ -41,4 +44,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all gds drc loadpull test check clean
+.PHONY: all gds drc plots loadpull test check clean

@@ -5,9 +5,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Block, Channel
 
 # DEVICES
-# name: (pcell, parameters, x, nets in pin order)
+# Each entry gives x and the nets in pin order, and the passives also their size.
 HBT = {
-    "xqref": (4, "iin qb eref"),    # C B E
+    "xqref": (4, "iin qb eref"),      # C B E
     "xqh": (12, "vcc iin vb"),        # beside the reference
     "xqkd": (31, "iin iin kc"),
     "xqk": (39, "kc kb gnd"),
@@ -22,7 +22,7 @@ RPPD = {
 }
 NMOS = {"xmk": ({"w": 1, "l": 0.5, "ng": 1}, 68, "kb gk gnd")}   # D G S
 CMIM = {
-    "xcvb": (60, 0, "vb gnd"),     # size, x, top plate, bottom plate
+    "xcvb": (60, 0, "vb gnd"),        # side, x, top and bottom plate
     "xcc": (20, 66, "iin gnd"),
 }
 PORTS = ["iin", "en", "vb", "vcc", "gnd"]
