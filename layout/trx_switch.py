@@ -42,20 +42,29 @@ for finger in range(FINGERS):
     block.rect("Cont", x - 0.08, top + 0.11, x + 0.08, top + 0.27)
 block.rect("Metal1", 0.2, top + 0.06, 0.34 + (FINGERS - 1) * PITCH + GATE_L + 0.14, top + 0.32)
 
-# The resistors lie side by side above the gate bar, joined end to end.
-x_end = width - 2
+# The resistors are stacked above the gate bar and joined end to end, alternately on the
+# left and on the right, so each link is a straight Metal1 riser.
+x0 = width - 2
 y = top + 1.6
-block.rect("Metal1", x_end + 0.13, top + 0.06, x_end + 0.43, y + 0.48)
+block.rect("Metal1", x0 + 0.13, top + 0.06, x0 + 0.43, y + 0.48)
 for index, (name, w, l) in enumerate(GATE_R):
-    ry = y + index * 2
-    block.place("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x_end, ry, 90)
-    if index + 1 < len(GATE_R):
-        link = x_end - l - 0.28
-        block.rect("Metal1", link - 0.15, ry + 0.02, link + 0.15, ry + 2 + w - 0.02)
-    x_end = x_end - l - 0.56 if index % 2 == 0 else x_end
-port_x = width - 2 - GATE_R[-1][2] - 0.43
-block.rect("Metal1", port_x - 1.2, y + 0.02, port_x + 0.3, y + 0.48)
-block.label("Metal1", port_x - 1, y + 0.25, "sw_on")
+    ry = y + 2 * index
+    if index % 2:
+        x0 = x0 - GATE_R[index - 1][2] + l
+        link = x0 - l - 0.28
+    else:
+        link = x0 + 0.28
+    if index:
+        block.rect("Metal1", link - 0.15, ry - 2 + 0.02, link + 0.15, ry + w - 0.02)
+    block.place("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x0, ry, 90)
+if len(GATE_R) % 2:
+    port = x0 - GATE_R[-1][2] - 0.28
+    block.rect("Metal1", port - 1.5, ry + 0.02, port + 0.15, ry + w - 0.02)
+    block.label("Metal1", port - 1.3, ry + w / 2, "sw_on")
+else:
+    port = x0 + 0.28
+    block.rect("Metal1", port - 0.15, ry + 0.02, port + 1.5, ry + w - 0.02)
+    block.label("Metal1", port + 1.3, ry + w / 2, "sw_on")
 
 # CAPACITORS
 rx_x = width + 3.5
