@@ -1,6 +1,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 DRAWN = pa_bias trx_switch pa_output

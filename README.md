@@ -132,6 +132,12 @@ installing the Python packages, and is what CI runs. `make loadpull` repeats the
 load-pull of the output stage (6 to 8 minutes on three cores) and rewrites
 runs/loadpull.csv and doc/plots/loadpull.png. It is not part of CI.
 
+`make` also draws pa_bias, trx_switch and pa_output into build/gds/ with KLayout, from
+the scripts in layout/. `make drc` runs the kit's KLayout DRC deck on them on one thread
+(about 18 s a block), and `make plots` rewrites doc/plots/layout_*.png. Neither is part
+of CI, whose `signoff run` of each block's own configuration checks DRC, LVS and
+extraction.
+
 signoff is a tool that the project needs: it runs the benches at the corners of
 signoff/corners.limits.toml and holds each figure to the locked rows. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -142,6 +148,7 @@ signoff/pending, which lists every row not met and every part not built yet.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and unapa28.spice for the whole IP |
+| layout/ | KLayout scripts that draw the laid-out blocks from the kit's PCells, and the plot script |
 | passives/ | lumped models of the transformers, balun, quarter-wave inductor and le_line |
 | rtl/ | the sequencer and its ngspice wrapper (d_cosim with Icarus) |
 | benches/ | ngspice decks, their Python post scripts and the shared measurements |
