@@ -13,8 +13,4 @@ xrg sw_on gate gnd rppd w=0.5u l=20u b=0 m=1
 * The gate sits at 0.93 of sw_on. In TX the drain swings about 70 mV below ground at
 * full power, and a gate at the full 1.32 V would then put 1.36 V across gate and drain.
 xrgd gate gnd gnd rppd w=0.5u l=25.7u b=9 m=1  ; 133 kohm
-
-* WIRE LOADS
-xwant ant gnd cparasitic c=4f
-xwrx rx gnd cparasitic c=3f
 .ends trx_switch
