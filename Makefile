@@ -10,6 +10,14 @@ build/unapa28_seq.vvp: rtl/unapa28_seq.sv
 loadpull:
 	$(PYTHON) benches/loadpull.py
 
+# Lumped passives at 27 C: every table row must come out, or the target fails
+passives:
+	mkdir -p build/passives
+	cd benches && ngspice -b passives.sp > ../build/passives/passives.log 2>&1
+	grep -A8 '^part winding' build/passives/passives.log > build/passives/table.txt
+	test $$(grep -c ' [0-9.e+-]\+ [0-9.e+-]\+ [0-9.e+-]\+$$' build/passives/table.txt) -eq 8
+	( echo '# written by make passives (ngspice -b benches/passives.sp, 27 C)'; cat build/passives/table.txt ) > runs/passives.txt
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -21,4 +29,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all loadpull test check clean
+.PHONY: all loadpull passives test check clean

@@ -1,24 +1,32 @@
 .subckt balun_out p n pct ant gnd
 
 * PRIMARY
-lp1 p p1 492.9p
-rp1 p1 pct 5.781
-lp2 pct p2 492.9p
-rp2 p2 n 5.781
+lp1 p p1 478.1p
+rp1 p1 q1 0.558 tc1=3.8e-3      ; TopMetal2, 10 um by 507 um
+rap1 q1 pct 6.529
+lap1 q1 pct 74.23p
+lp2 pct p2 478.1p
+rp2 p2 q2 0.558 tc1=3.8e-3
+rap2 q2 n 6.529
+lap2 q2 n 74.23p
 
 * SECONDARY
-ls1 ant s1 133.9p
-rs1 s1 sc 1.571
-ls2 sc s2 133.9p
-rs2 s2 gnd 1.571
+ls1 ant s1 130p
+rs1 s1 t1 0.193 tc1=3.8e-3      ; TopMetal2, 10 um by 176 um
+ras1 t1 sc 1.722
+las1 t1 sc 19.57p
+ls2 sc s2 130p
+rs2 s2 t2 0.193 tc1=3.8e-3
+ras2 t2 gnd 1.722
+las2 t2 gnd 19.57p
 
 * COUPLING
-kpp lp1 lp2 0.4
-kss ls1 ls2 0.4
-ka1 lp1 ls1 0.6500
-ka2 lp2 ls2 0.6500
-kb1 lp1 ls2 0.4700
-kb2 lp2 ls1 0.4700
+kpp lp1 lp2 0.4124
+kss ls1 ls2 0.412
+ka1 lp1 ls1 0.6699
+ka2 lp2 ls2 0.6699
+kb1 lp1 ls2 0.4844
+kb2 lp2 ls1 0.4844
 
 * WINDING CAPACITANCE
 cw1 p ant 6f
