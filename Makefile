@@ -18,6 +18,18 @@ passives:
 	test $$(grep -c ' [0-9.e+-]\+ [0-9.e+-]\+ [0-9.e+-]\+$$' build/passives/table.txt) -eq 8
 	( echo '# written by make passives (ngspice -b benches/passives.sp, 27 C)'; cat build/passives/table.txt ) > runs/passives.txt
 
+# Trip points with nominal devices, no mismatch
+TRIP_CORNERS ?= tt ss_hot ss_cold ff_cold
+trip-nominal: all
+	mkdir -p build/trip_nominal
+	echo '# written by make trip-nominal (signoff sim signoff/unapa28.toml trip --corner CORNER --samples 0)' > build/trip_nominal/all.txt
+	set -e; for corner in $(TRIP_CORNERS); do \
+	  signoff sim signoff/unapa28.toml trip --corner $$corner --samples 0 > build/trip_nominal/$$corner.log; \
+	  grep -q '^err_pct = ' build/signoff/unapa28.sim.trip/spec/trip/$$corner/post.log; \
+	  ( echo; echo "[$$corner]"; cat build/signoff/unapa28.sim.trip/spec/trip/$$corner/post.log ) >> build/trip_nominal/all.txt; \
+	done
+	cp build/trip_nominal/all.txt runs/trip_nominal.txt
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -29,4 +41,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all loadpull passives test check clean
+.PHONY: all loadpull passives trip-nominal test check clean
