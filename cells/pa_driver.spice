@@ -1,4 +1,4 @@
-.subckt pa_driver b_p b_n c_p c_n vb isense gnd
+.subckt pa_driver b_p b_n c_p c_n vb isense ct vcc_ct vcc test gnd
 
 * CE UNITS, P SIDE
 * Each unit's 300 ohm emitter resistor is bypassed through 0.94 pF and 31 ohm, which
@@ -75,7 +75,25 @@ xrr3 er3 gnd gnd rppd w=2u l=2u b=0 m=1
 xqr4 isense vb er4 gnd npn13G2 Nx=1
 xrr4 er4 gnd gnd rppd w=2u l=2u b=0 m=1
 
+* CENTRE-TAP FEED
+* In test the collectors are fed through Rs/3 from the same rppd unit as Rs, so they sit
+* as far below vcc as the replica collectors on isense at every current. The PMOS
+* shorts it whenever test is low.
+xrct vcc_ct ct gnd rppd w=4u l=20u b=0 m=15     ; 87 ohm
+xmct ct gct vcc_ct vcc_ct sg13_lv_pmos w=600u l=0.13u ng=60 as=105.4p ad=102p ps=41.08u pd=20.4u ; about 4 ohm in TX
+
+* gate drive
+* The divider holds the gate near vcc/2, which keeps every terminal pair within
+* 1.32 V up to vcc = 2.64 V. In test the npn switch opens and the gate rises to vcc.
+xrgt vcc gct gnd rppd w=0.5u l=77u b=0 m=1      ; 40k
+xrgb gct xct gnd rppd w=0.5u l=77u b=0 m=1
+xqgs xct yct gnd gnd npn13G2 Nx=1
+xrpu vcc yct gnd rppd w=0.5u l=190u b=0 m=1    ; 100k, base drive of xqgs outside test
+xqinv yct bct gnd gnd npn13G2 Nx=1
+xrbt test bct gnd rppd w=0.5u l=77u b=0 m=1
+
 * WIRE LOADS
+xwct ct gnd cparasitic c=20f
 xwcp c_p gnd cparasitic c=4f
 xwcn c_n gnd cparasitic c=4f
 xwbp b_p gnd cparasitic c=3f
