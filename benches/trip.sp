@@ -34,103 +34,86 @@ rlna rxo 0 50
 iadd_drv 0 xcore.i_drv dc 0
 iadd_out 0 xcore.i_out dc 0
 
+* FINE WINDOWS
+* As vwin is swept from 0 to 2.2, bwin takes the driver through a window of +-half
+* around the low edge (0 to 1), across to the high edge (1 to 1.2) and through a window
+* around it (1.2 to 2.2). It gives nothing until the control block sets half.
+.param lo_centre=0 hi_centre=0 half=0
+vwin win 0 0
+bwin 0 xcore.i_drv i = {lo_centre-half} + {2*half}*(uramp(v(win))-uramp(v(win)-1))
++ + {(hi_centre-lo_centre-2*half)/0.2}*(uramp(v(win)-1)-uramp(v(win)-1.2)) + {2*half}*(uramp(v(win)-1.2)-uramp(v(win)-2.2))
+
 .options method=gear
 .control
-save i(vmdrv) i(vmout) v(cmp_lo) v(cmp_hi) v(vddd)
-op
-let half = v(vddd)/2
-let full = v(vddd)
-set half_value = "$&half"
+
+* The comparators see only isense against their taps, so each flips at one value of
+* v(isense) - v(tap) whichever stage is on. The driver is swept through both flips to
+* find those values, and the output stage is then swept once and read where it reaches
+* them. ngspice 45 reads freed memory when one analysis follows another in a control
+* block (valgrind shows it, and an output-stage sweep came out 2.5 % off), so every
+* analysis starts from reset, and the pins and windows are kept in variables and
+* parameters across it.
+
+* DRIVER, COARSE
+* The flip lies within 0.4 uA of added current from where the comparator's first pair
+* balances, with mismatch.
+save v(vddd) v(xcore.xwin.ys_lo) v(xcore.xwin.yt_lo) v(xcore.xwin.ys_hi) v(xcore.xwin.yt_hi)
+dc iadd_drv -50u 50u 2.5u
+let full = v(vddd)[0]
 set vddd_value = "$&full"
+let balance_lo = v(xcore.xwin.ys_lo) - v(xcore.xwin.yt_lo)
+let balance_hi = v(xcore.xwin.ys_hi) - v(xcore.xwin.yt_hi)
+meas dc centre_lo when balance_lo=0 rise=1
+meas dc centre_hi when balance_hi=0 rise=1
+set lo_value = "$&centre_lo"
+set hi_value = "$&centre_hi"
 
-* A coarse sweep finds each flip and a fine one resolves it, because the comparator
-* output moves from rail to rail within a few tenths of a percent of current. The
-* replica current comes from an operating point at each flip. ngspice 45 reads freed
-* memory when one analysis follows another in a control block (valgrind shows it, and
-* the output-stage sweep came out 2.5 % off), so every analysis starts from reset, and
-* the pins and windows are kept in variables across it.
-
-* DRIVER
+* DRIVER, FINE
+* Windows of +-0.6 uA in 0.02 uA steps (0.02 to 0.03 % of stage current). The output
+* moves from rail to rail within one step, so a flip is known to half of that.
+alterparam lo_centre=$lo_value
+alterparam hi_centre=$hi_value
+alterparam half=0.6u
 reset
-dc iadd_drv -50u 50u 1u
-meas dc at_drv_lo when v(cmp_lo)=$half_value rise=1
-meas dc at_drv_hi when v(cmp_hi)=$half_value rise=1
-let edge = at_drv_lo - 1u
-set lo_start = "$&edge"
-let edge = at_drv_lo + 1u
-set lo_stop = "$&edge"
-let edge = at_drv_hi - 1u
-set hi_start = "$&edge"
-let edge = at_drv_hi + 1u
-set hi_stop = "$&edge"
-
-reset
-dc iadd_drv $lo_start $lo_stop 20n
-wrdata trip_drv_lo.txt i(vmdrv) v(cmp_lo) v(vddd)
-meas dc flip_drv_lo when v(cmp_lo)=$half_value rise=1
-set flip = "$&flip_drv_lo"
-reset
-alter iadd_drv dc=$flip
-op
+save i(vmdrv) v(cmp_lo) v(cmp_hi) v(vddd) v(xcore.isense) v(xcore.xwin.tap_lo) v(xcore.i_win)
++ @q.xcore.xdrv.xqr1.qnpn13g2[ic] @q.xcore.xdrv.xqr2.qnpn13g2[ic] @q.xcore.xdrv.xqr3.qnpn13g2[ic] @q.xcore.xdrv.xqr4.qnpn13g2[ic]
+dc vwin 0 2.21 0.0166666666667
 let replica = @q.xcore.xdrv.xqr1.qnpn13g2[ic] + @q.xcore.xdrv.xqr2.qnpn13g2[ic] + @q.xcore.xdrv.xqr3.qnpn13g2[ic] + @q.xcore.xdrv.xqr4.qnpn13g2[ic]
-wrdata trip_drv_lo_replica.txt replica
-
-reset
-dc iadd_drv $hi_start $hi_stop 20n
-wrdata trip_drv_hi.txt i(vmdrv) v(cmp_hi) v(vddd)
-meas dc flip_drv_hi when v(cmp_hi)=$half_value rise=1
-set flip = "$&flip_drv_hi"
-reset
-alter iadd_drv dc=$flip
-op
-let replica = @q.xcore.xdrv.xqr1.qnpn13g2[ic] + @q.xcore.xdrv.xqr2.qnpn13g2[ic] + @q.xcore.xdrv.xqr3.qnpn13g2[ic] + @q.xcore.xdrv.xqr4.qnpn13g2[ic]
-wrdata trip_drv_hi_replica.txt replica
+let stage = i(vmdrv)
+let low = v(cmp_lo)
+let high = v(cmp_hi)
+let logic = v(vddd)
+let sense_lo = v(xcore.isense) - v(xcore.xwin.tap_lo)
+let sense_hi = v(xcore.isense) - v(xcore.i_win)
+set sweep = $curplot
+setplot new
+let stage = {$sweep}.stage[0,60]
+let output = {$sweep}.low[0,60]
+let logic = {$sweep}.logic[0,60]
+let replica = {$sweep}.replica[0,60]
+let sense = {$sweep}.sense_lo[0,60]
+wrdata trip_drv_lo.txt stage output logic replica sense
+let stage = {$sweep}.stage[72,132]
+let output = {$sweep}.high[72,132]
+let logic = {$sweep}.logic[72,132]
+let replica = {$sweep}.replica[72,132]
+let sense = {$sweep}.sense_hi[72,132]
+wrdata trip_drv_hi.txt stage output logic replica sense
 
 * OUTPUT STAGE
+alterparam half=0
+alterparam lo_centre=0
+alterparam hi_centre=0
 reset
 alter vdrv dc=0
 alter vout dc=$vddd_value
-dc iadd_out -50u 50u 1u
-meas dc at_out_lo when v(cmp_lo)=$half_value rise=1
-meas dc at_out_hi when v(cmp_hi)=$half_value rise=1
-let edge = at_out_lo - 1u
-set lo_start = "$&edge"
-let edge = at_out_lo + 1u
-set lo_stop = "$&edge"
-let edge = at_out_hi - 1u
-set hi_start = "$&edge"
-let edge = at_out_hi + 1u
-set hi_stop = "$&edge"
-
-reset
-alter vdrv dc=0
-alter vout dc=$vddd_value
-dc iadd_out $lo_start $lo_stop 20n
-wrdata trip_out_lo.txt i(vmout) v(cmp_lo) v(vddd)
-meas dc flip_out_lo when v(cmp_lo)=$half_value rise=1
-set flip = "$&flip_out_lo"
-reset
-alter vdrv dc=0
-alter vout dc=$vddd_value
-alter iadd_out dc=$flip
-op
+save i(vmout) v(xcore.isense) v(xcore.xwin.tap_lo) v(xcore.i_win)
++ @q.xcore.xout.xkr1.qnpn13g2[ic] @q.xcore.xout.xkr2.qnpn13g2[ic] @q.xcore.xout.xkr3.qnpn13g2[ic] @q.xcore.xout.xkr4.qnpn13g2[ic]
+dc iadd_out -50u 50u 2.5u
 let replica = @q.xcore.xout.xkr1.qnpn13g2[ic] + @q.xcore.xout.xkr2.qnpn13g2[ic] + @q.xcore.xout.xkr3.qnpn13g2[ic] + @q.xcore.xout.xkr4.qnpn13g2[ic]
-wrdata trip_out_lo_replica.txt replica
-
-reset
-alter vdrv dc=0
-alter vout dc=$vddd_value
-dc iadd_out $hi_start $hi_stop 20n
-wrdata trip_out_hi.txt i(vmout) v(cmp_hi) v(vddd)
-meas dc flip_out_hi when v(cmp_hi)=$half_value rise=1
-set flip = "$&flip_out_hi"
-reset
-alter vdrv dc=0
-alter vout dc=$vddd_value
-alter iadd_out dc=$flip
-op
-let replica = @q.xcore.xout.xkr1.qnpn13g2[ic] + @q.xcore.xout.xkr2.qnpn13g2[ic] + @q.xcore.xout.xkr3.qnpn13g2[ic] + @q.xcore.xout.xkr4.qnpn13g2[ic]
-wrdata trip_out_hi_replica.txt replica
+let sense_lo = v(xcore.isense) - v(xcore.xwin.tap_lo)
+let sense_hi = v(xcore.isense) - v(xcore.i_win)
+wrdata trip_out.txt i(vmout) replica sense_lo sense_hi
 
 * The release of this block's plots at the end of a batch run has aborted with a
 * double free after every file was written. quit leaves before that.
