@@ -2,10 +2,11 @@
 
 The output network is replaced by a load port at the output collectors. At each load the
 two stages take a stepped 28 GHz drive, and the fundamental gives Pout, PAE and AM-AM.
-First the load that balun_out, trx_switch and lambda4 present from 24 to 30 GHz is found,
-then le_line is tried at several values on the presented loads, and the whole load plane
-is mapped with the smallest le_line that meets the AM-AM aim there. Results, failed
-points too, go to runs/loadpull.csv and doc/plots/loadpull.png.
+At each corner, first the load that balun_out, trx_switch and lambda4 present from 24 to
+30 GHz is found, then le_line is tried at several values on the presented loads. The
+whole load plane is mapped at each corner with the smallest le_line that meets the AM-AM
+aim on the presented loads at every corner. Results, failed points too, go to
+runs/loadpull.csv and doc/plots/loadpull.png.
 """
 
 import concurrent.futures
@@ -16,6 +17,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -27,27 +29,50 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F0 = 28e9
 Z_REF = 250.0  # differential, the load plane's reference
-VDD, VDDD, TEMP = 2.5, 1.2, 27
-LE_PH = (40, 70, 100, 130, 160)
+CORNERS = ("tt", "ss_hot")
+LE_PH = (100, 130, 160, 190, 220)
 BAND_GHZ = (24.0, 27.0, 30.0)
 RINGS = ((0.0, 1), (0.25, 8), (0.5, 12), (0.7, 12))
 # The presented load should lie inside the 0.4 dB AM-AM contour, as in 'High-linearity
 # wideband power amplifier for millimetre-wave 5G base stations', section 2.
 AMAM_AIM_DB = 0.4
 AMAM_OUT_DBM = 3.0  # at the antenna; the output network's loss is added at the collectors
-WORKERS = 3
+WORKERS = int(os.environ.get("LOADPULL_WORKERS", "2"))
 
 # drive steps: available power in dBm, 0.8 ns each, measured over the last 0.4 ns
 LEVELS = (-45, -34, -30, -27, -24, -21, -18, -15, -12, -8, -4)
 STEP, WINDOW, EDGE = 0.8e-9, 0.4e-9, 20e-12
 
 
-def header():
+def corner_settings(name):
+    """Process sections, temperature and supplies of a corner of signoff/corners.limits.toml."""
+    with open(ROOT / "signoff/corners.limits.toml", "rb") as stream:
+        corners = {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
+    if name not in corners:
+        raise measure.MeasureError(f"no corner {name} in signoff/corners.limits.toml")
+    corner = corners[name]
+    process = corner["process"]
+    passive = {"tt": "typ"}.get(process, None)
+    return {
+        "mos": f"mos_{process}",
+        "res": f"res_{corner.get('res', passive)}",
+        "cap": f"cap_{corner.get('cap', passive)}",
+        "hbt": f"hbt_{corner.get('hbt', passive)}",
+        "dio": f"dio_{process}",
+        "temp": corner["temp"],
+        "vdd": corner["vdd"],
+        "vddd": corner["params"]["vddd"],
+    }
+
+
+def header(corner):
+    settings = corner_settings(corner)
     models = PDK / "libs.tech/ngspice/models"
-    sections = (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"),
-                ("HBT", "hbt_typ"), ("DIO", "dio_tt"))
+    sections = (("MOSlv", settings["mos"]), ("MOShv", settings["mos"]), ("RES", settings["res"]),
+                ("CAP", settings["cap"]), ("HBT", settings["hbt"]), ("DIO", settings["dio"]))
     lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections]
-    lines += [".option reltol=1e-4", f".temp {TEMP}", f".param vdd={VDD} vddd={VDDD}"]
+    lines += [".option reltol=1e-4", f".temp {settings['temp']}",
+              f".param vdd={settings['vdd']} vddd={settings['vddd']}"]
     return "\n".join(lines) + "\n"
 
 
@@ -57,18 +82,29 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def line_inductance_ph(text):
+    """Inductance of one side of le_line at 28 GHz: the main inductor and its loss branch."""
+    values = {}
+    for name in ("lp", "rap", "lap"):
+        match = re.search(rf"(?m)^{name} \S+ \S+ ([\d.]+)(p?)\b", text)
+        if not match:
+            raise measure.MeasureError(f"passives/le_line.spice has no {name}")
+        values[name] = float(match[1]) * (1e-12 if match[2] else 1)
+    branch = 1 / (1 / values["rap"] + 1 / (2j * math.pi * F0 * values["lap"]))
+    return 1e12 * (values["lp"] + branch.imag / (2 * math.pi * F0))
+
+
 def le_line(le_ph):
-    """passives/le_line.spice with every inductor and its series resistor scaled to le_ph."""
+    """passives/le_line.spice with every inductor and resistor scaled to le_ph at 28 GHz,
+    as a longer or shorter line of the same width; and its present inductance."""
     text = (ROOT / "passives/le_line.spice").read_text()
-    inductors = re.findall(r"(?m)^l\w+ \S+ \S+ ([\d.]+)p$", text)
-    if not inductors:
-        raise measure.MeasureError("passives/le_line.spice has no inductor in pH")
-    scale = le_ph / float(inductors[0])
+    present = line_inductance_ph(text)
+    scale = le_ph / present
 
     def scaled(match):
-        return f"{match[1]}{float(match[2]) * scale:.4g}{match[3]}"
+        return f"{match[1]}{float(match[2]) * scale:.4g}{match[3]}{match[4] or ''}"
 
-    return re.sub(r"(?m)^([lr]\w+ \S+ \S+ )([\d.]+)(p?)$", scaled, text), float(inductors[0])
+    return re.sub(r"(?m)^([lr]\w+ \S+ \S+ )([\d.]+)(p?)([ \t].*)?$", scaled, text), present
 
 
 def load_elements(gamma):
@@ -96,13 +132,13 @@ def includes(folder, le_text):
 
 def run_point(task):
     """One load and one le_line: (task, rows of the drive steps, or the failure)."""
-    le_ph, gamma = task["le_ph"], task["gamma"]
+    le_ph, gamma, corner = task["le_ph"], task["gamma"], task["corner"]
     with tempfile.TemporaryDirectory(prefix="loadpull") as name:
         folder = Path(name)
         spiceinit(folder)
         rload, lload, cload = load_elements(gamma)
         body = (ROOT / "benches/loadpull.sp").read_text().split("\n", 1)[1]
-        deck = ("* load-pull point\n" + header() + includes(folder, le_line(le_ph)[0]) + body + drive()
+        deck = ("* load-pull point\n" + header(corner) + includes(folder, le_line(le_ph)[0]) + body + drive()
                 + f".param rload={rload:.6g} lload={lload:.6g} cload={cload:.6g}\n"
                 + ".control\nsave v(env) v(lp) v(lx) i(vcc) v(vcc)\n"
                 + f"tran 0.5p {len(LEVELS) * STEP * 1e9:.3f}n 0 1p\nset wr_singlescale\n"
@@ -144,14 +180,14 @@ def summary(rows, amam_limit_dbm):
             "amam_db": measure.gain_deviation_db(fine, fine_gain, amam_limit_dbm)}
 
 
-def presented_load():
+def presented_load(corner):
     """Reflection of the output network at the collectors from 24 to 30 GHz, and its loss at 28 GHz."""
     with tempfile.TemporaryDirectory(prefix="loadpull") as name:
         folder = Path(name)
         spiceinit(folder)
         parts = [ROOT / f"passives/{n}.spice" for n in ("balun_out", "lambda4")] + [ROOT / "cells/trx_switch.spice"]
         body = (ROOT / "benches/loadpull_zl.sp").read_text().split("\n", 1)[1]
-        deck = ("* presented load\n" + header() + "".join(f'.include "{p}"\n' for p in parts)
+        deck = ("* presented load\n" + header(corner) + "".join(f'.include "{p}"\n' for p in parts)
                 + f".param zref={Z_REF}\n" + body + ".end\n")
         (folder / "zl.sp").write_text(deck)
         subprocess.run(["ngspice", "-b", "zl.sp"], cwd=folder, capture_output=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
@@ -171,7 +207,7 @@ def grid():
     return points
 
 
-def sweep(tasks, limit_dbm):
+def sweep(tasks):
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for task, outcome in pool.map(run_point, tasks):
@@ -179,41 +215,44 @@ def sweep(tasks, limit_dbm):
                 results.append(dict(task, note=outcome))
                 continue
             try:
-                results.append(dict(task, **summary(outcome, limit_dbm), note="ok"))
+                results.append(dict(task, **summary(outcome, task["limit_dbm"]), note="ok"))
             except measure.MeasureError as error:
                 results.append(dict(task, note=f"failed: {error}"))
-            print(f"  le {task['le_ph']} pH, gamma {task['gamma']:.2f}: {results[-1].get('amam_db', float('nan')):.2f} dB AM-AM, "
-                  f"{results[-1].get('psat_dbm', float('nan')):.1f} dBm", flush=True)
+            print(f"  {task['corner']}, le {task['le_ph']} pH, gamma {task['gamma']:.2f}: "
+                  f"{results[-1].get('amam_db', float('nan')):.2f} dB AM-AM, {results[-1].get('psat_dbm', float('nan')):.1f} dBm", flush=True)
     return results
 
 
-def plot(path, mapped, f, gamma_l, le_ph):
+def plot(path, mapped, presented, le_ph):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import matplotlib.tri as tri
 
-    good = [row for row in mapped if row["note"] == "ok"]
-    x = np.array([row["gamma"].real for row in good])
-    y = np.array([row["gamma"].imag for row in good])
-    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=80)
-    mesh = tri.Triangulation(x, y)
-    for axis, title in zip(axes, ("Psat (dBm) and PAE (%)", "AM-AM (dB)")):
-        circle = np.exp(1j * np.linspace(0, 2 * np.pi, 200))
-        axis.plot(circle.real, circle.imag, color="0.6", lw=0.8)
-        axis.plot(gamma_l.real, gamma_l.imag, color="green", lw=2, label="presented, 24 to 30 GHz")
-        axis.plot(x, y, ".", color="0.5", ms=3)
-        axis.set_aspect("equal")
-        axis.set_xlim(-1.05, 1.05)
-        axis.set_ylim(-1.05, 1.05)
-        axis.set_title(title, fontsize=9)
-    lines = axes[0].tricontour(mesh, [row["psat_dbm"] for row in good], colors="blue", linewidths=0.8)
-    axes[0].clabel(lines, fontsize=7, fmt="%.1f")
-    lines = axes[0].tricontour(mesh, [row["pae_peak_pct"] for row in good], colors="red", linewidths=0.8)
-    axes[0].clabel(lines, fontsize=7, fmt="%.0f")
-    lines = axes[1].tricontour(mesh, [row["amam_db"] for row in good], levels=[0.1, 0.2, 0.3, 0.5, 1.0, 2.0], colors="purple", linewidths=0.8)
-    axes[1].clabel(lines, fontsize=7, fmt="%.1f")
-    axes[0].legend(loc="lower left", fontsize=7)
+    figure, axes = plt.subplots(len(CORNERS), 2, figsize=(8, 4 * len(CORNERS)), dpi=70, squeeze=False)
+    for row_axes, corner in zip(axes, CORNERS):
+        good = [row for row in mapped if row["note"] == "ok" and row["corner"] == corner]
+        x = np.array([row["gamma"].real for row in good])
+        y = np.array([row["gamma"].imag for row in good])
+        mesh = tri.Triangulation(x, y)
+        gamma_l = presented[corner][1]
+        for axis, title in zip(row_axes, ("Psat (dBm) and PAE (%)", "AM-AM (dB)")):
+            circle = np.exp(1j * np.linspace(0, 2 * np.pi, 200))
+            axis.plot(circle.real, circle.imag, color="0.6", lw=0.8)
+            axis.plot(gamma_l.real, gamma_l.imag, color="green", lw=2, label="presented, 24 to 30 GHz")
+            axis.plot(x, y, ".", color="0.5", ms=3)
+            axis.set_aspect("equal")
+            axis.set_xlim(-1.05, 1.05)
+            axis.set_ylim(-1.05, 1.05)
+            axis.set_title(f"{title} at {corner}", fontsize=9)
+        lines = row_axes[0].tricontour(mesh, [row["psat_dbm"] for row in good], colors="blue", linewidths=0.8)
+        row_axes[0].clabel(lines, fontsize=7, fmt="%.1f")
+        lines = row_axes[0].tricontour(mesh, [row["pae_peak_pct"] for row in good], colors="red", linewidths=0.8)
+        row_axes[0].clabel(lines, fontsize=7, fmt="%.0f")
+        lines = row_axes[1].tricontour(mesh, [row["amam_db"] for row in good], levels=[0.1, 0.2, 0.3, 0.4, 0.5, 1.0, 2.0],
+                                       colors="purple", linewidths=0.8)
+        row_axes[1].clabel(lines, fontsize=7, fmt="%.1f")
+        row_axes[0].legend(loc="lower left", fontsize=7)
     figure.suptitle(f"Two stages at 28 GHz, le_line {le_ph:g} pH, reference {Z_REF:g} ohm differential", fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -221,33 +260,46 @@ def plot(path, mapped, f, gamma_l, le_ph):
 
 
 def main():
-    f, gamma_l, loss_db = presented_load()
-    limit = AMAM_OUT_DBM + loss_db
-    print(f"output network loss at 28 GHz {loss_db:.2f} dB, AM-AM taken up to {limit:.2f} dBm at the collectors")
-    band = [gamma_l[int(np.argmin(abs(f - g * 1e9)))] for g in BAND_GHZ]
+    presented, tasks = {}, []
+    for corner in CORNERS:
+        f, gamma_l, loss_db = presented_load(corner)
+        limit = AMAM_OUT_DBM + loss_db
+        presented[corner] = (f, gamma_l, loss_db, limit)
+        print(f"{corner}: output network loss at 28 GHz {loss_db:.2f} dB, AM-AM taken up to {limit:.2f} dBm at the collectors")
+        band = [gamma_l[int(np.argmin(abs(f - g * 1e9)))] for g in BAND_GHZ]
+        tasks += [dict(corner=corner, limit_dbm=limit, le_ph=le, gamma=g, f_ghz=fg) for le in LE_PH for g, fg in zip(band, BAND_GHZ)]
 
-    tried = sweep([dict(le_ph=le, gamma=g, f_ghz=fg) for le in LE_PH for g, fg in zip(band, BAND_GHZ)], limit)
-    meets = [le for le in LE_PH if all(row["note"] == "ok" and row["amam_db"] <= AMAM_AIM_DB for row in tried if row["le_ph"] == le)]
-    chosen = meets[0] if meets else LE_PH[-1]
+    tried = sweep(tasks)
+    meets = {corner: [le for le in LE_PH if all(row["note"] == "ok" and row["amam_db"] <= AMAM_AIM_DB
+                                                for row in tried if row["le_ph"] == le and row["corner"] == corner)]
+             for corner in CORNERS}
+    for corner in CORNERS:
+        print(f"{corner}: smallest le_line with AM-AM at most {AMAM_AIM_DB} dB on the presented loads: "
+              + (f"{meets[corner][0]} pH" if meets[corner] else f"none of {LE_PH} pH"))
+    every = [le for le in LE_PH if all(le in meets[corner] for corner in CORNERS)]
+    chosen = every[0] if every else LE_PH[-1]
     current = le_line(LE_PH[0])[1]
-    print(f"smallest le_line with AM-AM at most {AMAM_AIM_DB} dB on the presented loads: "
-          + (f"{chosen} pH" if meets else f"none of {LE_PH} pH; mapped at {chosen} pH") + f" (passives/le_line.spice has {current:g} pH)")
+    print(f"mapped at {chosen} pH (passives/le_line.spice has {current:.4g} pH)")
 
-    mapped = sweep([dict(le_ph=chosen, gamma=g, f_ghz="") for g in grid()], limit)
+    mapped = sweep([dict(corner=corner, limit_dbm=presented[corner][3], le_ph=chosen, gamma=g, f_ghz="")
+                    for corner in CORNERS for g in grid()])
 
     out = ROOT / "runs/loadpull.csv"
     out.parent.mkdir(exist_ok=True)
-    fields = ["kind", "le_ph", "f_ghz", "gamma_re", "gamma_im", "psat_dbm", "pae_peak_pct", "gain_small_db", "amam_db", "note"]
+    fields = ["corner", "kind", "le_ph", "f_ghz", "gamma_re", "gamma_im", "psat_dbm", "pae_peak_pct", "gain_small_db", "amam_db", "note"]
     with out.open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(fields)
-        for fg, g in zip(f, gamma_l):
-            writer.writerow(["presented", "", f"{fg / 1e9:.2f}", f"{g.real:.4f}", f"{g.imag:.4f}", "", "", "", "", f"loss at 28 GHz {loss_db:.2f} dB"])
+        for corner in CORNERS:
+            f, gamma_l, loss_db, _ = presented[corner]
+            for fg, g in zip(f, gamma_l):
+                writer.writerow([corner, "presented", "", f"{fg / 1e9:.2f}", f"{g.real:.4f}", f"{g.imag:.4f}", "", "", "", "",
+                                 f"loss at 28 GHz {loss_db:.2f} dB"])
         for kind, rows in (("le_sweep", tried), ("map", mapped)):
             for row in rows:
-                writer.writerow([kind, row["le_ph"], row["f_ghz"], f"{row['gamma'].real:.4f}", f"{row['gamma'].imag:.4f}"]
-                                + [f"{row[key]:.3f}" if key in row else "" for key in fields[5:9]] + [row["note"]])
-    plot(ROOT / "doc/plots/loadpull.png", mapped, f, gamma_l, chosen)
+                writer.writerow([row["corner"], kind, row["le_ph"], row["f_ghz"], f"{row['gamma'].real:.4f}", f"{row['gamma'].imag:.4f}"]
+                                + [f"{row[key]:.3f}" if key in row else "" for key in fields[6:10]] + [row["note"]])
+    plot(ROOT / "doc/plots/loadpull.png", mapped, presented, chosen)
     failed = sum(row["note"] != "ok" for row in tried + mapped)
     print(f"wrote {out.relative_to(ROOT)} and doc/plots/loadpull.png, {failed} failed points")
     return 0

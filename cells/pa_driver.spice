@@ -80,17 +80,22 @@ xrr4 er4 gnd gnd rppd w=2u l=2u b=0 m=1
 * as far below vcc as the replica collectors on isense at every current. The PMOS
 * shorts it whenever test is low.
 xrct vcc_ct ct gnd rppd w=4u l=20u b=0 m=15     ; 87 ohm
-xmct ct gct vcc_ct vcc_ct sg13_lv_pmos w=600u l=0.13u ng=60 as=105.4p ad=102p ps=41.08u pd=20.4u ; about 4 ohm in TX
+xmct ct gct vcc_ct vcc_ct sg13_lv_pmos w=600u l=0.13u ng=60 as=105.4p ad=102p ps=41.08u pd=20.4u ; 20 to 26 mV at the quiescent current in TX
 
 * gate drive
-* The divider holds the gate near vcc/2, which keeps every terminal pair within
-* 1.32 V up to vcc = 2.64 V. In test the npn switch opens and the gate rises to vcc.
+* The divider holds the gate 1.05 to 1.22 V below vcc, within the 1.32 V rule at every
+* corner. In test the npn switch opens and the gate rises to vcc. The switch is kept out
+* of saturation by the diode pair on its base, because a saturated one stopped the first
+* timepoint of the RF transients.
 xrgt vcc gct gnd rppd w=0.5u l=77u b=0 m=1      ; 40k
-xrgb gct xct gnd rppd w=0.5u l=77u b=0 m=1
-xqgs xct yct gnd gnd npn13G2 Nx=1
-xrpu vcc yct gnd rppd w=0.5u l=190u b=0 m=1    ; 100k, base drive of xqgs outside test
-xqinv yct bct gnd gnd npn13G2 Nx=1
-xrbt test bct gnd rppd w=0.5u l=77u b=0 m=1
+xrgb gct xct gnd rppd w=0.5u l=38u b=0 m=1      ; 20k
+xqgs xct bct gnd gnd npn13G2 Nx=1
+xqgd yct yct bct gnd npn13G2 Nx=1               ; base diode
+xqgc xct yct yct gnd npn13G2 Nx=1               ; base-collector junction clamps xct
+xrgs bct gnd gnd rhigh w=0.5u l=73u b=0 m=1     ; 200k, holds the base when off
+xrpu vcc yct gnd rppd w=0.5u l=77u b=0 m=1      ; 40k, base drive outside test
+xqinv yct tct gnd gnd npn13G2 Nx=1
+xrbt test tct gnd rppd w=0.5u l=77u b=0 m=1
 
 * WIRE LOADS
 xwct ct gnd cparasitic c=20f
