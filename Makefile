@@ -7,7 +7,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN = pa_bias trx_switch pa_output
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-all: build/unapa28_seq.vvp gds build/lvs/pa_output.spice
+all: build/unapa28_seq.vvp gds
 
 build/unapa28_seq.vvp: rtl/unapa28_seq.sv
 	mkdir -p build
@@ -19,12 +19,6 @@ gds: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -zz -r $<
-
-# unapa28.toml still simulates pa_output's schematic, which keeps its wire loads until the
-# extraction replaces it there. Its own LVS compares against a copy without them.
-build/lvs/%.spice: cells/%.spice
-	mkdir -p build/lvs
-	grep -v ' cparasitic ' $< > $@
 
 # The kit's deck on one thread, density aside
 drc: gds

@@ -125,11 +125,4 @@ xqr4 mr4 vb er4 gnd npn13G2 Nx=1
 xrr4 er4 gnd gnd rppd w=2u l=2u b=0 m=1
 xkr4 isense vcas mr4 gnd npn13G2 Nx=1
 
-* WIRE LOADS
-xwcp c_p gnd cparasitic c=4f
-xwcn c_n gnd cparasitic c=4f
-xwbp b_p gnd cparasitic c=3f
-xwbn b_n gnd cparasitic c=3f
-xwmp m_p gnd cparasitic c=3f
-xwmn m_n gnd cparasitic c=3f
 .ends pa_output
