@@ -3,7 +3,9 @@ Design review
 
 The plan was worked through before any design work, with only the requirements and the
 plan at hand, by hand calculation from the kit's model cards. That showed eight faults
-(D1 to D8), and a second reading of the plan added two cases (R1, R2). Each row gives the
+(D1 to D8), and a second reading of the plan added two cases (R1, R2). The first cut was
+then measured in CW holds, nominal trip runs and a trapezoidal top run, which gave seven
+repairs (B1 to B7). Each row gives the
 failing case, its severity, the fix that is now in the design and the run that covers
 it. Severity is *blocking* where a binding row would fail and *major* where a row could
 pass on a faulty circuit. The results of those runs are in the README.
@@ -102,3 +104,59 @@ pass on a faulty circuit. The results of those runs are in the README.
        Grounding iin would leave the isolating PMOS a 15 mV window (by analysis).
      - idle in RX mode (each stage, the RX supply current of 0.53 mA at tt, the
        largest lv MOS voltage).
+   * - B1
+     - vcas sat on a 2.3 kohm divider and moved 113 mV up at ff_cold and 100 mV down
+       at ss_hot in a CW hold at +2 dBm available. Held stiff, the 6.0 V collector peak
+       would put 4.3 V across the cascode's collector and base, above BVcbo of 3.8 V.
+     - blocking
+     - cas_bias, a two-VBE diode stack of four units a level fed with 2 mA, holds vcas
+       within 14 mV. A choke and a 63 fF return at the balun centre tap short the
+       collectors' common-mode second harmonic, which took the collector peak from
+       6.0 to 4.8 V at ff_cold.
+     - power at every corner (vcas_move_mv, vcb_out_max_v and psat_dbm from the
+       settled hold) and the device-rule rows.
+   * - B2
+     - The power bench read each 1 ns step 0.5 ns before its end, after a 0.1 ns
+       envelope edge, so Psat at ss_hot read 0.2 dB high and the cascode saw 6.3 V on
+       the turn-on edge.
+     - major
+     - 1 ns raised-cosine edges, short steps for AM-AM, held levels for PAE, and a
+       long hold at the top drive whose output is read from a fitted exponential.
+       Device peaks are read in the settled windows only.
+     - power at every corner, and the known-answer tests of the fit.
+   * - B3
+     - Each lumped winding carried wL/Q of 28 GHz at DC, so le_line alone took 12 mV
+       from the output emitters and shifted the output replica ratio by 6%.
+     - major
+     - Each winding carries the DC resistance of its drawn TopMetal2 line and a loss
+       branch that gives Q = 15 at 28 GHz.
+     - make passives (runs/passives.txt), make trip-nominal (runs/trip_nominal.txt).
+   * - B4
+     - The driver replica's collectors sat 0.5 V below the stage's, which left
+       +3.5% of systematic trip error on the driver.
+     - major
+     - In test, the xfmr_is centre tap is fed through Rs/3 so that the stage's
+       collectors sit level with the replica's. A PMOS shorts that resistor outside
+       test.
+     - make trip-nominal, trip at every corner, kick and sp_tx (the switch in TX).
+   * - B5
+     - top ran gear with an unbounded step in the 28 GHz window, whose numerical loss
+       read 0.8 to 1.0 dB low and would damp an oscillation above 40 GHz.
+     - major
+     - The 28 GHz window runs with trapezoidal integration. The TX turn-on time is
+       printed from the bias currents before the RF window.
+     - top at every corner (gain28_db against sp_tx's s21_28_db, tx_on_ns).
+   * - B6
+     - The README's results were typed by hand, one figure was another corner's, and
+       Rollett K came from a formula of our own.
+     - minor
+     - doc/results_table.py writes the table from the run's spec/values.csv, and K is
+       scikit-rf's Network.stability.
+     - tests/test_results_table.py, tests/test_measure.py.
+   * - B7
+     - The cascode's and the driver's peak Vcb and the largest lv MOS voltage stood
+       above their device limits at ff_cold with no row to hold them.
+     - blocking
+     - After B1 and B2 each is a project row read from the power bench's settled
+       windows. The trx_switch gate sits at 0.93 of sw_on.
+     - power at every corner (rule_vcb_out, rule_vcb_drv, rule_lv_mos).
