@@ -23,17 +23,19 @@ xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
 + vcc vcc vcc vddd 0 unapa28_core
 
 * DRIVE
-* Each side's source amplitude in volts, 1 ns a step with 0.1 ns edges, available power
-* from -50 to +2 dBm, in 1.5 dB steps where the output passes 3 dBm at any corner.
-venv env 0 pwl(
-+ 0 0 0.10n 0.0014142 1.00n 0.0014142 1.10n 0.0044721 2.00n 0.0044721 2.10n 0.0079527
-+ 3.00n 0.0079527 3.10n 0.012604 4.00n 0.012604 4.10n 0.01498 5.00n 0.01498 5.10n 0.017804
-+ 6.00n 0.017804 6.10n 0.02116 7.00n 0.02116 7.10n 0.025149 8.00n 0.025149 8.10n 0.029889
-+ 9.00n 0.029889 9.10n 0.035523 10.00n 0.035523 10.10n 0.04222 11.00n 0.04222 11.10n 0.050178
-+ 12.00n 0.050178 12.10n 0.059637 13.00n 0.059637 13.10n 0.070879 14.00n 0.070879 14.10n 0.084239
-+ 15.00n 0.084239 15.10n 0.10012 16.00n 0.10012 16.10n 0.14142 17.00n 0.14142 17.10n 0.19976
-+ 18.00n 0.19976 18.10n 0.28217 19.00n 0.28217 19.10n 0.39858 20.00n 0.39858 20.10n 0.56301
-+ 21.00n 0.56301 )
+* Each side's source amplitude follows the available power in dBm through amp(), and
+* every change is a raised-cosine edge of 1 ns. Short steps with 0.3 ns flat go up to some
+* 4 dBm out at any corner for AM-AM. Three levels with 1 ns flat go through compression
+* for PAE, and the top drive of +2 dBm is held 6 ns for Psat.
+.func amp(dbm) = sqrt(0.2*pwr(10, dbm/10))
+.func edge(t0) = time <= t0 ? 0 : (time >= t0 + 1n ? 1 : 0.5 - 0.5*cos(pi*(time - t0)/1n))
+benv env 0 v = amp(-50)*edge(0)
++ + (amp(-33) - amp(-50))*edge(1.3n) + (amp(-30) - amp(-33))*edge(2.6n)
++ + (amp(-27) - amp(-30))*edge(3.9n) + (amp(-24) - amp(-27))*edge(5.2n)
++ + (amp(-21) - amp(-24))*edge(6.5n) + (amp(-18) - amp(-21))*edge(7.8n)
++ + (amp(-13) - amp(-18))*edge(9.1n) + (amp(-9) - amp(-13))*edge(11.1n)
++ + (amp(-5) - amp(-9))*edge(13.1n)
++ + (amp(2) - amp(-5))*edge(15.1n)
 bsrcp srcp 0 v = v(env) * sin(2 * pi * 28e9 * time)
 bsrcn srcn 0 v = -v(env) * sin(2 * pi * 28e9 * time)
 rsrcp srcp rfin_p 50
@@ -43,6 +45,10 @@ rsrcn srcn rfin_n 50
 rant ant 0 50
 rlna rxo 0 50
 
+* Gear converges under the hold at every corner, where trapezoidal integration rings in
+* the base and supply currents. Its step is held to 0.5 ps to keep its loss at 28 GHz
+* negligible.
+.options method=gear klu
 .control
 * lv MOS nets, written by benches/mos_nets.py --update
 save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
@@ -65,7 +71,7 @@ save v(env) v(ant) v(vcc) i(vcc)
 + @q.xcore.xdrv.xqp4.qnpn13g2[ib] @q.xcore.xdrv.xqp5.qnpn13g2[ib] @q.xcore.xdrv.xqp6.qnpn13g2[ib]
 + @q.xcore.xdrv.xqn1.qnpn13g2[ib] @q.xcore.xdrv.xqn2.qnpn13g2[ib] @q.xcore.xdrv.xqn3.qnpn13g2[ib]
 + @q.xcore.xdrv.xqn4.qnpn13g2[ib] @q.xcore.xdrv.xqn5.qnpn13g2[ib] @q.xcore.xdrv.xqn6.qnpn13g2[ib]
-tran 0.5p 21n 0 1p
+tran 0.5p 22.1n 0 0.5p
 let ib_drv = @q.xcore.xdrv.xqp1.qnpn13g2[ib] + @q.xcore.xdrv.xqp2.qnpn13g2[ib] + @q.xcore.xdrv.xqp3.qnpn13g2[ib] + @q.xcore.xdrv.xqp4.qnpn13g2[ib] + @q.xcore.xdrv.xqp5.qnpn13g2[ib] + @q.xcore.xdrv.xqp6.qnpn13g2[ib] + @q.xcore.xdrv.xqn1.qnpn13g2[ib] + @q.xcore.xdrv.xqn2.qnpn13g2[ib] + @q.xcore.xdrv.xqn3.qnpn13g2[ib] + @q.xcore.xdrv.xqn4.qnpn13g2[ib] + @q.xcore.xdrv.xqn5.qnpn13g2[ib] + @q.xcore.xdrv.xqn6.qnpn13g2[ib]
 set wr_singlescale
 wrdata power.dat v(env) ib_drv v(ant) v(vcc) i(vcc)

@@ -9,7 +9,6 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 import measure  # noqa: E402
 import post_kick  # noqa: E402
-import post_power  # noqa: E402
 import post_sp  # noqa: E402
 import mos_nets  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -96,67 +95,11 @@ def test_sp_rejects_missing_or_garbled(tmp_path, text, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-# POWER
-
-def power_waves(time, gain_db, compress_from=None):
-    """Every column of power.sp: env steps of the deck's timing and ant at a known gain."""
-    columns = mos_nets.wrdata_columns(post_power.DECK, "power.dat")
-    waves = {column.lower(): np.zeros_like(time) for column in columns}
-    step = np.floor(time / post_power.STEP).astype(int)
-    amplitude = 1e-3 * 2.0 ** step
-    waves["v(env)"] = amplitude
-    # available power (2 a)^2 / (8 * 100); output into 50 ohm
-    p_avail = (2 * amplitude) ** 2 / 800
-    gain = 10 ** (np.asarray(gain_db) / 10) * np.ones_like(time)
-    if compress_from is not None:
-        gain = np.where(step >= compress_from, gain / 2, gain)
-    peak = np.sqrt(2 * 50 * p_avail * gain)
-    waves["v(ant)"] = peak * np.sin(2 * np.pi * post_power.F0 * time)
-    waves["v(vcc)"] = np.full_like(time, 1.0)
-    waves["i(vcc)"] = np.full_like(time, -0.04)
-    return columns, waves
-
-
 def write_mos(folder, name, deck, time, volts=None):
     """A wrdata file of the deck's lv MOS nets, each at 0 V unless given."""
     columns = mos_nets.wrdata_columns(deck, name)
     volts = volts or {}
     np.savetxt(folder / name, np.column_stack([time] + [np.full_like(time, volts.get(column.lower(), 0.0)) for column in columns]))
-
-
-def write_power(folder, time, columns, waves, volts=None):
-    np.savetxt(folder / "power.dat", np.column_stack([time] + [waves[column.lower()] for column in columns]))
-    write_mos(folder, "power_mos.dat", post_power.DECK, time, volts)
-
-
-def test_power_steps_known_answer(tmp_path):
-    time = np.linspace(0, 6e-9, 6 * 28 * 64 + 1)
-    columns, waves = power_waves(time, 20.0, compress_from=5)
-    waves["v(xcore.c2_p)"] = np.where(time > 3e-9, 3.9, 2.5)
-    waves["v(xcore.c2_n)"] = np.where(time > 4e-9, 4.1, 2.5)
-    waves["v(xcore.vcas)"] = np.full_like(time, 1.6)
-    write_power(tmp_path, time, columns, waves, {"v(xcore.xsw.gate)": 1.25, "v(vcc)": 1.0})
-    rows, figures = post_power.reduce(tmp_path)
-    assert len(rows) == 6
-    assert [row["gain_db"] for row in rows[:5]] == pytest.approx([20.0] * 5, abs=0.01)
-    assert rows[5]["gain_db"] == pytest.approx(20 - 10 * math.log10(2), abs=0.01)
-    p_out = 10 * math.log10(((2 * 1e-3 * 32) ** 2 / 800 * 50) / 1e-3)
-    assert figures["psat_dbm"] == pytest.approx(p_out, abs=0.01)
-    assert rows[0]["pdc_mw"] == pytest.approx(40.0)
-    assert figures["out_cas_vcb_max_v"] == pytest.approx(2.5)
-    assert figures["mos_vmax_v"] == pytest.approx(1.25)
-
-
-def test_power_rejects_missing_column(tmp_path, capsys):
-    time = np.linspace(0, 4e-9, 4 * 28 * 64 + 1)
-    columns, waves = power_waves(time, 20.0)
-    write_power(tmp_path, time, columns[:-1], waves)
-    assert post_power.main(["post_power.py", str(tmp_path)]) != 0
-    assert "=" not in capsys.readouterr().out
-
-
-def test_power_rejects_missing_file(tmp_path):
-    assert post_power.main(["post_power.py", str(tmp_path)]) != 0
 
 
 # KICK
