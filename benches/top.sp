@@ -49,15 +49,19 @@ cw0 st_word0 0 20f
 xip rfin_p rfin_n ant rxo iref tx_en rx_en test_en st_start
 + st_word6 st_word5 st_word4 st_word3 st_word2 st_word1 st_word0 vcc vddd 0 unapa28
 
-.options method=gear klu
+* Trapezoidal integration adds no loss at 28 GHz, but it shifts every resonance up by a
+* fraction that grows with the square of the step. ngspice takes no new options on resume,
+* so trtol=0.1 holds for the whole run and keeps the RF window's step below 1 ps.
+.options method=trap trtol=0.1 klu
 .control
 * SELF-TEST
-* No RF runs here, so SPICE's default reltol serves and halves the run time. The run
+* SPICE's default reltol serves the whole run and halves its time. The run
 * pauses once done is high (or at 8 us, which the slowest clock of 30 MHz reaches with
 * some 2 us to spare) and the word is read 30 ns later.
 option reltol=1e-3
 save v(st_word6) v(st_word5) v(st_word4) v(st_word3) v(st_word2) v(st_word1) v(st_word0)
-save v(ant) v(src_p) v(src_n)
+save v(ant) v(src_p) v(src_n) v(tx_en)
+save @q.xip.xcore.xdrv.xqp1.qnpn13g2[ic] @q.xip.xcore.xout.xqp1.qnpn13g2[ic]
 stop when v(st_word6) > 0.8
 tran 1n 8u
 let t_done = time[length(time)-1]
@@ -81,7 +85,8 @@ echo "st_fail = $&fails"
 
 * TX AT 28 GHZ
 * The sequencer's Icarus image cannot be loaded twice in one ngspice process, so TX
-* follows in the same transient, after a pause, rather than in a second one.
+* follows in the same transient, after a pause, rather than in a second one. The stage
+* currents are written when the RF starts, for the turn-on time.
 let t_rf = t_word + 150n
 let t_stop = t_rf + 2.05n
 let logic_high = @vddd[dc]
@@ -93,7 +98,10 @@ alter vtestoff dc = $&logic_low
 alter vtx dc = $&logic_high
 alter @vrfp[sin] = [ 0 $&rf_amp 28g $&t_rf ]
 alter @vrfn[sin] = [ 0 $&rf_amp_n 28g $&t_rf ]
-option reltol=1e-4
+stop when time > $&t_rf
+resume
+wrdata top_on.txt v(tx_en) @q.xip.xcore.xdrv.xqp1.qnpn13g2[ic] @q.xip.xcore.xout.xqp1.qnpn13g2[ic]
+delete all
 stop when time > $&t_stop
 resume
 wrdata top_rf.txt v(ant) v(src_p) v(src_n)
