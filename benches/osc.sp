@@ -4,15 +4,15 @@
 * SUPPLIES AND REFERENCE
 * The supplies and the reference ramp up from zero in 20 ns. With every block off, an
 * operating point at full supply does not converge at every corner, while the ramp
-* starts from the trivial one. test_en waits a microsecond for the bias to settle.
+* starts from the trivial one. test_en waits 200 ns for the bias to settle.
 vcc vcc 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vddd})
 iref vcc iref pwl(0 0 20n 100u)
 rref vcc iref 100meg                          ; output resistance of the reference source
 
 * TEST ENABLE
-* The tester pin rises at 1 us with a 50 ps edge through the kit buffer that drives test_en.
-vtest a_test 0 pwl(0 0 1u 0 1.00005u {vddd})
+* The tester pin rises at 200 ns with a 50 ps edge through the kit buffer that drives test_en.
+vtest a_test 0 pwl(0 0 200n 0 200.05n {vddd})
 xbtest test_en a_test vddd 0 sg13g2_buf_1
 xwten test_en 0 cparasitic c=20f
 
@@ -35,7 +35,8 @@ xl4 l4 clk vddd 0 sg13g2_buf_1
 .options method=gear
 .control
 save v(test_en) v(clk) v(vddd)
-tran 20p 1.4u
+* The 15th rise comes by 0.75 us even with the slowest clock of 30 MHz.
+tran 20p 0.85u 0 0.1n
 let vddd_end = v(vddd)[length(v(vddd)) - 1]
 let half = vddd_end/2
 let top = 0.9*vddd_end
