@@ -45,9 +45,9 @@ rsrcn srcn rfin_n 50
 rant ant 0 50
 rlna rxo 0 50
 
-* Gear converges under the hold at every corner, where trapezoidal integration rings in
-* the base and supply currents. Its step is held to 0.5 ps to keep its loss at 28 GHz
-* negligible.
+* Trapezoidal integration rings in the base and supply currents under the hold, so gear
+* is used. Its step is held to 0.5 ps, which keeps the small-signal gain within 0.1 dB of
+* the AC analysis at 28 GHz.
 .options method=gear klu
 .control
 * lv MOS nets, written by benches/mos_nets.py --update
