@@ -24,9 +24,10 @@ xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
 
 * DRIVE
 * Each side's source amplitude follows the available power in dBm through amp(), and
-* every change is a raised-cosine edge of 1 ns. Short steps with 0.3 ns flat go up to some
-* 4 dBm out at any corner for AM-AM. Three levels with 1 ns flat go through compression
-* for PAE, and the top drive of +2 dBm is held 6 ns for Psat.
+* every change is a raised-cosine edge of 1 ns. Short steps of 0.3 ns, 3 dB apart, take
+* the output past 3 dBm at every corner for AM-AM. Three levels of 1 ns go through
+* compression for PAE. The top drive of +2 dBm is held 6 ns, and post_power.py fits the
+* settling of the output power over it.
 .func amp(dbm) = sqrt(0.2*pwr(10, dbm/10))
 .func edge(t0) = time <= t0 ? 0 : (time >= t0 + 1n ? 1 : 0.5 - 0.5*cos(pi*(time - t0)/1n))
 benv env 0 v = amp(-50)*edge(0)
