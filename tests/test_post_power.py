@@ -178,3 +178,21 @@ def test_bench_rejects_missing_column(tmp_path, capsys):
 
 def test_bench_rejects_missing_file(tmp_path):
     assert post_power.main(["post_power.py", str(tmp_path)]) != 0
+
+
+@pytest.mark.parametrize("case", ["silent", "two_levels"])
+def test_levels_reject_bad_envelopes(case):
+    time = np.linspace(0, 12, 12001) * NS
+    if case == "silent":
+        env = np.zeros_like(time)
+    else:
+        env = 0.01 * edge(time, 0) + 0.02 * edge(time, 2 * NS)
+    with pytest.raises(MeasureError):
+        post_power.levels(time, env)
+
+
+def test_levels_find_the_schedule():
+    time, _, waves, *_ = bench_waves()
+    found = post_power.levels(time, waves["v(env)"])
+    assert [round(stop - start, 12) for start, stop, _ in found] == pytest.approx([flat * NS for _, flat in SCHEDULE], abs=2e-12)
+    assert [amplitude for *_, amplitude in found] == pytest.approx([amplitude(dbm) for dbm, _ in SCHEDULE])
