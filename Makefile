@@ -54,6 +54,10 @@ trip-nominal: all
 	done
 	cp build/trip_nominal/all.txt runs/trip_nominal.txt
 
+# Shortest bench of each block at corners that the locked ones do not cross
+crossed: all
+	$(PYTHON) benches/crossed.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -65,4 +69,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all gds drc plots loadpull passives trip-nominal test check clean
+.PHONY: all gds drc plots loadpull passives trip-nominal crossed test check clean

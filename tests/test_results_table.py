@@ -60,3 +60,30 @@ def test_rewrite_replaces_only_the_marked_part(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(ResultsError):
         results_table.rewrite(readme, ["| a |"], "source")
+
+
+def write_run(spec, bench, corner, text, name="post.log"):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_other_figures_pick_the_worst_either_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "OTHER", [("top", "tx_on_ns", "turn-on", "ns", "max"),
+                                                 ("sp_tx", "s21_28_db", "S21", "dB", "min")])
+    for first, second in ((38.3, 39.5), (39.5, 38.3)):
+        spec = tmp_path / f"spec_{first}"
+        write_run(spec, "top", "tt", f"note = 1\ntx_on_ns = {first}\n")
+        write_run(spec, "top", "ss_hot", f"tx_on_ns = {second}\n", "run.log")
+        write_run(spec, "sp_tx", "tt", "s21_28_db = 26.8\n")
+        write_run(spec, "sp_tx", "ff_cold", "s21_28_db = 21.9\n")
+        lines = results_table.other_table(results_table.other_figures(spec))
+        assert lines[2] == f"| turn-on (ns) | top | {first} | 39.5 ({'ss_hot' if second == 39.5 else 'tt'}) |"
+        assert lines[3] == "| S21 (dB) | sp_tx | 26.8 | 21.9 (ff_cold) |"
+
+
+def test_other_figure_missing_from_a_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "OTHER", [("top", "tx_on_ns", "turn-on", "ns", "max")])
+    write_run(tmp_path, "top", "tt", "gain28_db = 26.7\n")
+    with pytest.raises(ResultsError):
+        results_table.other_figures(tmp_path)
