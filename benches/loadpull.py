@@ -32,7 +32,7 @@ Z_REF = 250.0  # differential, the load plane's reference
 CORNERS = ("tt", "ss_hot")
 LE_PH = (100, 130, 160, 190, 220)
 BAND_GHZ = (24.0, 27.0, 30.0)
-RINGS = ((0.0, 1), (0.25, 8), (0.5, 12), (0.7, 12))
+RINGS = ((0.0, 1), (0.3, 6), (0.6, 10))
 # The presented load should lie inside the 0.4 dB AM-AM contour, as in 'High-linearity
 # wideband power amplifier for millimetre-wave 5G base stations', section 2.
 AMAM_AIM_DB = 0.4
@@ -86,7 +86,7 @@ def line_inductance_ph(text):
     """Inductance of one side of le_line at 28 GHz: the main inductor and its loss branch."""
     values = {}
     for name in ("lp", "rap", "lap"):
-        match = re.search(rf"(?m)^{name} \S+ \S+ ([\d.]+)(p?)\b", text)
+        match = re.search(rf"(?m)^{name} \S+ \S+ ([\d.]+(?:e[+-]?\d+)?)(p?)(?:[ \t]|$)", text)
         if not match:
             raise measure.MeasureError(f"passives/le_line.spice has no {name}")
         values[name] = float(match[1]) * (1e-12 if match[2] else 1)
@@ -104,7 +104,7 @@ def le_line(le_ph):
     def scaled(match):
         return f"{match[1]}{float(match[2]) * scale:.4g}{match[3]}{match[4] or ''}"
 
-    return re.sub(r"(?m)^([lr]\w+ \S+ \S+ )([\d.]+)(p?)([ \t].*)?$", scaled, text), present
+    return re.sub(r"(?m)^([lr]\w+ \S+ \S+ )([\d.]+(?:e[+-]?\d+)?)(p?)([ \t].*)?$", scaled, text), present
 
 
 def load_elements(gamma):
@@ -202,8 +202,8 @@ def presented_load(corner):
 
 def grid():
     points = []
-    for radius, count in RINGS:
-        points += [radius * np.exp(2j * np.pi * (k + 0.5 * (radius == 0.5)) / count) for k in range(count)]
+    for ring, (radius, count) in enumerate(RINGS):
+        points += [radius * np.exp(2j * np.pi * (k + 0.5 * (ring % 2 == 0)) / count) for k in range(count)]
     return points
 
 
