@@ -55,8 +55,8 @@ bwin 0 xcore.i_drv i = {lo_centre-half} + {2*half}*(uramp(v(win))-uramp(v(win)-1
 * parameters across it.
 
 * DRIVER, COARSE
-* The flip lies within 0.4 uA of added current from where the comparator's first pair
-* balances, with mismatch.
+* With mismatch the flip lay up to 0.56 uA of added current from where the comparator's
+* first pair balances (40 seeds at tt and ff_cold).
 save v(vddd) v(xcore.xwin.ys_lo) v(xcore.xwin.yt_lo) v(xcore.xwin.ys_hi) v(xcore.xwin.yt_hi)
 dc iadd_drv -50u 50u 2.5u
 let full = v(vddd)[0]
@@ -69,15 +69,15 @@ set lo_value = "$&centre_lo"
 set hi_value = "$&centre_hi"
 
 * DRIVER, FINE
-* Windows of +-0.6 uA in 0.02 uA steps (0.02 to 0.03 % of stage current). The output
+* Windows of +-1 uA in 0.02 uA steps (0.02 to 0.03 % of stage current). The output
 * moves from rail to rail within one step, so a flip is known to half of that.
 alterparam lo_centre=$lo_value
 alterparam hi_centre=$hi_value
-alterparam half=0.6u
+alterparam half=1u
 reset
 save i(vmdrv) v(cmp_lo) v(cmp_hi) v(vddd) v(xcore.isense) v(xcore.xwin.tap_lo) v(xcore.i_win)
 + @q.xcore.xdrv.xqr1.qnpn13g2[ic] @q.xcore.xdrv.xqr2.qnpn13g2[ic] @q.xcore.xdrv.xqr3.qnpn13g2[ic] @q.xcore.xdrv.xqr4.qnpn13g2[ic]
-dc vwin 0 2.21 0.0166666666667
+dc vwin 0 2.205 0.01
 let replica = @q.xcore.xdrv.xqr1.qnpn13g2[ic] + @q.xcore.xdrv.xqr2.qnpn13g2[ic] + @q.xcore.xdrv.xqr3.qnpn13g2[ic] + @q.xcore.xdrv.xqr4.qnpn13g2[ic]
 let stage = i(vmdrv)
 let low = v(cmp_lo)
@@ -87,17 +87,17 @@ let sense_lo = v(xcore.isense) - v(xcore.xwin.tap_lo)
 let sense_hi = v(xcore.isense) - v(xcore.i_win)
 set sweep = $curplot
 setplot new
-let stage = {$sweep}.stage[0,60]
-let output = {$sweep}.low[0,60]
-let logic = {$sweep}.logic[0,60]
-let replica = {$sweep}.replica[0,60]
-let sense = {$sweep}.sense_lo[0,60]
+let stage = {$sweep}.stage[0,100]
+let output = {$sweep}.low[0,100]
+let logic = {$sweep}.logic[0,100]
+let replica = {$sweep}.replica[0,100]
+let sense = {$sweep}.sense_lo[0,100]
 wrdata trip_drv_lo.txt stage output logic replica sense
-let stage = {$sweep}.stage[72,132]
-let output = {$sweep}.high[72,132]
-let logic = {$sweep}.logic[72,132]
-let replica = {$sweep}.replica[72,132]
-let sense = {$sweep}.sense_hi[72,132]
+let stage = {$sweep}.stage[120,220]
+let output = {$sweep}.high[120,220]
+let logic = {$sweep}.logic[120,220]
+let replica = {$sweep}.replica[120,220]
+let sense = {$sweep}.sense_hi[120,220]
 wrdata trip_drv_hi.txt stage output logic replica sense
 
 * OUTPUT STAGE

@@ -38,6 +38,49 @@ Driver 8% above the output stage at equal bias input
    At equal iin the driver units ran 0.543 mA against 0.500 mA, from self-heating and
    avalanche at Vce = vcc. Fix: i_drv is 93 uA and i_out 99 uA.
 
+Lumped passives
+---------------
+
+Winding resistance at DC
+   Each lumped winding first carried wL/Q at 28 GHz as a plain series resistor, so it
+   kept that resistance down to DC. le_line's 1.994 ohm then dropped 12 mV on the
+   output-stage emitters, which its replica does not see, and balun_out (5.8 ohm a
+   half) and xfmr_is (7.1 ohm a half) did the same on the collectors. With nominal
+   devices at tt the output stage tripped 5.5 and 5.9% low at its two edges (replica
+   ratio +5.9 and +6.4%). Fix: each half-winding is now its main inductance, the DC
+   resistance of the drawn line it stands for, and a parallel R-L branch whose
+   resistance sets in with frequency. The branch has its corner at 14 GHz and is sized
+   so that L and Q = 15 at 28 GHz are those of the old model. The coupling factors are
+   set on the main inductances, about 3% higher than before, so that every mutual
+   inductance at 28 GHz is unchanged.
+
+   The lines are TopMetal2, 3 um thick, at 11 mohm per square and 3800 ppm/K (SG13G2
+   Process Specification, sections 1.1 and 2.13). Until the transformers are drawn,
+   each length is the one whose partial inductance as a straight bar of that width
+   (Grover's formula) equals the half-winding's inductance.
+
+   ===================  ============  =========  ==========  ========
+   Winding (one half)   L at 28 GHz   Width      Length      R at DC
+   ===================  ============  =========  ==========  ========
+   xfmr_in primary      275.7 pH      6 um       294 um      0.539 ohm
+   xfmr_in secondary    135.0 pH      6 um       164 um      0.301 ohm
+   xfmr_is primary      607.1 pH      10 um      603 um      0.663 ohm
+   xfmr_is secondary    328.6 pH      6 um       340 um      0.624 ohm
+   balun_out primary    492.9 pH      10 um      507 um      0.558 ohm
+   balun_out secondary  133.9 pH      10 um      176 um      0.193 ohm
+   lambda4              280.0 pH      10 um      318 um      0.350 ohm
+   le_line, each side   170.0 pH      20 um      239 um      0.1315 ohm
+   ===================  ============  =========  ==========  ========
+
+   ``make passives`` runs benches/passives.sp, which feeds each winding alone with its
+   capacitance removed and prints L and Q at 28 GHz and R at DC into runs/passives.txt.
+   The xfmr_in primary and the balun_out secondary have no centre port, so they are read
+   whole, where the mutual inductance of the two halves adds reactance but no loss and
+   Q reads 15 x (1 + k) = 21. With nominal devices at tt (``make trip-nominal``) the
+   output stage then tripped 0.18 and 0.22% low (replica ratio +0.28 and +0.31%). In
+   sp_tx at tt the band's S21 did not move (24.77 dB at its low point), and delta_max
+   rose from 0.81 to 0.95 at 1 GHz, where the windings now lose less.
+
 RF chain
 --------
 
@@ -129,23 +172,76 @@ No operating point with every block off
    at tt or ss_hot depending on gmin. The osc deck ramps the supplies and iref from
    zero, and the reference source carries 100 Mohm of output resistance.
 
+Driver replica below its stage
+   The driver replica's collectors sit on the sense resistor Rs at about vcc - 0.52 V,
+   while the stage's collectors sat at vcc through xfmr_is. With nominal devices at tt
+   and the winding fix above, the driver tripped 3.7 and 4.0% high (replica ratio -3.5
+   and -3.8%). Nothing placed between Rs and the replica can raise its collectors, and
+   sensing at the replica emitters would leave only about 0.11 V of sense at the low
+   edge, which triples the comparator's share of the error. Fix: the stage is brought
+   down to the replica instead. In test the xfmr_is centre tap is fed through Rs/3 (15
+   units of the Rs rppd, 87 ohm), which carries the stage's 12 units against the
+   replica's 4 on Rs, so the two drops track at every current and corner. Outside test
+   a 600 um sg13_lv PMOS shorts it. Its gate sits 1.05 to 1.22 V below vcc (operating
+   points at each corner), from a 40k over 20k divider on an npn switch that test_en
+   opens through an npn inverter. In TX the PMOS drops 20 to 26 mV at the quiescent
+   current, and the gate drive draws about 50 uA from vcc in every mode. With nominal
+   devices at tt the driver now trips 0.23 and 0.03% high (replica ratio -0.15 and
+   +0.05%).
+
+Centre-tap switch in saturation
+   The first gate drive saturated its npn switch (16 uA of base drive for 33 uA of
+   collector current). The load-pull deck's transient, with the 0.5 ps step that the
+   power deck also uses, then stopped at its first timepoint with 'timestep too small'
+   on that npn, at tt and at ss_hot, while the operating point and the idle transient
+   ran. Fix: a diode in series with the base and a base-collector junction from the
+   drive node to the collector hold the switch at a Vce of 0.66 to 0.81 V, and 200 kohm
+   holds its base when off, because its Vce is then the whole of vcc. The power deck
+   then ran at tt (psat 12.15 dBm, amam 0.19 dB).
+
+Trip sweep cost
+   The trip deck took 15 to 36 s a run, half of the CI CPU time. Most of it went into
+   eleven analyses, each of which restarts from reset and solves its own operating
+   point (0.7 to 1.3 s each). It now runs three:
+
+   - a coarse sweep of the driver, which finds where each comparator's first pair
+     balances;
+   - a sweep of the driver through a window of +-1 uA of added current around each
+     balance in 0.02 uA steps, in which the output moves from rail to rail within one
+     step, so each flip is known to 0.016% of stage current or better;
+   - a coarse sweep of the output stage, read where v(isense) - v(tap) reaches the value
+     found at the driver's flip, on cubic splines.
+
+   The comparators see only v(isense) against their taps, so they flip at the same
+   difference whichever stage is on. The replica current is read from the same sweeps
+   at the same points. On seeds 1, 10 and 18 at tt the output stage's flips read this
+   way agreed within 0.04% with a fine window run on the output stage itself, which is
+   the sum of the two windows' half steps. Over 20 seeds at tt and 20 at ff_cold the
+   flip lay up to 0.56 uA from the first pair's balance, and a flip outside the window
+   fails the run. Run alone with ngspice on one core, a run takes 4.7 s at tt against
+   16 s before. At ff_cold the second and third points of every sweep fall back to gmin
+   stepping, whatever source is swept, so a run takes about 13 s there against 31 s.
+
 Trip error budget
-   One seeded run at tt (seed 1) splits the error at each flip as follows. Over the 20
-   seeds the comparator error has a sigma of 1.3 to 1.4% and the replica-ratio error
-   1.3 to 1.7%.
+   With nominal devices (``make trip-nominal``, runs/trip_nominal.txt) every flip now
+   lies within 0.5% of its edge. Each cell gives the replica-ratio, comparator and stage
+   error in percent. Both stages show the same comparator error, because the output
+   stage is read at the driver's flips.
 
-   ==============  =============  ================  ===========
-   Stage, edge     Replica ratio  Comparator        Stage error
-   ==============  =============  ================  ===========
-   driver, low     -2.41%         +1.01%            +3.50%
-   driver, high    -2.65%         +0.86%            +3.61%
-   output, low     +5.62%         +1.00%            -4.38%
-   output, high    +5.52%         +0.86%            -4.42%
-   ==============  =============  ================  ===========
+   =============  =====================  =====================  =====================  =====================
+   Stage, edge    tt                     ss_hot                 ss_cold                ff_cold
+   =============  =====================  =====================  =====================  =====================
+   driver, low    -0.15 / +0.08 / +0.23  +0.03 / -0.03 / -0.06  +0.01 / -0.05 / -0.06  -0.28 / +0.19 / +0.48
+   driver, high   +0.05 / +0.08 / +0.03  +0.18 / -0.02 / -0.20  +0.07 / -0.09 / -0.16  -0.05 / +0.17 / +0.22
+   output, low    +0.31 / +0.08 / -0.23  +0.33 / -0.03 / -0.35  +0.23 / -0.05 / -0.27  +0.26 / +0.19 / -0.06
+   output, high   +0.34 / +0.08 / -0.27  +0.35 / -0.02 / -0.36  +0.24 / -0.09 / -0.33  +0.28 / +0.17 / -0.11
+   =============  =====================  =====================  =====================  =====================
 
-   With nominal devices the replica ratio is already off by -2.5 to -3.0% on the driver
-   and +4.5 to +4.9% on the output stage. These systematic parts are not explained yet
-   and take half of the 10% row.
+   Over 20 seeds the replica-ratio error has a sigma of 1.0 to 1.8% and the comparator
+   error 0.8 to 1.0%. The worst stage error is 5.63% at tt and 5.02% at ff_cold, both on
+   the driver's low edge of seed 13 (``signoff sim signoff/unapa28.toml trip --corner tt``
+   and ``--corner ff_cold``). Before the two fixes above the worst was 8.70% at tt and
+   9.09% at ff_cold.
 
 AM-AM at ss_hot
    The first full run gave 0.523 dB of gain deviation at ss_hot against the 0.5 dB row
@@ -168,8 +264,25 @@ AM-AM at ss_hot
       stopped with "timestep too small" on the output stage at 16 and 21 ns, so the
       value was rejected.
 
-   le_line is now 170 pH. The full run with it meets every built row at every corner
+   le_line was then 170 pH. The full run with it met every built row at every corner
    (amam 0.427 dB at ss_hot, trip 9.09% at ff_cold), and the README's table is from
-   that run. The load-pull at tt still picks 130 pH, because it judges AM-AM at the
-   typical corner alone, and the driver's peak Vcb at the top drive step now exceeds
-   the 3.8 V BVcbo minimum at ff_cold. Both stand in signoff/pending.
+   that run. The driver's peak Vcb at the top drive step exceeds the 3.8 V BVcbo
+   minimum at ff_cold, which stands in signoff/pending.
+
+   After the winding DC resistance went into the model, the load-pull was run at tt and
+   ss_hot (``make loadpull``, runs/loadpull.csv). On the loads presented at 24, 27 and
+   30 GHz, tt meets the 0.4 dB aim from 100 pH on (0.36 dB at worst), while ss_hot needs
+   190 pH (0.36 dB at 30 GHz, against 0.44 dB at 160 pH). le_line is now 190 pH. The
+   power deck with it gave amam 0.325 dB and Psat 9.81 dBm at ss_hot, and 0.176 dB and
+   11.98 dBm at tt. The peak Vcb at the top drive step rose on both stages, to 4.07 V on
+   the driver and 5.07 V on the cascode at ff_cold (3.85 and 4.67 V before), and the
+   cascode's 3.83 V at tt is now above the 3.8 V BVcbo minimum as well. At tt the
+   winding change alone, with le_line still at 170 pH, had already taken the cascode
+   from 3.54 to 3.78 V (Psat 12.15 dBm).
+
+Load-pull deck oscillating in common mode
+   With the new winding model, the load-pull deck's two stages broke into a common-mode
+   oscillation near 38 GHz (2.8 V peak-to-peak on the driver collectors, AM-AM of 4 to
+   5 dB), while the power deck's whole IP stayed clean. The deck fed the xfmr_in centre
+   tap straight from vb_drv, without the 20 ohm that damps the driver's common mode in
+   the IP. Fix: the deck now has that resistor too.

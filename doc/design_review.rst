@@ -34,8 +34,11 @@ pass on a faulty circuit. The results of those runs are in the README.
      - blocking
      - Each replica runs within 0.6 V of its stage's Vce during the self-test. The
        output replica is cascoded on vcas and the driver replica's collector sits on
-       the sense resistor from vcc.
-     - trip with self-heating on, stage and replica currents printed at each flip.
+       the sense resistor from vcc. In test the driver's own collectors are fed through
+       a third of the sense resistor, which a PMOS shorts outside test, so both sit the
+       same drop below vcc (added after the first cut, see the design notes).
+     - trip with self-heating on, stage and replica currents printed at each flip;
+       ``make trip-nominal`` gives the systematic part with nominal devices.
    * - D3
      - iref_dist's npn mirrors can only sink while pa_bias needs current pushed in, and
        pulling vb low dumps the reference current into the helper.

@@ -31,15 +31,16 @@ rfin_n  |         |--|  CE, Cn |--|         |--|cascode, Cn|--|           |  |
 ```
 
 The transformers, the balun, the quarter-wave inductor and the emitter-degeneration line
-(le_line) are lumped models with Q = 15 at 28 GHz, and stay outside the drawn core. The
+(le_line) are lumped models with Q = 15 at 28 GHz and, at DC, the resistance of the
+TopMetal2 line that each winding stands for. They stay outside the drawn core. The
 degeneration line is sized so that the output stage's AM-AM contour covers the load that
 the output match presents from 24 to 30 GHz, after 'High-linearity wideband power
-amplifier for millimetre-wave 5G base stations', section 2. The load-pull at tt
-(doc/plots/loadpull.png, runs/loadpull.csv) puts the 0.4 dB contour over that load with
-130 pH. The slow corner needs more, so le_line is 170 pH, from the AM-AM of the whole
-chain at ss_hot (doc/design_notes.rst).
+amplifier for millimetre-wave 5G base stations', section 2. The load-pull at tt and
+ss_hot (doc/plots/loadpull.png, runs/loadpull.csv) puts the 0.4 dB contour over that
+load from 100 pH on at tt, and from 190 pH on at ss_hot, so le_line is 190 pH
+(doc/design_notes.rst).
 
-![Load-pull at 28 GHz and tt](doc/plots/loadpull.png)
+![Load-pull at 28 GHz, tt and ss_hot](doc/plots/loadpull.png)
 
 ## Pins
 
@@ -115,6 +116,28 @@ The rule breaks in bold stand in signoff/pending. At 28 GHz and tt the top bench
 transient reads 0.3 dB more gain than sp_tx, a difference we have not traced yet. The
 run time of every bench at every corner is in runs/cpu_time.csv.
 
+The winding DC resistance, the driver's centre-tap feed in test and le_line at 190 pH
+came after that run, and the full run has not been repeated with them. Single benches
+on the schematic gave the following (`signoff sim signoff/unapa28.toml BENCH --corner
+CORNER`):
+
+| Figure | tt | Other corner |
+|---|---|---|
+| trip, worst of 20 seeds | 5.63% | 5.02% (ff_cold) |
+| trip, nominal devices (`make trip-nominal`) | 0.27% | 0.48% (ff_cold) |
+| amam | 0.176 dB | 0.325 dB (ss_hot) |
+| psat | 11.98 dBm | 9.81 dBm (ss_hot) |
+| s21, k_tx, delta_tx (sp_tx) | 24.0 dB, 23.8, 0.947 | |
+| k_rx, delta_rx (sp_rx) | 1.005, 0.957 | |
+| pdc (idle) | 58.7 mW | |
+| selftest, 28 GHz gain (top) | 0 failures (word 127), 25.3 dB | |
+| Driver peak Vcb at the top drive step (power) | 3.73 V | **4.07 V** (ff_cold) |
+| Cascode peak Vcb at the top drive step (power) | **3.83 V** | **5.07 V** (ff_cold) |
+
+The power deck does not save the nets of the new centre-tap PMOS yet, so its post script
+stops at the lv MOS check, and the power figures above come from the same script with
+that check left out.
+
 ## Running it
 
 On a fresh machine of this kind (the IHP kit in $PDK_ROOT, ngspice 45, Icarus and
@@ -128,9 +151,14 @@ make check                                                  # the tests and the 
 
 `make check` runs the pytest tests of the project's own measurements and then
 `signoff run` on each configuration in signoff/. `bash .ci/run` does the same after
-installing the Python packages, and is what CI runs. `make loadpull` repeats the
-load-pull of the output stage (6 to 8 minutes on three cores) and rewrites
-runs/loadpull.csv and doc/plots/loadpull.png. It is not part of CI.
+installing the Python packages, and is what CI runs. Three longer or occasional runs
+are make targets outside CI, each of which rewrites its results:
+
+| Target | What it runs | Wall time | Results |
+|---|---|---|---|
+| `make loadpull` | load-pull of the two stages at tt and ss_hot | 14 minutes on two cores | runs/loadpull.csv, doc/plots/loadpull.png |
+| `make passives` | L and Q at 28 GHz and R at DC of each lumped winding | under a second | runs/passives.txt |
+| `make trip-nominal` | trip at every corner with nominal devices | 40 seconds | runs/trip_nominal.txt |
 
 signoff is a tool that the project needs: it runs the benches at the corners of
 signoff/corners.limits.toml and holds each figure to the locked rows. Only a last line
