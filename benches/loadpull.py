@@ -257,6 +257,8 @@ def plot(path, mapped, presented, le_ph):
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=64, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
 
 
 def main():

@@ -69,8 +69,11 @@ Winding resistance at DC
    balun_out primary    492.9 pH      10 um      507 um      0.558 ohm
    balun_out secondary  133.9 pH      10 um      176 um      0.193 ohm
    lambda4              280.0 pH      10 um      318 um      0.350 ohm
-   le_line, each side   170.0 pH      20 um      239 um      0.1315 ohm
+   le_line, each side   190.0 pH      20 um      261 um      0.1435 ohm
    ===================  ============  =========  ==========  ========
+
+   le_line was 170 pH (239 um, 0.1315 ohm) for the trip figures of this note, and is
+   190 pH since the load-pull at ss_hot (see AM-AM at ss_hot below).
 
    ``make passives`` runs benches/passives.sp, which feeds each winding alone with its
    capacitance removed and prints L and Q at 28 GHz and R at DC into runs/passives.txt.
