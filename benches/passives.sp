@@ -1,4 +1,4 @@
-* unapa28 lumped passives, each winding half alone: L and Q at 28 GHz, R at DC
+* unapa28 lumped passives, each winding alone: L and Q at 28 GHz, R at DC
 .include "../passives/xfmr_in.spice"
 .include "../passives/xfmr_is.spice"
 .include "../passives/balun_out.spice"
@@ -7,8 +7,9 @@
 
 * WINDINGS UNDER TEST
 * Each winding is fed from a current source with its far end grounded, and every
-* other winding is left open with one end on ground. Its impedance is taken against its own branch current, so the winding
-* capacitance is left out.
+* other winding is left open with one end on ground. The control block sets the winding
+* capacitance to nearly nothing first, so the capacitive current through the open
+* windings does not couple back.
 iin_p 0 in_p dc 1m ac 1
 xin_p in_p 0 fin_sp fin_sn 0 0 xfmr_in
 iin_s 0 in_s dc 1m ac 1

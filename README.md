@@ -131,6 +131,7 @@ CORNER`):
 | k_rx, delta_rx (sp_rx) | 1.005, 0.957 | |
 | pdc (idle) | 58.7 mW | |
 | selftest, 28 GHz gain (top) | 0 failures (word 127), 25.3 dB | |
+| ring, ring_tail, ring_growth (kick) | 0.00036 mV, 0.0024 mV, 0 dB | |
 | Driver peak Vcb at the top drive step (power) | 3.73 V | **4.07 V** (ff_cold) |
 | Cascode peak Vcb at the top drive step (power) | **3.83 V** | **5.07 V** (ff_cold) |
 
