@@ -275,8 +275,8 @@ AM-AM at ss_hot
    After the winding DC resistance went into the model, the load-pull was run at tt and
    ss_hot (``make loadpull``, runs/loadpull.csv). On the loads presented at 24, 27 and
    30 GHz, tt meets the 0.4 dB aim from 100 pH on (0.36 dB at worst), while ss_hot needs
-   190 pH (0.36 dB at 30 GHz, against 0.44 dB at 160 pH). le_line is now 190 pH. The
-   power deck with it gave amam 0.325 dB and Psat 9.81 dBm at ss_hot, and 0.176 dB and
+   190 pH (0.36 dB at 30 GHz, against 0.44 dB at 160 pH). le_line became 190 pH. The
+   stepped power deck of that time, before cas_bias and the centre-tap trap below, gave amam 0.325 dB and Psat 9.81 dBm at ss_hot, and 0.176 dB and
    11.98 dBm at tt. The peak Vcb at the top drive step rose on both stages, to 4.07 V on
    the driver and 5.07 V on the cascode at ff_cold (3.85 and 4.67 V before), and the
    cascode's 3.83 V at tt is now above the 3.8 V BVcbo minimum as well. At tt the
