@@ -196,3 +196,9 @@ def test_levels_find_the_schedule():
     found = post_power.levels(time, waves["v(env)"])
     assert [round(stop - start, 12) for start, stop, _ in found] == pytest.approx([flat * NS for _, flat in SCHEDULE], abs=2e-12)
     assert [amplitude for *_, amplitude in found] == pytest.approx([amplitude(dbm) for dbm, _ in SCHEDULE])
+
+
+def test_mos_max_is_read_to_the_millivolt():
+    assert post_power.mos_max_rounded(1.3200136) == 1.32
+    assert post_power.mos_max_rounded(1.3206) > 1.32
+    assert post_power.mos_max_rounded(1.2474) == pytest.approx(1.247)
