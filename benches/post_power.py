@@ -51,6 +51,7 @@ PAIRS = {
 def mos_max_rounded(volts):
     return round(volts * 1e3) / 1e3
 
+
 def load(folder):
     time, waves = mos_nets.load(folder / "power.dat", DECK)
     missing = [vector for vector in NAMES.values() if vector not in waves]
