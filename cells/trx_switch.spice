@@ -1,9 +1,9 @@
 .subckt trx_switch ant rx sw_on gnd
 
 * PI CAPACITORS
-* The ant capacitor is the pi's 114 fF plus what tunes out the leakage of balun_out's
-* secondary in TX and its shunt inductance in RX.
-xcant ant gnd cap_cmim w=10.6u l=10.6u m=1
+* The ant capacitor is about the pi's 114 fF alone. With the shorter balun_out primary
+* and the extracted collector capacitance, more here costs TX gain and RX loss near 29.5 GHz.
+xcant ant gnd cap_cmim w=8.8u l=8.8u m=1
 xcrx rx gnd cap_cmim w=2.42u l=2.42u m=1
 
 * SHUNT SWITCH

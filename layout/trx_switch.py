@@ -11,7 +11,7 @@ GATE_L = 0.13
 PITCH = 0.51                  # the PCell's finger pitch at l = 0.13 um
 GATE_R = [("xrg", 0.5, 20)]   # sw_on to gate, in series: name, w, l
 GATE_PD = (0.5, 25.7, 9)      # xrgd, gate to ground: w, l, bends
-CANT = 10.6                   # ant capacitor side
+CANT = 8.8                    # ant capacitor side
 CRX = 2.42                    # rx capacitor side
 DRAIN_STRAPS = [2.5]          # Metal2 across the drains
 

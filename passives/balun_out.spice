@@ -1,14 +1,14 @@
 .subckt balun_out p n pct ant gnd
 
 * PRIMARY
-lp1 p p1 478.1p
-rp1 p1 q1 0.558 tc1=3.8e-3      ; TopMetal2, 10 um by 507 um
-rap1 q1 pct 6.529
-lap1 q1 pct 74.23p
-lp2 pct p2 478.1p
-rp2 p2 q2 0.558 tc1=3.8e-3
-rap2 q2 n 6.529
-lap2 q2 n 74.23p
+lp1 p p1 388.0p
+rp1 p1 q1 0.4686 tc1=3.8e-3     ; TopMetal2, 10 um by 426 um
+rap1 q1 pct 5.279
+lap1 q1 pct 60.01p
+lp2 pct p2 388.0p
+rp2 p2 q2 0.4686 tc1=3.8e-3
+rap2 q2 n 5.279
+lap2 q2 n 60.01p
 
 * SECONDARY
 ls1 ant s1 130p
