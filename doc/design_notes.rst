@@ -55,9 +55,10 @@ Driver common-mode oscillation near 36 GHz
 
 RX loss at the slow corners
    With 114 fF on each end of the lambda4 pi, the RX loss rose towards the row at the
-   ss corners. The ant-side MIM is now 171 fF, and the extra 57 fF also tunes the
+   ss corners. The ant-side MIM was raised to 171 fF, and the extra 57 fF also tuned the
    balun_out secondary in TX and RX. Coff of the switch at rx stays within 103 to
-   107 fF.
+   107 fF. With pa_output extracted the MIM is back to 118 fF (see the output stage
+   from its extraction).
 
 S-parameters with a 100 ohm port
    ngspice writes Touchstone with one reference impedance only, while rfin is a 100 ohm
@@ -168,7 +169,7 @@ AM-AM at ss_hot
       stopped with "timestep too small" on the output stage at 16 and 21 ns, so the
       value was rejected.
 
-   le_line is now 170 pH. The full run with it meets every built row at every corner
+   le_line was then 170 pH. The full run with it meets every built row at every corner
    (amam 0.427 dB at ss_hot, trip 9.09% at ff_cold), and the README's table is from
    that run. The load-pull at tt still picks 130 pH, because it judges AM-AM at the
    typical corner alone, and the driver's peak Vcb at the top drive step now exceeds
@@ -208,3 +209,92 @@ trx_switch gate against its drain
    At full power the switch drain at rx swings some 70 mV below ground, so with its
    gate at 1.32 V the pair reached 1.355 V at ff_cold. Fix: 133 kohm from gate to
    ground puts the gate at 0.93 of sw_on. The same ff_cold hold read 1.25 V.
+
+Output stage from its extraction
+--------------------------------
+
+Emitter capacitance against le_line
+   Once pa_output was simulated from its extraction, S21 at tt fell from 24.8 to
+   8.16 dB and K to -1.32, and the RX loss rose from 1.61 to 3.60 dB (sp_tx and sp_rx at
+   tt). The extraction puts about 150 fF from each emitter side to ground: 45 fF on e_p
+   and e_n, and about 9 fF on each of the 12 unit emitters, mostly the bottom plates of
+   the 25 um bypass MIMs, which tie the units to e_p at RF. With the 170 pH of le_line
+   this parallel-resonates near 30 GHz, so the emitter impedance peaked in the band and
+   the gain collapsed.
+
+   We kept the degeneration that the load-pull sized and moved the resonance out of the
+   band. le_line is now 96 pH a side (TopMetal2, 20 um by 153 um, Q of 15 at 28 GHz).
+   Together with the 152 fF it gives 22 to 35 ohm of emitter reactance from 24.25 to
+   29.5 GHz, against 26 to 32 ohm for 170 pH on the schematic, which is the closest fit
+   over the band (2.5 ohm rms, worked out by hand from the lumped values). The parallel resonance is now
+   near 42 GHz.
+
+Collector capacitance and the output match
+   The extraction has 18.4 fF on each output collector against the 4 fF estimate. In RX
+   the balun_out primary is resonated with the off-state collector capacitance, and the
+   extra capacitance pulled that resonance below the band, so the loss was worst at
+   29.5 GHz. The primary is now 400 pH a half (10 um by 426 um, from 493 pH). The
+   coupling factors of balun_out were kept as they were.
+
+   With the shorter primary, the 171 fF ant-side MIM of trx_switch overtuned the
+   secondary and cost gain and RX loss at the top of the band. It is now 8.8 um square
+   (about 118 fF), which still holds the lambda4 pi's 114 fF.
+
+   The attempts below were run at tt on copies of the sp_tx and sp_rx run decks of
+   ``signoff sim`` with only the passives or the MIM size changed.
+
+   ==========  ===============  ========  ============  ============
+   le_line     balun_out half   ant MIM   S21 min (dB)  RX loss (dB)
+   ==========  ===============  ========  ============  ============
+   170 pH      493 pH           10.6 um   8.16          3.60
+   80 pH       493 pH           10.6 um   24.40         3.60
+   95 pH       493 pH           10.6 um   22.33         3.60
+   95 pH       440 pH           10.6 um   22.15         2.66
+   95 pH       400 pH           10.6 um   21.89         2.12
+   90 pH       340 pH           10.6 um   21.95         1.56
+   90 pH       300 pH           10.6 um   21.34         1.31
+   90 pH       370 pH           11.5 um   21.33         2.24
+   90 pH       370 pH           9.5 um    23.28         1.47
+   90 pH       400 pH           8.0 um    24.46         1.51
+   90 pH       400 pH           8.8 um    24.08         1.59
+   90 pH       430 pH           8.0 um    24.79         1.76
+   96 pH       400 pH           8.8 um    23.23         1.59
+   ==========  ===============  ========  ============  ============
+
+   A shorter primary lowers the RX loss and costs a little TX gain, and a smaller ant
+   MIM helps both. The 8.0 um MIM would be slightly better in both figures but drops
+   below the pi's 114 fF, so 8.8 um is kept.
+
+   With the last row, ``signoff sim signoff/unapa28.toml sp_tx`` and ``sp_rx`` at each
+   corner give:
+
+   =======  ============  =====  =====  ============  =====  =====
+   Corner   S21 min (dB)  K tx   delta  RX loss (dB)  K rx   delta
+   =======  ============  =====  =====  ============  =====  =====
+   tt       23.23         45.3   0.946  1.586         1.005  0.957
+   ss_hot   19.60         58.3   0.937  1.999         1.006  0.949
+   ss_cold  22.87         33.8   0.951  1.869         1.005  0.966
+   ff_cold  27.23         23.5   0.956  1.296         1.005  0.966
+   =======  ============  =====  =====  ============  =====  =====
+
+   S21 still falls across the band, from 28.4 dB at 24.25 GHz to 23.2 dB at 29.5 GHz at
+   tt. K of the RX path stays at 1.005, where it was on the schematic.
+
+Unit emitter probes of the power bench
+   The power bench and post_power.py read the output stage's emitters as
+   xcore.xout.ep1 and xcore.xout.en1. The extraction names those nets after the layout
+   (emitter, emitter\_, and so on), so with pa_output extracted the bench stops with
+   "no such vector xcore.xout.ep1". The power figures below come from a scratch copy of
+   the current power bench and its post script, in which the two probes
+   read one unit's emitter net on each side (xcore.xout.emitter\_\_ and the
+   n-side unit's). The committed bench still needs those two probes renamed.
+
+   ======  ==========  ===========  ========  =============  ==============
+   Corner  Psat (dBm)  AM-AM (dB)   PAE (%)   Gain (dB)      Cascode Vcb (V)
+   ======  ==========  ===========  ========  =============  ==============
+   tt      13.45       0.161        21.1      24.8           2.87
+   ss_hot  12.18       0.343        17.1      21.1           2.42
+   ======  ==========  ===========  ========  =============  ==============
+
+   The kick bench at ff_cold (``signoff sim signoff/unapa28.toml kick --corner ff_cold``)
+   reads 0.25 uV of ring, 1.3 uV of tail and no tail growth.

@@ -34,10 +34,13 @@ The transformers, the balun, the quarter-wave inductor and the emitter-degenerat
 (le_line) are lumped models with Q = 15 at 28 GHz, and stay outside the drawn core. The
 degeneration line is sized so that the output stage's AM-AM contour covers the load that
 the output match presents from 24 to 30 GHz, after 'High-linearity wideband power
-amplifier for millimetre-wave 5G base stations', section 2. The load-pull at tt
-(doc/plots/loadpull.png, runs/loadpull.csv) puts the 0.4 dB contour over that load with
-130 pH. The slow corner needs more, so le_line is 170 pH, from the AM-AM of the whole
-chain at ss_hot (doc/design_notes.rst).
+amplifier for millimetre-wave 5G base stations', section 2. On the schematic, the
+load-pull at tt (doc/plots/loadpull.png, runs/loadpull.csv) put the 0.4 dB contour over
+that load with 130 pH, and the AM-AM of the whole chain at ss_hot asked for 170 pH. The
+extracted output stage adds about 150 fF from each emitter side to ground, which would
+resonate with 170 pH near 30 GHz. le_line is therefore 96 pH, which gives the same
+emitter reactance across the band with its parallel resonance near 42 GHz
+(doc/design_notes.rst). The load-pull plot and table are still those of the schematic.
 
 ![Load-pull at 28 GHz and tt](doc/plots/loadpull.png)
 
