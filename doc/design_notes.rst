@@ -298,3 +298,15 @@ Unit emitter probes of the power bench
 
    The kick bench at ff_cold (``signoff sim signoff/unapa28.toml kick --corner ff_cold``)
    reads 0.25 uV of ring, 1.3 uV of tail and no tail growth.
+
+Load-pull on the extracted core
+   benches/loadpull.py includes cells/pa_output.spice, pa_bias.spice and
+   trx_switch.spice, so ``make loadpull`` still maps the schematic. We ran it once on a
+   scratch copy of the tree with the three extracted netlists in their place (two
+   workers, 24 minutes). It picks 100 pH at tt and at ss_hot, the smallest value it
+   tries, which agrees with 96 pH within its 30 pH steps. At 100 pH the AM-AM on the
+   presented loads is 0.12 dB at tt and 0.32 to 0.36 dB at ss_hot, with Psat of 13.8 to
+   14.1 dBm and 11.7 to 12.0 dBm at the collectors. From 130 pH up the line nears its
+   resonance with the emitter capacitance, and at tt the AM-AM jumps to 4.3 dB and Psat
+   drops to 10.1 dBm. runs/loadpull.csv and doc/plots/loadpull.png are still those of
+   the schematic.
