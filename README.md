@@ -35,10 +35,14 @@ The transformers, the balun, the quarter-wave inductor and the emitter-degenerat
 TopMetal2 line that each winding stands for. They stay outside the drawn core. The
 degeneration line is sized so that the output stage's AM-AM contour covers the load that
 the output match presents from 24 to 30 GHz, after 'High-linearity wideband power
-amplifier for millimetre-wave 5G base stations', section 2. The load-pull at tt and
-ss_hot (doc/plots/loadpull.png, runs/loadpull.csv) puts the 0.4 dB contour over that
-load from 100 pH on at tt, and from 190 pH on at ss_hot, so le_line is 190 pH
-(doc/design_notes.rst).
+amplifier for millimetre-wave 5G base stations', section 2. On the schematic, the
+load-pull at tt and ss_hot (doc/plots/loadpull.png, runs/loadpull.csv) put the 0.4 dB
+contour over that load from 100 pH on at tt and from 190 pH on at ss_hot. The extracted
+output stage adds about 150 fF from each emitter side to ground, which would resonate
+with such a line inside the band. le_line is therefore 96 pH, which gives the same
+emitter reactance across the band with its parallel resonance near 42 GHz, and a
+load-pull on the extracted core picks 100 pH at both corners (doc/design_notes.rst).
+The load-pull plot and table are still those of the schematic.
 
 ![Load-pull at 28 GHz, tt and ss_hot](doc/plots/loadpull.png)
 
