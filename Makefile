@@ -38,8 +38,8 @@ loadpull:
 passives:
 	mkdir -p build/passives
 	cd benches && ngspice -b passives.sp > ../build/passives/passives.log 2>&1
-	grep -A8 '^part winding' build/passives/passives.log > build/passives/table.txt
-	test $$(grep -c ' [0-9.e+-]\+ [0-9.e+-]\+ [0-9.e+-]\+$$' build/passives/table.txt) -eq 8
+	grep -A9 '^part winding' build/passives/passives.log > build/passives/table.txt
+	test $$(grep -c ' [0-9.e+-]\+ [0-9.e+-]\+ [0-9.e+-]\+$$' build/passives/table.txt) -eq 9
 	( echo '# written by make passives (ngspice -b benches/passives.sp, 27 C)'; cat build/passives/table.txt ) > runs/passives.txt
 
 # Trip points with nominal devices, no mismatch

@@ -4,6 +4,7 @@
 .include "../passives/balun_out.spice"
 .include "../passives/lambda4.spice"
 .include "../passives/le_line.spice"
+.include "../passives/ct_feed.spice"
 
 * WINDINGS UNDER TEST
 * Each winding is fed from a current source with its far end grounded, and every
@@ -26,6 +27,8 @@ il4 0 l4 dc 1m ac 1
 xl4 l4 0 lambda4
 ile 0 line dc 1m ac 1
 xle line fle_n 0 le_line
+ict 0 ct dc 1m ac 1
+xct ct 0 ct_feed
 
 .control
 * winding capacitance out
@@ -83,6 +86,8 @@ let r_l4 = v(l4) / 1e-3
 set r_l4 = "$&r_l4"
 let r_line = v(line) / 1e-3
 set r_line = "$&r_line"
+let r_ct = v(ct) / 1e-3
+set r_ct = "$&r_ct"
 
 ac lin 1 28g 28g
 let w = 2 * pi * 28e9
@@ -110,6 +115,9 @@ let q_l4 = imag(z) / real(z)
 let z = v(line) / l.xle.lp#branch
 let l_line = imag(z) / w * 1e12
 let q_line = imag(z) / real(z)
+let z = v(ct) / l.xct.l1#branch
+let l_ct = imag(z) / w * 1e12
+let q_ct = imag(z) / real(z)
 
 echo "part winding L_28GHz_pH Q_28GHz R_dc_ohm"
 echo "xfmr_in primary_whole $&l_in_p $&q_in_p $r_in_p"
@@ -120,6 +128,7 @@ echo "balun_out primary_half $&l_bal_p $&q_bal_p $r_bal_p"
 echo "balun_out secondary_whole $&l_bal_s $&q_bal_s $r_bal_s"
 echo "lambda4 series $&l_l4 $&q_l4 $r_l4"
 echo "le_line each_side $&l_line $&q_line $r_line"
+echo "ct_feed choke $&l_ct $&q_ct $r_ct"
 quit
 .endc
 .end
