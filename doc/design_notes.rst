@@ -426,3 +426,68 @@ Load-pull on the extracted core
    resonance with the emitter capacitance, and at tt the AM-AM jumps to 4.3 dB and Psat
    drops to 10.1 dBm. runs/loadpull.csv and doc/plots/loadpull.png are still those of
    the schematic.
+
+Benches
+-------
+
+Power read before it settled
+   The stepped power deck read each 1 ns step 0.5 ns before its end, after 0.1 ns
+   envelope edges. A 20 ns CW hold read Psat 0.2 dB lower at ss_hot, and the cascode saw
+   6.3 V collector to base on the 0.1 ns turn-on edge at ff_cold. Fix: 1 ns raised-cosine
+   edges, short steps up to the AM-AM limit, three levels held 1 ns each for PAE, and a
+   6 ns hold at +2 dBm available whose output is fitted with an exponential (time
+   constant bounded at 0.2 to 20 ns) and read where it settles. On a 20 ns hold the fit
+   of the first 6 ns agreed with the hold's end within 0.02 dB at tt and ss_hot. Device
+   peaks are read in the settled windows only.
+
+Trapezoidal ringing in the power currents
+   With the trapezoidal rule at a 1 ps step, the driver base current jumped by 10 uA
+   from one window to the next at ss_hot and settled with the wrong sign. The power deck
+   runs gear with the step held to 0.5 ps, which reads small-signal gain 0.09 dB under
+   sp_tx at tt.
+
+Numerical loss in the top bench
+   The top deck ran gear with `tran 1n 8u`, so the 28 GHz window took whatever step the
+   error test allowed, and gear's loss read the gain 0.8 to 1.0 dB under sp_tx. Options
+   set in the control block before a resume have no effect in ngspice 45, so the
+   integration method must be the whole run's. Fix: trapezoidal with trtol 0.15, which
+   reads 0.08 dB under sp_tx at tt and 0.07 dB at ss_hot. At its default trtol the
+   trapezoidal rule shifted the matching networks up by about 0.26 GHz and read 0.36 dB
+   low.
+
+Oscillator bench cost
+   The osc deck waited 1 us before the enable and stepped at 20 ps for 1.4 us (143 s at
+   tt here, 402 s on a loaded machine). The bias nodes settle within 100 ns of the supply
+   ramp, so the enable now comes at 200 ns and the run stops at 0.85 us with a 0.1 ns
+   step, 27 s at tt with the same start time and frequency within 0.1%.
+
+lv MOS rule at a 1.32 V logic supply
+   At ff_cold the logic supply is 1.32 V, so the wincmp enable buffer's devices sit across
+   exactly the rule's limit, and under the 28 GHz drive their nodes moved by 14 uV
+   (1.32001 V in the power bench at ff_cold). The settled lv MOS figure is now read to
+   the millivolt, the rule's own resolution. The trx_switch gate to drain, the largest
+   pair that the drive itself sets, is below it with the gate at 0.93 of sw_on.
+
+Layout
+------
+
+The three drawn blocks met these while their scripts were brought up. Each is fixed in
+layout/ and the kit's DRC deck reads no violation (`make drc`).
+
+- trx_switch Cnt.g: the gate poly bar began at the outer gate's edge, so the end
+  contacts stood 15 nm out. The bar now runs 0.1 um past the outer fingers.
+- trx_switch M2.b: the Metal2 to TopMetal1 stack sat 0.15 um from the drain join. One
+  Metal2 rectangle now covers both.
+- pa_output V2.b and TM1.b: `pya.DTrans(x, y)` with two Python integers picks the
+  rotation and mirror constructor, so every via at whole-number coordinates landed at
+  the origin. Vias are placed with `DTrans(DVector(x, y))`.
+- pa_output M5.f: a capacitor strip 0.4 um from the 25 um plates broke the wide-metal
+  spacing of 0.6 um. The strip is 0.5 um wide and 0.65 um clear.
+- pa_output TM1.b: the TopMetal1 joint stopped 30 nm short of the top plate, which the
+  PCell insets by 0.53 um at 25 um. The joint now overlaps by 1 um.
+- pa_output M2.d: lone Metal2 pads of single via stacks on the replica taps were under
+  the minimum area. They are 2 by 2 stacks.
+- The kit's DRC runner took its thread count from ``--density_thr`` and ran 8 threads
+  with ``--mp=1``. `make drc` gives both.
+- LVS refuses the cparasitic wire loads as ideal elements. A drawn block's schematic
+  has none, because its extraction replaces them.
