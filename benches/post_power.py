@@ -34,10 +34,12 @@ NAMES = {"env": "v(env)", "ant": "v(ant)", "vcc": "v(vcc)", "i_vcc": "i(vcc)", "
          "c1_p": "v(xcore.c1_p)", "c1_n": "v(xcore.c1_n)", "b1_p": "v(xcore.b1_p)", "b1_n": "v(xcore.b1_n)",
          "e1_p": "v(xcore.xdrv.ep1)", "e1_n": "v(xcore.xdrv.en1)",
          "c2_p": "v(xcore.c2_p)", "c2_n": "v(xcore.c2_n)", "m2_p": "v(xcore.xout.m_p)", "m2_n": "v(xcore.xout.m_n)",
-         "b2_p": "v(xcore.b2_p)", "b2_n": "v(xcore.b2_n)", "e2_p": "v(xcore.xout.ep1)", "e2_n": "v(xcore.xout.en1)",
+         "b2_p": "v(xcore.b2_p)", "b2_n": "v(xcore.b2_n)", "e2_p": "v(xcore.e2_p)", "e2_n": "v(xcore.e2_n)",
          "vcas": "v(xcore.vcas)"}
 
 # figure name and the (high, low) node pairs of each device, both sides
+# The output CE emitters are read at le_line, outside the unit resistors, because the
+# drawn units are renumbered in the extraction. vce_out_ce_max_v reads high by their drop.
 PAIRS = {
     "vce_drv_max_v": (("c1_p", "e1_p"), ("c1_n", "e1_n")),
     "vcb_drv_max_v": (("c1_p", "b1_p"), ("c1_n", "b1_n")),

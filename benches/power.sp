@@ -67,7 +67,7 @@ save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
 save v(env) v(ant) v(vcc) i(vcc)
 + v(xcore.c1_p) v(xcore.c1_n) v(xcore.b1_p) v(xcore.b1_n) v(xcore.xdrv.ep1) v(xcore.xdrv.en1)
 + v(xcore.c2_p) v(xcore.c2_n) v(xcore.xout.m_p) v(xcore.xout.m_n) v(xcore.b2_p) v(xcore.b2_n)
-+ v(xcore.xout.ep1) v(xcore.xout.en1) v(xcore.vcas)
++ v(xcore.e2_p) v(xcore.e2_n) v(xcore.vcas)
 + @q.xcore.xdrv.xqp1.qnpn13g2[ib] @q.xcore.xdrv.xqp2.qnpn13g2[ib] @q.xcore.xdrv.xqp3.qnpn13g2[ib]
 + @q.xcore.xdrv.xqp4.qnpn13g2[ib] @q.xcore.xdrv.xqp5.qnpn13g2[ib] @q.xcore.xdrv.xqp6.qnpn13g2[ib]
 + @q.xcore.xdrv.xqn1.qnpn13g2[ib] @q.xcore.xdrv.xqn2.qnpn13g2[ib] @q.xcore.xdrv.xqn3.qnpn13g2[ib]
@@ -78,7 +78,7 @@ set wr_singlescale
 wrdata power.dat v(env) ib_drv v(ant) v(vcc) i(vcc)
 + v(xcore.c1_p) v(xcore.c1_n) v(xcore.b1_p) v(xcore.b1_n) v(xcore.xdrv.ep1) v(xcore.xdrv.en1)
 + v(xcore.c2_p) v(xcore.c2_n) v(xcore.xout.m_p) v(xcore.xout.m_n) v(xcore.b2_p) v(xcore.b2_n)
-+ v(xcore.xout.ep1) v(xcore.xout.en1) v(xcore.vcas)
++ v(xcore.e2_p) v(xcore.e2_n) v(xcore.vcas)
 * lv MOS nets, written by benches/mos_nets.py --update
 wrdata power_mos.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
 + v(vddd) v(xcore.ct_is) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk)

@@ -75,10 +75,21 @@ alterparam lo_centre=$lo_value
 alterparam hi_centre=$hi_value
 alterparam half=1u
 reset
-save i(vmdrv) v(cmp_lo) v(cmp_hi) v(vddd) v(xcore.isense) v(xcore.xwin.tap_lo) v(xcore.i_win)
+save i(vmdrv) v(cmp_lo) v(cmp_hi) v(vddd) v(vcc) v(xcore.isense) v(xcore.xwin.tap_lo) v(xcore.i_win)
 + @q.xcore.xdrv.xqr1.qnpn13g2[ic] @q.xcore.xdrv.xqr2.qnpn13g2[ic] @q.xcore.xdrv.xqr3.qnpn13g2[ic] @q.xcore.xdrv.xqr4.qnpn13g2[ic]
++ @q.xcore.xwin.xqls1.qnpn13g2[ib] @q.xcore.xwin.xqls2.qnpn13g2[ib] @q.xcore.xwin.xqls3.qnpn13g2[ib] @q.xcore.xwin.xqls4.qnpn13g2[ib]
++ @q.xcore.xwin.xqhs1.qnpn13g2[ib] @q.xcore.xwin.xqhs2.qnpn13g2[ib] @q.xcore.xwin.xqhs3.qnpn13g2[ib] @q.xcore.xwin.xqhs4.qnpn13g2[ib]
 dc vwin 0 2.205 0.01
 let replica = @q.xcore.xdrv.xqr1.qnpn13g2[ic] + @q.xcore.xdrv.xqr2.qnpn13g2[ic] + @q.xcore.xdrv.xqr3.qnpn13g2[ic] + @q.xcore.xdrv.xqr4.qnpn13g2[ic]
+let bases = @q.xcore.xwin.xqls1.qnpn13g2[ib] + @q.xcore.xwin.xqls2.qnpn13g2[ib] + @q.xcore.xwin.xqls3.qnpn13g2[ib] + @q.xcore.xwin.xqls4.qnpn13g2[ib] + @q.xcore.xwin.xqhs1.qnpn13g2[ib] + @q.xcore.xwin.xqhs2.qnpn13g2[ib] + @q.xcore.xwin.xqhs3.qnpn13g2[ib] + @q.xcore.xwin.xqhs4.qnpn13g2[ib]
+
+* SENSE CONDUCTANCE
+* The drawn pa_output's devices are renumbered in its extraction, so its replica current
+* is read from the sense resistors instead. Their conductance is taken here, where the
+* driver replica and the comparator bases carry all of the isense current.
+let conductance = (replica + bases) / (v(vcc) - v(xcore.isense))
+let mean_conductance = mean(conductance)
+set conductance_value = "$&mean_conductance"
 let stage = i(vmdrv)
 let low = v(cmp_lo)
 let high = v(cmp_hi)
@@ -107,10 +118,14 @@ alterparam hi_centre=0
 reset
 alter vdrv dc=0
 alter vout dc=$vddd_value
-save i(vmout) v(xcore.isense) v(xcore.xwin.tap_lo) v(xcore.i_win)
-+ @q.xcore.xout.xkr1.qnpn13g2[ic] @q.xcore.xout.xkr2.qnpn13g2[ic] @q.xcore.xout.xkr3.qnpn13g2[ic] @q.xcore.xout.xkr4.qnpn13g2[ic]
+save i(vmout) v(vcc) v(xcore.isense) v(xcore.xwin.tap_lo) v(xcore.i_win)
++ @q.xcore.xdrv.xqr1.qnpn13g2[ic] @q.xcore.xdrv.xqr2.qnpn13g2[ic] @q.xcore.xdrv.xqr3.qnpn13g2[ic] @q.xcore.xdrv.xqr4.qnpn13g2[ic]
++ @q.xcore.xwin.xqls1.qnpn13g2[ib] @q.xcore.xwin.xqls2.qnpn13g2[ib] @q.xcore.xwin.xqls3.qnpn13g2[ib] @q.xcore.xwin.xqls4.qnpn13g2[ib]
++ @q.xcore.xwin.xqhs1.qnpn13g2[ib] @q.xcore.xwin.xqhs2.qnpn13g2[ib] @q.xcore.xwin.xqhs3.qnpn13g2[ib] @q.xcore.xwin.xqhs4.qnpn13g2[ib]
 dc iadd_out -50u 50u 2.5u
-let replica = @q.xcore.xout.xkr1.qnpn13g2[ic] + @q.xcore.xout.xkr2.qnpn13g2[ic] + @q.xcore.xout.xkr3.qnpn13g2[ic] + @q.xcore.xout.xkr4.qnpn13g2[ic]
+let driver_replica = @q.xcore.xdrv.xqr1.qnpn13g2[ic] + @q.xcore.xdrv.xqr2.qnpn13g2[ic] + @q.xcore.xdrv.xqr3.qnpn13g2[ic] + @q.xcore.xdrv.xqr4.qnpn13g2[ic]
+let bases = @q.xcore.xwin.xqls1.qnpn13g2[ib] + @q.xcore.xwin.xqls2.qnpn13g2[ib] + @q.xcore.xwin.xqls3.qnpn13g2[ib] + @q.xcore.xwin.xqls4.qnpn13g2[ib] + @q.xcore.xwin.xqhs1.qnpn13g2[ib] + @q.xcore.xwin.xqhs2.qnpn13g2[ib] + @q.xcore.xwin.xqhs3.qnpn13g2[ib] + @q.xcore.xwin.xqhs4.qnpn13g2[ib]
+let replica = (v(vcc) - v(xcore.isense)) * $conductance_value - bases - driver_replica
 let sense_lo = v(xcore.isense) - v(xcore.xwin.tap_lo)
 let sense_hi = v(xcore.isense) - v(xcore.i_win)
 wrdata trip_out.txt i(vmout) replica sense_lo sense_hi
