@@ -94,8 +94,12 @@ xqgd yct yct bct gnd npn13G2 Nx=1               ; base diode
 xqgc xct yct yct gnd npn13G2 Nx=1               ; base-collector junction clamps xct
 xrgs bct gnd gnd rhigh w=0.5u l=73u b=0 m=1     ; 200k, holds the base when off
 xrpu vcc yct gnd rppd w=0.5u l=77u b=0 m=1      ; 40k, base drive outside test
+* The inverter saturates in test. Its base, fed through 40k with only junction
+* capacitance on it, made the trapezoidal rule of the top bench stall at an input edge,
+* so it carries 40 fF.
 xqinv yct tct gnd gnd npn13G2 Nx=1
 xrbt test tct gnd rppd w=0.5u l=77u b=0 m=1
+xctct tct gnd cap_cmim w=5u l=5u m=1
 
 * WIRE LOADS
 xwct ct gnd cparasitic c=20f

@@ -491,3 +491,11 @@ layout/ and the kit's DRC deck reads no violation (`make drc`).
   with ``--mp=1``. `make drc` gives both.
 - LVS refuses the cparasitic wire loads as ideal elements. A drawn block's schematic
   has none, because its extraction replaces them.
+
+Top bench stalled at the st_start edge
+   With the centre-tap switch of the driver in place and the top bench on the
+   trapezoidal rule, the run stopped at 300 ns with "timestep too small" on the test
+   inverter npn of pa_driver (top at tt). That npn is saturated in test, and its base
+   is fed through 40 kohm with only junction capacitance on it. Fix: 40 fF from its
+   base to ground. top at tt then read 24.86 dB at 28 GHz against sp_tx's 24.91 dB,
+   the self-test word 127 and a TX turn-on of 38.8 ns.
