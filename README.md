@@ -108,14 +108,18 @@ make check                                                  # the tests and the 
 
 `make check` runs the pytest tests of the project's own measurements and then
 `signoff run` on each configuration in signoff/. `bash .ci/run` does the same after
-installing the Python packages, and is what CI runs. Three longer or occasional runs
+installing the Python packages, and is what CI runs. Four longer or occasional runs
 are make targets outside CI, each of which rewrites its results:
 
 | Target | What it runs | Wall time | Results |
 |---|---|---|---|
-| `make loadpull` | load-pull of the two stages at tt and ss_hot | 14 minutes on two cores | runs/loadpull.csv, doc/plots/loadpull.png |
+| `make loadpull` | load-pull of the two stages at tt and ss_hot, schematic netlists | 14 minutes on two cores | runs/loadpull.csv, doc/plots/loadpull.png |
 | `make passives` | L and Q at 28 GHz and R at DC of each lumped winding | under a second | runs/passives.txt |
 | `make trip-nominal` | trip at every corner with nominal devices | 40 seconds | runs/trip_nominal.txt |
+| `make crossed` | the shortest bench of each block at four crossed corners | about 40 minutes on three cores | runs/crossed_corners.csv |
+
+After a full run, `python3 doc/results_table.py build/signoff/unapa28 COMMIT` rewrites
+the results table above.
 
 `make` also draws pa_bias, trx_switch and pa_output into build/gds/ with KLayout, from
 the scripts in layout/. `make drc` runs the kit's KLayout DRC deck on them on one thread
