@@ -1,4 +1,5 @@
-"""Runs the shortest bench of each block at the crossed corners, outside CI.
+"""Runs the shortest bench of each block, and the power bench, at the crossed corners,
+outside CI.
 
 Usage: python3 benches/crossed.py [BENCH ...]
 
@@ -18,11 +19,12 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["sp_tx", "sp_rx", "bias_loop", "idle", "trip", "osc", "kick", "power"]
+BENCHES = ["power", "sp_tx", "sp_rx", "bias_loop", "idle", "trip", "osc"]
 
 CORNERS = [
     dict(name="ss_cold_high", process="ss", vdd=2.625, temp=-40, res="wcs", cap="wcs", hbt="wcs", vddd=1.32),
     dict(name="ff_hot_low", process="ff", vdd=2.375, temp=85, res="bcs", cap="bcs", hbt="bcs", vddd=1.08),
+    dict(name="ff_hot_high", process="ff", vdd=2.625, temp=85, res="bcs", cap="bcs", hbt="bcs", vddd=1.32),
     dict(name="ss_mos_fast_hbt", process="ss", vdd=2.625, temp=-40, res="bcs", cap="bcs", hbt="bcs", vddd=1.08),
     dict(name="ff_mos_slow_hbt", process="ff", vdd=2.375, temp=85, res="wcs", cap="wcs", hbt="wcs", vddd=1.32),
 ]

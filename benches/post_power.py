@@ -230,6 +230,7 @@ def reduce(folder):
     figures["vcas_idle_v"] = float(wave["vcas"][0])
     figures["vcas_hold_v"] = last["vcas_v"]
     figures["vcas_move_mv"] = 1e3 * (last["vcas_v"] - figures["vcas_idle_v"])
+    figures["vcas_shift_mv"] = abs(figures["vcas_move_mv"])
     return rows, figures
 
 

@@ -1,20 +1,29 @@
 .subckt cas_bias vcas vcc gnd
 
 * FEED
-xrf vcc vcas gnd rppd w=4u l=6u b=0 m=1       ; 400 ohm, 2 mA at tt
+xrf vcc vcas gnd rppd w=8u l=6u b=0 m=1       ; 200 ohm, 4 mA at tt
 
 * TWO-VBE STACK
-* Four units a level at 0.5 mA each keep the stack at 26 ohm, so the cascode base current,
-* which reverses between ss_hot and ff_cold under drive, moves vcas by a few mV. Diodes
-* rather than a VBE multiplier keep every Vcb at zero and leave no loop to compensate.
+* Eight units a level at 0.5 mA each keep the stack at 13 ohm. Under full drive the
+* cascode bases draw up to about 1.2 mA at ff_cold, and the stack gives it up with vcas
+* a few tens of mV lower, where a smaller feed would starve. Diodes rather than a VBE
+* multiplier keep every Vcb at zero and leave no loop to compensate.
 xqa1 mid mid gnd gnd npn13G2 Nx=1
 xqa2 mid mid gnd gnd npn13G2 Nx=1
 xqa3 mid mid gnd gnd npn13G2 Nx=1
 xqa4 mid mid gnd gnd npn13G2 Nx=1
+xqa5 mid mid gnd gnd npn13G2 Nx=1
+xqa6 mid mid gnd gnd npn13G2 Nx=1
+xqa7 mid mid gnd gnd npn13G2 Nx=1
+xqa8 mid mid gnd gnd npn13G2 Nx=1
 xqb1 vcas vcas mid gnd npn13G2 Nx=1
 xqb2 vcas vcas mid gnd npn13G2 Nx=1
 xqb3 vcas vcas mid gnd npn13G2 Nx=1
 xqb4 vcas vcas mid gnd npn13G2 Nx=1
+xqb5 vcas vcas mid gnd npn13G2 Nx=1
+xqb6 vcas vcas mid gnd npn13G2 Nx=1
+xqb7 vcas vcas mid gnd npn13G2 Nx=1
+xqb8 vcas vcas mid gnd npn13G2 Nx=1
 
 * DECOUPLING
 xcd vcas gnd cap_cmim w=40u l=40u m=1         ; 2.4 pF

@@ -80,15 +80,16 @@ xrr4 er4 gnd gnd rppd w=2u l=2u b=0 m=1
 * as far below vcc as the replica collectors on isense at every current. The PMOS
 * shorts it whenever test is low.
 xrct vcc_ct ct gnd rppd w=4u l=20u b=0 m=15     ; 87 ohm
-xmct ct gct vcc_ct vcc_ct sg13_lv_pmos w=600u l=0.13u ng=60 as=105.4p ad=102p ps=41.08u pd=20.4u ; 20 to 26 mV at the quiescent current in TX
+xmct ct gct vcc_ct vcc_ct sg13_lv_pmos w=740u l=0.13u ng=74 as=130p ad=125.8p ps=50.67u pd=25.16u ; 20 to 30 mV at the quiescent current in TX
 
 * gate drive
-* The divider holds the gate 1.05 to 1.22 V below vcc, within the 1.32 V rule at every
-* corner. In test the npn switch opens and the gate rises to vcc. The switch is kept out
-* of saturation by the diode pair on its base, because a saturated one stopped the first
-* timepoint of the RF transients.
-xrgt vcc gct gnd rppd w=0.5u l=77u b=0 m=1      ; 40k
-xrgb gct xct gnd rppd w=0.5u l=38u b=0 m=1      ; 20k
+* The divider holds the gate 0.94 to 1.18 V below vcc, within the 1.32 V rule from
+* 2.375 to 2.625 V and -40 to 85 C. Its clamp point falls as the chip warms, so a 2:1
+* divider reached 1.317 V at 2.625 V and 85 C. In test the npn switch opens and the
+* gate rises to vcc. The switch is kept out of saturation by the diode pair on its base,
+* because a saturated one stopped the first timepoint of the RF transients.
+xrgt vcc gct gnd rppd w=0.5u l=69.3u b=0 m=1    ; 36k
+xrgb gct xct gnd rppd w=0.5u l=45.6u b=0 m=1    ; 24k
 xqgs xct bct gnd gnd npn13G2 Nx=1
 xqgd yct yct bct gnd npn13G2 Nx=1               ; base diode
 xqgc xct yct yct gnd npn13G2 Nx=1               ; base-collector junction clamps xct

@@ -27,8 +27,8 @@ xl4 ant rxo lambda4
 * second-harmonic trap
 * Even harmonics are common mode at the collectors and flow in the balun centre tap. The
 * tap is fed through a choke and returned through 63 fF, which series-resonates with the
-* halves' common-mode inductance at 56 GHz. 200 ohm across the choke damps its parallel
-* resonance near 20 GHz.
+* halves' common-mode inductance, so the collectors see 14 to 22 ohm of common mode from
+* 48.5 to 59 GHz. 200 ohm across the choke damps its parallel resonance near 13 GHz.
 xct ct_out vcc_out ct_feed
 xcct ct_out gnd cap_cmim w=6.4u l=6.4u m=1
 xrct2 ct_out vcc_out gnd rppd w=1u l=0.5u b=0 m=1

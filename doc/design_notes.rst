@@ -314,12 +314,19 @@ Second harmonic at the output collectors
    and the collector capacitance left them some 140 ohm at 56 GHz. Fix: the tap is
    fed through a 1 nH choke (ct_feed) and returned to ground through 63 fF, which
    series-resonates with the halves at 56 GHz. 200 ohm across the choke damps the
-   parallel resonance near 20 GHz. The differential path does not pass the tap, so
+   parallel resonance. The differential path does not pass the tap, so
    S21, K and RX loss did not move (sp_tx and sp_rx at tt, ss_hot and ff_cold). In
    the CW hold with cas_bias, the common-mode second harmonic fell to 0.39 V at ff_cold
    and 0.20 V at ss_hot, the peak Vcb to 3.00 V at ff_cold, and the held output was
    13.2 dBm at ff_cold and 10.97 dBm at ss_hot (9.31 dBm before). The kick bench at
    ff_cold still reads 0.13 uV of ring and no tail growth.
+
+   The balun primary was later retuned to 400 pH a half for the extracted output
+   stage, which leaves each half about 228 pH of common-mode inductance. A scratch AC
+   sweep of the common-mode impedance at the collectors (balun_out, the trap, the
+   extracted 18.4 fF a collector and the 118 fF ant capacitor, devices left out) reads
+   15 ohm at 56 GHz and 14 to 22 ohm from 48.5 to 59 GHz, with the parallel peak of
+   about 185 ohm near 13 GHz. The 63 fF was left where it is.
 
 trx_switch gate against its drain
    At full power the switch drain at rx swings some 70 mV below ground, so with its
@@ -398,12 +405,14 @@ Collector capacitance and the output match
 
 Unit emitter probes of the power bench
    The power bench and post_power.py read the output stage's emitters as
-   xcore.xout.ep1 and xcore.xout.en1. The extraction names those nets after the layout
-   (emitter, emitter\_, and so on), so with pa_output extracted the bench stops with
-   "no such vector xcore.xout.ep1". The power figures below come from a scratch copy of
-   the current power bench and its post script, in which the two probes
-   read one unit's emitter net on each side (xcore.xout.emitter\_\_ and the
-   n-side unit's). The committed bench still needs those two probes renamed.
+   xcore.xout.ep1 and xcore.xout.en1, and top and trip probed pa_output's devices by
+   name. The extraction names those nets after the layout (emitter, emitter\_, and so
+   on) and renumbers the devices, so with pa_output extracted those benches stopped.
+   Fix: the power bench reads the emitters at le_line (e2_p, e2_n), top reads the
+   output stage's current in le_line, and trip reads the output replica current from
+   the sense resistors, whose conductance it takes from the driver sweep. The figures
+   below came from a scratch copy with one unit's emitter probed on each side, before
+   that fix.
 
    ======  ==========  ===========  ========  =============  ==============
    Corner  Psat (dBm)  AM-AM (dB)   PAE (%)   Gain (dB)      Cascode Vcb (V)

@@ -158,6 +158,7 @@ def test_bench_known_answer(tmp_path, side):
     assert figures["vcas_idle_v"] == pytest.approx(1.6)
     assert figures["vcas_hold_v"] == pytest.approx(vcas[-1], abs=1e-3)
     assert figures["vcas_move_mv"] == pytest.approx(1e3 * (vcas[-1] - 1.6), abs=1)
+    assert figures["vcas_shift_mv"] == pytest.approx(abs(1e3 * (vcas[-1] - 1.6)), abs=1)
 
 
 def test_bench_rejects_a_short_hold(tmp_path):

@@ -116,7 +116,7 @@ are make targets outside CI, each of which rewrites its results:
 | `make loadpull` | load-pull of the two stages at tt and ss_hot, schematic netlists | 14 minutes on two cores | runs/loadpull.csv, doc/plots/loadpull.png |
 | `make passives` | L and Q at 28 GHz and R at DC of each lumped winding | under a second | runs/passives.txt |
 | `make trip-nominal` | trip at every corner with nominal devices | 40 seconds | runs/trip_nominal.txt |
-| `make crossed` | the shortest bench of each block at four crossed corners | about 40 minutes on three cores | runs/crossed_corners.csv |
+| `make crossed` | the shortest bench of each block, and the power bench, at five crossed corners | about 25 minutes on three cores | runs/crossed_corners.csv |
 
 After a full run, `python3 doc/results_table.py build/signoff/unapa28 COMMIT` rewrites
 the results table above.
