@@ -5,7 +5,9 @@ The plan was worked through before any design work, with only the requirements a
 plan at hand, by hand calculation from the kit's model cards. That showed eight faults
 (D1 to D8), and a second reading of the plan added two cases (R1, R2). The first cut was
 then measured in CW holds, nominal trip runs and a trapezoidal top run, which gave seven
-repairs (B1 to B7). Each row gives the
+repairs (B1 to B7). The repaired circuit went to one more reviewer with only the
+requirements, the plan and the circuit files, who worked by hand from the model cards
+and with short scratch runs, and showed four more cases (V1 to V4). Each row gives the
 failing case, its severity, the fix that is now in the design and the run that covers
 it. Severity is *blocking* where a binding row would fail and *major* where a row could
 pass on a faulty circuit. The results of those runs are in the README.
@@ -163,3 +165,34 @@ pass on a faulty circuit. The results of those runs are in the README.
      - After B1 and B2 each is a project row read from the power bench's settled
        windows. The trx_switch gate sits at 0.93 of sw_on.
      - power at every corner (rule_vcb_out, rule_vcb_drv, rule_lv_mos).
+   * - V1
+     - The driver centre-tap PMOS gate sat on a 2:1 divider above a clamp point that
+       falls as the chip warms, so at 2.625 V and 85 C its gate to source read 1.315
+       to 1.317 V, 3 to 5 mV under the 1.32 V rule, at a point that no locked corner
+       runs.
+     - major
+     - A 36k over 24k divider puts the gate 0.94 to 1.18 V below vcc, and the PMOS is
+       740 um wide to keep its TX drop near 25 mV.
+     - idle and power at the crossed corner ff_hot_high (runs/crossed_corners.csv),
+       and rule_lv_mos in the power bench.
+   * - V2
+     - cas_bias was about 50 ohm at the slow corners, not the 26 ohm stated, so 0.38 mA
+       of cascode base current would move vcas 20 mV at ss_hot, and no row judged the
+       movement. The extracted core then read 39 mV at ff_cold.
+     - minor
+     - The stack is fed with 4 mA through 200 ohm, eight units a level, and the
+       vcas_hold row holds the movement to 20 mV.
+     - power at every corner (vcas_hold).
+   * - V3
+     - The trap's stated tuning (296 pH a half, 56 GHz, damping near 20 GHz) was that
+       of the balun primary before its retune.
+     - minor
+     - The comment and the notes give the retuned figures. A scratch sweep reads 14 to
+       22 ohm of common mode from 48.5 to 59 GHz, so the 63 fF stays.
+     - kick at every corner.
+   * - V4
+     - The notes still asked for the power bench's emitter probes to be renamed, and
+       the README pointed to a crossed-corners record that did not exist yet.
+     - minor
+     - The notes and the README were brought up to date, and the record is committed.
+     - the records in runs/.
