@@ -299,11 +299,15 @@ vcas moved under drive
    available, vcas rose 113 mV at ff_cold (base current flowing out under avalanche)
    and fell 100 mV at ss_hot, and was still falling after 20 ns (12 to 21 ns CW hold
    decks run with ``signoff sim`` at ff_cold and ss_hot, not kept). Fix: cas_bias, a
-   stack of two diode levels of four npn13G2 units each, fed with 2 mA through 400 ohm
-   from vcc and decoupled by 2.4 pF. Its output resistance is about 26 ohm, and it
-   sinks and sources alike with every Vcb at zero and no loop to compensate. In the
-   same hold vcas moved 14 mV at ss_hot and 5 mV at ff_cold. It sits at 1.69 V at tt,
-   1.60 V at ss_hot and 1.79 V at both cold corners, and costs 5 mW.
+   stack of two diode levels of npn13G2 units fed from vcc through an rppd and
+   decoupled by 2.4 pF. It sinks and sources alike with every Vcb at zero and no loop
+   to compensate, and sits at 1.69 V at tt, 1.60 V at ss_hot and 1.79 V at both cold
+   corners. With 2 mA and four units a level, vcas moved 14 mV at ss_hot and 5 mV at
+   ff_cold in the schematic hold. On the extracted core the hold reaches 14.2 dBm at
+   ff_cold, the cascode bases then draw about 1.3 mA, and the power bench read 39 mV
+   (power at ff_cold). A 4 mA feed still left 18.2 mV against the 20 mV of the vcas_hold
+   row, so the stack now takes 6 mA through 134 ohm, twelve units a level, which costs
+   15 mW at tt.
 
 Second harmonic at the output collectors
    A stiff vcas alone would have raised the cascode's peak Vcb at ff_cold to about

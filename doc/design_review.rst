@@ -114,8 +114,8 @@ pass on a faulty circuit. The results of those runs are in the README.
        at ss_hot in a CW hold at +2 dBm available. Held stiff, the 6.0 V collector peak
        would put 4.3 V across the cascode's collector and base, above BVcbo of 3.8 V.
      - blocking
-     - cas_bias, a two-VBE diode stack of four units a level fed with 2 mA, holds vcas
-       within 14 mV. A choke and a 63 fF return at the balun centre tap short the
+     - cas_bias, a two-VBE diode stack of twelve units a level fed with 6 mA, holds
+       vcas within the 20 mV of the vcas_hold row. A choke and a 63 fF return at the balun centre tap short the
        collectors' common-mode second harmonic, which took the collector peak from
        6.0 to 4.8 V at ff_cold.
      - power at every corner (vcas_move_mv, vcb_out_max_v and psat_dbm from the
@@ -180,8 +180,8 @@ pass on a faulty circuit. The results of those runs are in the README.
        of cascode base current would move vcas 20 mV at ss_hot, and no row judged the
        movement. The extracted core then read 39 mV at ff_cold.
      - minor
-     - The stack is fed with 4 mA through 200 ohm, eight units a level, and the
-       vcas_hold row holds the movement to 20 mV.
+     - The stack is fed with 6 mA through 134 ohm, twelve units a level (4 mA still
+       left 18.2 mV at ff_cold), and the vcas_hold row holds the movement to 20 mV.
      - power at every corner (vcas_hold).
    * - V3
      - The trap's stated tuning (296 pH a half, 56 GHz, damping near 20 GHz) was that
