@@ -49,7 +49,7 @@ rlna rxo 0 50
 * Trapezoidal integration rings in the base and supply currents under the hold, so gear
 * is used. Its step is held to 0.5 ps, which keeps the small-signal gain within 0.1 dB of
 * the AC analysis at 28 GHz.
-.options method=gear klu
+.options method=gear
 .control
 * lv MOS nets, written by benches/mos_nets.py --update
 save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
