@@ -453,6 +453,13 @@ Power read before it settled
    of the first 6 ns agreed with the hold's end within 0.02 dB at tt and ss_hot. Device
    peaks are read in the settled windows only.
 
+Power operating point at tt with KLU
+   After cas_bias and the driver centre-tap feed went in, the power deck's operating
+   point at tt failed in gmin and source stepping alike (first full run after the
+   retune), while the other three corners and every other deck at tt converged. The
+   same deck without KLU converges in dynamic gmin stepping, so the power deck now uses
+   ngspice's own sparse solver.
+
 Trapezoidal ringing in the power currents
    With the trapezoidal rule at a 1 ps step, the driver base current jumped by 10 uA
    from one window to the next at ss_hot and settled with the wrong sign. The power deck
