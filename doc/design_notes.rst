@@ -519,3 +519,12 @@ Top bench stalled at the st_start edge
    is fed through 40 kohm with only junction capacitance on it. Fix: 40 fF from its
    base to ground. top at tt then read 24.86 dB at 28 GHz against sp_tx's 24.91 dB,
    the self-test word 127 and a TX turn-on of 38.8 ns.
+
+Neutralisation fault on the output stage went unseen
+   The planted fault first wired the output stage's Cn to the same side, in its
+   schematic and its layout alike. On the extracted, retuned core k_tx stayed at 12.6
+   to 20.4 under it (first full run), against 23 to 58 without it, so the row could
+   not catch it. The cascode holds the CE collectors at a low impedance, so Cbc of the
+   CE units feeds back little whichever way Cn is wired. The driver is a plain CE
+   pair, and with its Cn wired to the same side K falls to -35 to -178 at the four
+   corners (sp_tx, scratch copy). The fault now patches pa_driver.
