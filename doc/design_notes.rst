@@ -305,9 +305,12 @@ vcas moved under drive
    corners. With 2 mA and four units a level, vcas moved 14 mV at ss_hot and 5 mV at
    ff_cold in the schematic hold. On the extracted core the hold reaches 14.2 dBm at
    ff_cold, the cascode bases then draw about 1.3 mA, and the power bench read 39 mV
-   (power at ff_cold). A 4 mA feed still left 18.2 mV against the 20 mV of the vcas_hold
-   row, so the stack now takes 6 mA through 134 ohm, twelve units a level, which costs
-   15 mW at tt.
+   (power at ff_cold). The first full run after that, with a 4 mA feed, read 22.5 mV at
+   ss_hot and 24.0 mV at ss_cold against the 20 mV of the vcas_hold row, and 6 mA still
+   left 18.0 mV at tt (power at tt), because the cascode bases draw about 1.8 mA in the
+   hold there. The stack now takes 10 mA through 79 ohm, twenty units a level, which
+   costs 25 mW in TX and in RX. A feed that only TX turns on, or a regulated PMOS
+   source, would save most of that and is left for a later revision.
 
 Second harmonic at the output collectors
    A stiff vcas alone would have raised the cascode's peak Vcb at ff_cold to about
