@@ -308,7 +308,7 @@ vcas moved under drive
    (power at ff_cold). The first full run after that, with a 4 mA feed, read 22.5 mV at
    ss_hot and 24.0 mV at ss_cold against the 20 mV of the vcas_hold row, and 6 mA still
    left 18.0 mV at tt (power at tt), because the cascode bases draw about 1.8 mA in the
-   hold there. The stack now takes 10 mA through 79 ohm, twenty units a level, which
+   hold there. The stack now takes 10 mA through 79 ohm, two Nx = 10 devices a level, which
    costs 25 mW in TX and in RX. A feed that only TX turns on, or a regulated PMOS
    source, would save most of that and is left for a later revision.
 

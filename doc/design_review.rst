@@ -114,7 +114,7 @@ pass on a faulty circuit. The results of those runs are in the README.
        at ss_hot in a CW hold at +2 dBm available. Held stiff, the 6.0 V collector peak
        would put 4.3 V across the cascode's collector and base, above BVcbo of 3.8 V.
      - blocking
-     - cas_bias, a two-VBE diode stack of twenty units a level fed with 10 mA, holds
+     - cas_bias, a two-VBE diode stack of two Nx = 10 devices a level fed with 10 mA, holds
        vcas within the 20 mV of the vcas_hold row. A choke and a 63 fF return at the balun centre tap short the
        collectors' common-mode second harmonic, which took the collector peak from
        6.0 to 4.8 V at ff_cold.
@@ -180,7 +180,7 @@ pass on a faulty circuit. The results of those runs are in the README.
        of cascode base current would move vcas 20 mV at ss_hot, and no row judged the
        movement. The extracted core then read 39 mV at ff_cold.
      - minor
-     - The stack is fed with 10 mA through 79 ohm, twenty units a level (4 mA left
+     - The stack is fed with 10 mA through 79 ohm, two Nx = 10 devices a level (4 mA left
        22.5 to 24.0 mV at the slow corners and 6 mA left 18.0 mV at tt), and the
        vcas_hold row holds the movement to 20 mV.
      - power at every corner (vcas_hold).
