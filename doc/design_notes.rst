@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was brought up at the typical corner,
-with its cause and the fix now in the design. Figures name the run that gave them.
+Each note is a failure met while the design was brought up at the typical corner and
+its corners were then closed, with its cause and the fix now in the design. Figures name the run that gave them.
 
 Bias and reference
 ------------------

@@ -7,7 +7,9 @@ cascode output stage through transformers, and an output balun takes the signal 
 single-ended 50 ohm antenna port. A shunt NMOS at the far end of a lumped quarter-wave pi
 forms the transmit/receive switch, so the same antenna port feeds an LNA in RX. A window
 comparator reads a replica of each stage's quiescent current, and a small SystemVerilog
-sequencer turns it into a pass/fail word for the production tester.
+sequencer turns it into a pass/fail word for the production tester. The cascode bases
+sit on a diode stack (cas_bias) that sinks and sources their current, and the output
+balun's centre tap returns the collectors' even harmonics through a series-tuned trap.
 
 ```
             vcc                 vcc                       vcc (centre tap)
@@ -71,8 +73,10 @@ The load-pull plot and table are still those of the schematic.
 
 The table is written by doc/results_table.py from the values of one full run, named
 in its first line. pa_output, trx_switch and pa_bias are simulated from their drawn and
-extracted layouts in every bench (netlist "layout"), and the other blocks from their
-schematics with estimated wire loads. The worst corner is taken over tt, ss_hot, ss_cold
+extracted layouts in every bench of the whole IP, and the other blocks from their
+schematics with estimated wire loads. signoff marks such a figure "schematic", because
+it marks a figure "layout" only where every block of its bench is extracted (the
+blocks' own configurations, in the table of drawn blocks below). The worst corner is taken over tt, ss_hot, ss_cold
 and ff_cold, and trip is the worst of 20 seeded mismatch samples at each corner.
 ring_tail, ring_growth and the three rule rows are the project's own. The rule rows
 hold the device limits in the power bench's settled windows: 3.8 V collector to base
