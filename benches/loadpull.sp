@@ -25,8 +25,8 @@ rsrcn srcn rfin_n 50
 * TWO STAGES
 xin rfin_p rfin_n b1_p b1_n ct_drv 0 xfmr_in
 xrct ct_drv vb_drv 0 rppd w=10u l=0.5u b=0 m=1
-xdrv b1_p b1_n c1_p c1_n vb_drv isense ct_is vcc vcc 0 0 pa_driver
-xis c1_p c1_n ct_is b2_p b2_n vb_out 0 xfmr_is
+xdrv b1_p b1_n c1_p c1_n vb_drv isense 0 pa_driver
+xis c1_p c1_n vcc b2_p b2_n vb_out 0 xfmr_is
 xout b2_p b2_n e2_p e2_n c2_p c2_n vb_out vcas isense 0 pa_output
 xle e2_p e2_n 0 le_line
 

@@ -1,4 +1,4 @@
-.subckt pa_driver b_p b_n c_p c_n vb isense ct vcc_ct vcc test gnd
+.subckt pa_driver b_p b_n c_p c_n vb isense gnd
 
 * CE UNITS, P SIDE
 * Each unit's 300 ohm emitter resistor is bypassed through 0.94 pF and 31 ohm, which
@@ -75,35 +75,7 @@ xrr3 er3 gnd gnd rppd w=2u l=2u b=0 m=1
 xqr4 isense vb er4 gnd npn13G2 Nx=1
 xrr4 er4 gnd gnd rppd w=2u l=2u b=0 m=1
 
-* CENTRE-TAP FEED
-* In test the collectors are fed through Rs/3 from the same rppd unit as Rs, so they sit
-* as far below vcc as the replica collectors on isense at every current. The PMOS
-* shorts it whenever test is low.
-xrct vcc_ct ct gnd rppd w=4u l=20u b=0 m=15     ; 87 ohm
-xmct ct gct vcc_ct vcc_ct sg13_lv_pmos w=740u l=0.13u ng=74 as=130p ad=125.8p ps=50.67u pd=25.16u ; 20 to 30 mV at the quiescent current in TX
-
-* gate drive
-* The divider holds the gate 0.94 to 1.18 V below vcc, within the 1.32 V rule from
-* 2.375 to 2.625 V and -40 to 85 C. Its clamp point falls as the chip warms, so a 2:1
-* divider reached 1.317 V at 2.625 V and 85 C. In test the npn switch opens and the
-* gate rises to vcc. The switch is kept out of saturation by the diode pair on its base,
-* because a saturated one stopped the first timepoint of the RF transients.
-xrgt vcc gct gnd rppd w=0.5u l=69.3u b=0 m=1    ; 36k
-xrgb gct xct gnd rppd w=0.5u l=45.6u b=0 m=1    ; 24k
-xqgs xct bct gnd gnd npn13G2 Nx=1
-xqgd yct yct bct gnd npn13G2 Nx=1               ; base diode
-xqgc xct yct yct gnd npn13G2 Nx=1               ; base-collector junction clamps xct
-xrgs bct gnd gnd rhigh w=0.5u l=73u b=0 m=1     ; 200k, holds the base when off
-xrpu vcc yct gnd rppd w=0.5u l=77u b=0 m=1      ; 40k, base drive outside test
-* The inverter saturates in test. Its base, fed through 40k with only junction
-* capacitance on it, made the trapezoidal rule of the top bench stall at an input edge,
-* so it carries 40 fF.
-xqinv yct tct gnd gnd npn13G2 Nx=1
-xrbt test tct gnd rppd w=0.5u l=77u b=0 m=1
-xctct tct gnd cap_cmim w=5u l=5u m=1
-
 * WIRE LOADS
-xwct ct gnd cparasitic c=20f
 xwcp c_p gnd cparasitic c=4f
 xwcn c_n gnd cparasitic c=4f
 xwbp b_p gnd cparasitic c=3f

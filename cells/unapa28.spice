@@ -16,8 +16,8 @@ xin rfin_p rfin_n b1_p b1_n ct_drv gnd xfmr_in
 * The centre tap is fed through 20 ohm to damp the driver's common mode, whose input
 * resistance the avalanche current makes negative near 28 GHz.
 xrct ct_drv vb_drv gnd rppd w=10u l=0.5u b=0 m=1
-xdrv b1_p b1_n c1_p c1_n vb_drv isense ct_is vcc_drv vcc test_en gnd pa_driver
-xis c1_p c1_n ct_is b2_p b2_n vb_out gnd xfmr_is
+xdrv b1_p b1_n c1_p c1_n vb_drv isense gnd pa_driver
+xis c1_p c1_n vcc_drv b2_p b2_n vb_out gnd xfmr_is
 xout b2_p b2_n e2_p e2_n c2_p c2_n vb_out vcas isense gnd pa_output
 xle e2_p e2_n gnd le_line
 xbal c2_p c2_n ct_out ant gnd balun_out

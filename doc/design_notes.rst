@@ -521,7 +521,9 @@ Top bench stalled at the st_start edge
    inverter npn of pa_driver (top at tt). That npn is saturated in test, and its base
    is fed through 40 kohm with only junction capacitance on it. Fix: 40 fF from its
    base to ground. top at tt then read 24.86 dB at 28 GHz against sp_tx's 24.91 dB,
-   the self-test word 127 and a TX turn-on of 38.8 ns.
+   the self-test word 127 and a TX turn-on of 38.8 ns. After the gate divider of the
+   centre-tap PMOS changed, the same stall came back at ff_cold in the full run, and
+   the capacitor is now 150 fF.
 
 Neutralisation fault on the output stage went unseen
    The planted fault first wired the output stage's Cn to the same side, in its
