@@ -9,13 +9,14 @@ iref vcc iref dc 100u
 rref vcc iref 100meg
 
 * TESTER PINS
-* Each pin is driven from 50 ohm into 1 pF, about 110 ps from 10 to 90%. test_en rises
-* at 50 ns and st_start at 300 ns. Once the self-test is done the run pauses, test_en is
+* Each pin is driven from 50 ohm into 1 pF with a 1 ns ramp. test_en rises at 50 ns and
+* st_start at 300 ns. With 0.1 ns ramps the trapezoidal rule stalled at the st_start
+* edge at ff_cold on whichever saturated npn switch was stiffest. Once the self-test is done the run pauses, test_en is
 * dropped through the DC source in series with its PWL, tx_en is raised through its own
 * DC source, and the run resumes.
-vtest p_test 0 pwl(0 0 50n 0 50.1n {vddd})
+vtest p_test 0 pwl(0 0 50n 0 51n {vddd})
 vtestoff p_test_off p_test dc 0
-vstart p_start 0 pwl(0 0 300n 0 300.1n {vddd})
+vstart p_start 0 pwl(0 0 300n 0 301n {vddd})
 vtx p_tx 0 dc 0
 vrx p_rx 0 dc 0
 rtest p_test_off test_en 50

@@ -190,8 +190,18 @@ Driver replica below its stage
    points at each corner), from a 40k over 20k divider on an npn switch that test_en
    opens through an npn inverter. In TX the PMOS drops 20 to 26 mV at the quiescent
    current, and the gate drive draws about 50 uA from vcc in every mode. With nominal
-   devices at tt the driver now trips 0.23 and 0.03% high (replica ratio -0.15 and
+   devices at tt the driver then tripped 0.23 and 0.03% high (replica ratio -0.15 and
    +0.05%).
+
+   The switch is out of the design again. Its gate drive needs an inverter from
+   test_en to a level near vcc, and the npn inverter saturates in test. At ff_cold the
+   top bench's trapezoidal rule stalled on it at an input edge ("timestep too small" at
+   300 ns, and at the fall of test_en without KLU), while a full run needs that bench
+   at every corner. With the switch taken out, the driver's systematic trip error is
+   back at +3.7 and +4.0% with nominal devices at tt (make trip-nominal), which the
+   trip budget carries: 20 seeds at each corner stay well inside the 10% row. A level
+   shift that steers a current instead of saturating a switch is left for a later
+   revision.
 
 Centre-tap switch in saturation
    The first gate drive saturated its npn switch (16 uA of base drive for 33 uA of
@@ -523,7 +533,12 @@ Top bench stalled at the st_start edge
    base to ground. top at tt then read 24.86 dB at 28 GHz against sp_tx's 24.91 dB,
    the self-test word 127 and a TX turn-on of 38.8 ns. After the gate divider of the
    centre-tap PMOS changed, the same stall came back at ff_cold in the full run, and
-   the capacitor is now 150 fF.
+   the capacitor is now 150 fF. It did not hold: with the switch taken out (see
+   the driver replica note) the stall moved to the disable npn of pa_bias, always at
+   the st_start edge at 300 ns and at ff_cold. A saturated npn at -40 C and a 0.1 ns
+   pin ramp are too stiff a pair for the trapezoidal rule, so the tester pins of the
+   top bench now ramp in 1 ns, which a production tester's drivers match. top at
+   ff_cold then read 29.09 dB and the self-test word 127.
 
 Neutralisation fault on the output stage went unseen
    The planted fault first wired the output stage's Cn to the same side, in its

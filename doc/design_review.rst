@@ -38,9 +38,8 @@ pass on a faulty circuit. The results of those runs are in the README.
      - blocking
      - Each replica runs within 0.6 V of its stage's Vce during the self-test. The
        output replica is cascoded on vcas and the driver replica's collector sits on
-       the sense resistor from vcc. In test the driver's own collectors are fed through
-       a third of the sense resistor, which a PMOS shorts outside test, so both sit the
-       same drop below vcc (added after the first cut, see the design notes).
+       the sense resistor from vcc, which leaves the driver 3.7 to 4.0% of systematic
+       trip error (B4).
      - trip with self-heating on, stage and replica currents printed at each flip;
        ``make trip-nominal`` gives the systematic part with nominal devices.
    * - D3
@@ -140,10 +139,11 @@ pass on a faulty circuit. The results of those runs are in the README.
      - The driver replica's collectors sat 0.5 V below the stage's, which left
        +3.5% of systematic trip error on the driver.
      - major
-     - In test, the xfmr_is centre tap is fed through Rs/3 so that the stage's
-       collectors sit level with the replica's. A PMOS shorts that resistor outside
-       test.
-     - make trip-nominal, trip at every corner, kick and sp_tx (the switch in TX).
+     - None kept. A feed of the xfmr_is centre tap through Rs/3 in test, shorted by a
+       PMOS outside test, brought the driver's nominal error to 0.2%, but its
+       saturating npn level shifter stalled the top bench at ff_cold, so it was taken
+       out and the 3.7 to 4.0% stays in the trip budget (design notes).
+     - make trip-nominal (runs/trip_nominal.txt), trip at every corner.
    * - B5
      - top ran gear with an unbounded step in the 28 GHz window, whose numerical loss
        read 0.8 to 1.0 dB low and would damp an oscillation above 40 GHz.
@@ -171,10 +171,9 @@ pass on a faulty circuit. The results of those runs are in the README.
        to 1.317 V, 3 to 5 mV under the 1.32 V rule, at a point that no locked corner
        runs.
      - major
-     - A 36k over 24k divider puts the gate 0.94 to 1.18 V below vcc, and the PMOS is
-       740 um wide to keep its TX drop near 25 mV.
-     - idle and power at the crossed corner ff_hot_high (runs/crossed_corners.csv),
-       and rule_lv_mos in the power bench.
+     - A 36k over 24k divider was tried first. The switch was then taken out for the
+       reason in B4, which removes the case.
+     - idle and power at the crossed corner ff_hot_high (runs/crossed_corners.csv).
    * - V2
      - cas_bias was about 50 ohm at the slow corners, not the 26 ohm stated, so 0.38 mA
        of cascode base current would move vcas 20 mV at ss_hot, and no row judged the
