@@ -25,7 +25,6 @@ OTHER = [
     ("top", "tx_on_ns", "TX turn-on, tx_en to the stage currents within 1%", "ns", "max"),
     ("top", "selftest_us", "self-test, st_start to done", "us", "max"),
     ("power", "psat_tau_ns", "fitted time constant of the top drive hold", "ns", "max"),
-    ("power", "vcas_move_mv", "vcas from idle to the end of the hold", "mV", "abs"),
     ("power", "vce_out_max_v", "cascode peak Vce, settled", "V", "max"),
     ("power", "vce_drv_max_v", "driver peak Vce, settled", "V", "max"),
     ("power", "ib_drv_min_ua", "driver base current, most negative (out of the base)", "uA", "min"),
@@ -102,7 +101,7 @@ def table(config, values):
     for row in rows_of(config):
         found = values.get(row["name"])
         if not found:
-            lines.append(f"| {row['name']} | {limit(row)} | | | | not run |")
+            lines.append(f"| {row['name']} | {limit(row)} | | | | not built, pending |")
             continue
         (corner, value, netlist), typical = worst(row, found)
         tt_text = f"{typical[1]:.4g}" if typical else ""
@@ -178,8 +177,8 @@ def main(argv):
         lines = table(ROOT / "signoff" / "unapa28.toml", values)
         lines += ["", "Figures of the same run that no row holds:", ""]
         lines += other_table(other_figures(folder / "spec"))
-        source = (f"Generated from {folder.name}/spec/values.csv of `signoff run signoff/unapa28.toml` "
-                  f"on commit {commit}.")
+        source = (f"Generated from {'/'.join(folder.parts[-3:])}/spec/values.csv of "
+                  f"`signoff run signoff/unapa28.toml` on commit {commit}.")
         rewrite(readme, lines, source)
     except ResultsError as error:
         print(f"error: {error}", file=sys.stderr)
