@@ -548,3 +548,17 @@ Neutralisation fault on the output stage went unseen
    CE units feeds back little whichever way Cn is wired. The driver is a plain CE
    pair, and with its Cn wired to the same side K falls to -35 to -178 at the four
    corners (sp_tx, scratch copy). The fault now patches pa_driver.
+
+Run time of the full run
+   The full run on 4ddc8f7 (``bash .ci/run`` on a clean clone, 8 cores) took 24.5
+   minutes. Its single-threaded bench runs add up to 5,655 s (runs/cpu_time.csv), and
+   the two circuit faults to about 2,170 s more, against 3,589 s for the run that
+   landed before the corners were closed. The osc and trip decks now cost 168 and
+   1,605 s against 466 and 1,783 s, but the rest grew. The extracted core more than
+   doubled the cost of every whole-IP transient (kick 268 to 325 s a corner against 128
+   to 146 s with the same deck), the power bench's settled hold runs 453 to 603 s a
+   corner with ngspice's own solver, and the le_line fault runs it once more at every
+   corner. The miss stands in signoff/pending (ci_cpu_time). The largest savings left
+   are a shorter kick once ring_tail can be read sooner, KLU back in the power deck with
+   an operating point that converges under it, and a power deck for the le_line fault
+   that stops after the AM-AM steps.

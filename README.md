@@ -72,7 +72,9 @@ The load-pull plot and table are still those of the schematic.
 ## Results
 
 The table is written by doc/results_table.py from the values of one full run, named
-in its first line. pa_output, trx_switch and pa_bias are simulated from their drawn and
+in its first line: `bash .ci/run` on a clean clone with an empty HOME, on 8 cores, which
+took 24.5 minutes and 132 core-minutes and ended SIGNOFF OPEN with every miss in
+signoff/pending. pa_output, trx_switch and pa_bias are simulated from their drawn and
 extracted layouts in every bench of the whole IP, and the other blocks from their
 schematics with estimated wire loads. signoff marks such a figure "schematic", because
 it marks a figure "layout" only where every block of its bench is extracted (the
