@@ -559,6 +559,5 @@ Run time of the full run
    to 146 s with the same deck), the power bench's settled hold runs 453 to 603 s a
    corner with ngspice's own solver, and the le_line fault runs it once more at every
    corner. The miss stands in signoff/pending (ci_cpu_time). The largest savings left
-   are a shorter kick once ring_tail can be read sooner, KLU back in the power deck with
-   an operating point that converges under it, and a power deck for the le_line fault
-   that stops after the AM-AM steps.
+   are a shorter kick once ring_tail can be read sooner, and KLU back in the power deck
+   with an operating point that converges under it.
