@@ -558,6 +558,9 @@ Run time of the full run
    doubled the cost of every whole-IP transient (kick 268 to 325 s a corner against 128
    to 146 s with the same deck), the power bench's settled hold runs 453 to 603 s a
    corner with ngspice's own solver, and the le_line fault runs it once more at every
-   corner. The miss stands in signoff/pending (ci_cpu_time). The largest savings left
+   corner. Measured as CPU time of the whole ``.ci/run``, the run used 7,932 core-seconds
+   against 6,642 for the landed commit on the same machine (its run shared the machine
+   with three other runs), 1.19 times where 1.1 was the aim. The miss stands in
+   signoff/pending (ci_cpu_time). The largest savings left
    are a shorter kick once ring_tail can be read sooner, and KLU back in the power deck
    with an operating point that converges under it.
