@@ -365,9 +365,9 @@ Emitter capacitance against le_line
    We kept the degeneration that the load-pull sized and moved the resonance out of the
    band. le_line is now 96 pH a side (TopMetal2, 20 um by 153 um, Q of 15 at 28 GHz).
    Together with the 152 fF it gives 22 to 35 ohm of emitter reactance from 24.25 to
-   29.5 GHz, against 26 to 32 ohm for 170 pH on the schematic, which is the closest fit
-   over the band (2.5 ohm rms, worked out by hand from the lumped values). The parallel resonance is now
-   near 42 GHz.
+   29.5 GHz, against 26 to 32 ohm for 170 pH on the schematic. Of the values we worked
+   out by hand from the lumped elements, 96 pH is the closest fit over the band (2.5 ohm
+   rms). The parallel resonance is now near 42 GHz.
 
 Collector capacitance and the output match
    The extraction has 18.4 fF on each output collector against the 4 fF estimate. In RX
@@ -418,7 +418,7 @@ Collector capacitance and the output match
    =======  ============  =====  =====  ============  =====  =====
 
    S21 still falls across the band, from 28.4 dB at 24.25 GHz to 23.2 dB at 29.5 GHz at
-   tt. K of the RX path stays at 1.005, where it was on the schematic.
+   tt. K of the RX path is 1.005 to 1.006, as it was before the retune.
 
 Unit emitter probes of the power bench
    The power bench and post_power.py read the output stage's emitters as
@@ -431,12 +431,18 @@ Unit emitter probes of the power bench
    below came from a scratch copy with one unit's emitter probed on each side, before
    that fix.
 
-   ======  ==========  ===========  ========  =============  ==============
-   Corner  Psat (dBm)  AM-AM (dB)   PAE (%)   Gain (dB)      Cascode Vcb (V)
-   ======  ==========  ===========  ========  =============  ==============
-   tt      13.45       0.161        21.1      24.8           2.87
-   ss_hot  12.18       0.343        17.1      21.1           2.42
-   ======  ==========  ===========  ========  =============  ==============
+   =======  ==========  ==========  =======  =========  ===============  ==============
+   Corner   Psat (dBm)  AM-AM (dB)  PAE (%)  Gain (dB)  Cascode Vcb (V)  Driver Vcb (V)
+   =======  ==========  ==========  =======  =========  ===============  ==============
+   tt       13.45       0.161       21.1     24.8       2.87             2.82
+   ss_hot   12.18       0.343       17.1     21.1       2.42             2.63
+   ss_cold  12.55       0.155       19.0     24.6       2.37             2.60
+   ff_cold  14.27       0.085       22.3     29.1       3.27             3.03
+   =======  ==========  ==========  =======  =========  ===============  ==============
+
+   In that copy at ff_cold the largest lv MOS terminal voltage was 1.32003 V, at xmen2p
+   in wincmp, whose drain (enbuf) dips 37 uV below ground during the hold (see the lv MOS
+   note under Benches).
 
    The kick bench at ff_cold (``signoff sim signoff/unapa28.toml kick --corner ff_cold``)
    reads 0.25 uV of ring, 1.3 uV of tail and no tail growth.
