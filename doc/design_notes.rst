@@ -289,12 +289,20 @@ Unit emitter probes of the power bench
    read one unit's emitter net on each side (xcore.xout.emitter\_\_ and the
    n-side unit's). The committed bench still needs those two probes renamed.
 
-   ======  ==========  ===========  ========  =============  ==============
-   Corner  Psat (dBm)  AM-AM (dB)   PAE (%)   Gain (dB)      Cascode Vcb (V)
-   ======  ==========  ===========  ========  =============  ==============
-   tt      13.45       0.161        21.1      24.8           2.87
-   ss_hot  12.18       0.343        17.1      21.1           2.42
-   ======  ==========  ===========  ========  =============  ==============
+   =======  ==========  ==========  =======  =========  ===============  ==============
+   Corner   Psat (dBm)  AM-AM (dB)  PAE (%)  Gain (dB)  Cascode Vcb (V)  Driver Vcb (V)
+   =======  ==========  ==========  =======  =========  ===============  ==============
+   tt       13.45       0.161       21.1     24.8       2.87             2.82
+   ss_hot   12.18       0.343       17.1     21.1       2.42             2.63
+   ss_cold  12.55       0.155       19.0     24.6       2.37             2.60
+   ff_cold  14.27       0.085       22.3     29.1       3.27             3.03
+   =======  ==========  ==========  =======  =========  ===============  ==============
+
+   At ff_cold the largest lv MOS terminal voltage is 1.32003 V against the 1.32 V row,
+   at xmen2p in wincmp. Its drain (enbuf), held low in TX, dips 37 uV below ground
+   during the top drive hold. The same run with the schematic pa_output and the former
+   passives read 1.32000 V, so the row has no margin at ff_cold, where vddd is
+   1.32 V.
 
    The kick bench at ff_cold (``signoff sim signoff/unapa28.toml kick --corner ff_cold``)
    reads 0.25 uV of ring, 1.3 uV of tail and no tail growth.
