@@ -225,9 +225,9 @@ Emitter capacitance against le_line
    We kept the degeneration that the load-pull sized and moved the resonance out of the
    band. le_line is now 96 pH a side (TopMetal2, 20 um by 153 um, Q of 15 at 28 GHz).
    Together with the 152 fF it gives 22 to 35 ohm of emitter reactance from 24.25 to
-   29.5 GHz, against 26 to 32 ohm for 170 pH on the schematic, which is the closest fit
-   over the band (2.5 ohm rms, worked out by hand from the lumped values). The parallel resonance is now
-   near 42 GHz.
+   29.5 GHz, against 26 to 32 ohm for 170 pH on the schematic. Of the values we worked
+   out by hand from the lumped elements, 96 pH is the closest fit over the band (2.5 ohm
+   rms). The parallel resonance is now near 42 GHz.
 
 Collector capacitance and the output match
    The extraction has 18.4 fF on each output collector against the 4 fF estimate. In RX
@@ -278,16 +278,16 @@ Collector capacitance and the output match
    =======  ============  =====  =====  ============  =====  =====
 
    S21 still falls across the band, from 28.4 dB at 24.25 GHz to 23.2 dB at 29.5 GHz at
-   tt. K of the RX path stays at 1.005, where it was on the schematic.
+   tt. K of the RX path is 1.005 to 1.006, as it was before the retune.
 
 Unit emitter probes of the power bench
    The power bench and post_power.py read the output stage's emitters as
    xcore.xout.ep1 and xcore.xout.en1. The extraction names those nets after the layout
    (emitter, emitter\_, and so on), so with pa_output extracted the bench stops with
    "no such vector xcore.xout.ep1". The power figures below come from a scratch copy of
-   the current power bench and its post script, in which the two probes
-   read one unit's emitter net on each side (xcore.xout.emitter\_\_ and the
-   n-side unit's). The committed bench still needs those two probes renamed.
+   the current power bench and its post script, in which the two probes read one unit's
+   emitter net on each side (xcore.xout.emitter\_\_ and the n-side unit's). The
+   committed bench still needs those two probes renamed.
 
    =======  ==========  ==========  =======  =========  ===============  ==============
    Corner   Psat (dBm)  AM-AM (dB)  PAE (%)  Gain (dB)  Cascode Vcb (V)  Driver Vcb (V)
