@@ -570,3 +570,17 @@ Run time of the full run
    signoff/pending (ci_cpu_time). The largest savings left
    are a shorter kick once ring_tail can be read sooner, and KLU back in the power deck
    with an operating point that converges under it.
+
+Crossed corners
+   ``make crossed`` ran power, sp_tx, sp_rx, bias_loop, idle, trip (nominal devices)
+   and osc at five corners that the locked ones do not hold: ss at -40 C and 2.625 V,
+   ff at 85 C and 2.375 V, ff at 85 C and 2.625 V, ss MOS with the best-case HBTs and
+   passives at -40 C and 2.625 V, and ff MOS with the worst-case ones at 85 C and
+   2.375 V (runs/crossed_corners.csv, 47 minutes on three workers). Every bench ran and
+   every row that its figures feed holds there: S21 19.9 dB at worst, RX loss 1.96 dB,
+   K of the RX path 1.005, Psat 12.3 dBm, AM-AM 0.26 dB, the cascode's peak Vcb
+   3.36 V and vcas 12.5 mV at worst. One case stands out and is listed in
+   signoff/pending: at ff, 85 C and 2.625 V the trip error with nominal devices is
+   7.66%, against 0.2 to 0.5% at the locked corners, and no seeded run was made there.
+   The idle bench reads 1.3205 V on logic edges wherever vddd is 1.32 V, which the
+   rule_lv_mos_edges row already lists. The kick bench was not run at these corners.
