@@ -11,9 +11,9 @@ rref vcc iref 100meg
 * TESTER PINS
 * Each pin is driven from 50 ohm into 1 pF with a 1 ns ramp. test_en rises at 50 ns and
 * st_start at 300 ns. With 0.1 ns ramps the trapezoidal rule stalled at the st_start
-* edge at ff_cold on whichever saturated npn switch was stiffest. Once the self-test is done the run pauses, test_en is
-* dropped through the DC source in series with its PWL, tx_en is raised through its own
-* DC source, and the run resumes.
+* edge at ff_cold on whichever saturated npn switch was stiffest. Once the self-test is
+* done the run pauses, test_en is dropped through the DC source in series with its PWL,
+* tx_en is raised through its own DC source, and the run resumes.
 vtest p_test 0 pwl(0 0 50n 0 51n {vddd})
 vtestoff p_test_off p_test dc 0
 vstart p_start 0 pwl(0 0 300n 0 301n {vddd})
