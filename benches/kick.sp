@@ -45,6 +45,8 @@ rsrcn rfin_n 0 50
 rant ant 0 50
 rlna rxo 0 50
 
+* KLU factors the extracted core's matrix in half the time of the default solver.
+.options klu
 .control
 * lv MOS nets, written by benches/mos_nets.py --update
 save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)

@@ -24,19 +24,18 @@ xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
 
 * DRIVE
 * Each side's source amplitude follows the available power in dBm through amp(), and
-* every change is a raised-cosine edge of 1 ns. Short steps of 0.3 ns, 3 dB apart, take
-* the output past 3 dBm at every corner for AM-AM. Three levels of 1 ns go through
-* compression for PAE. The top drive of +2 dBm is held 6 ns, and post_power.py fits the
-* settling of the output power over it.
+* every change is a raised-cosine edge of 1 ns. After the small-signal level, short steps
+* of 0.3 ns, 4 dB apart, take the output past 3 dBm at every corner for AM-AM (the last
+* gives 6.2 dBm at ss_hot, the weakest corner). Two levels of 1 ns go through compression
+* for PAE. The top drive of +2 dBm is held 4.5 ns, and post_power.py fits the settling of
+* the output power over it.
 .func amp(dbm) = sqrt(0.2*pwr(10, dbm/10))
 .func edge(t0) = time <= t0 ? 0 : (time >= t0 + 1n ? 1 : 0.5 - 0.5*cos(pi*(time - t0)/1n))
 benv env 0 v = amp(-50)*edge(0)
-+ + (amp(-33) - amp(-50))*edge(1.3n) + (amp(-30) - amp(-33))*edge(2.6n)
-+ + (amp(-27) - amp(-30))*edge(3.9n) + (amp(-24) - amp(-27))*edge(5.2n)
-+ + (amp(-21) - amp(-24))*edge(6.5n) + (amp(-18) - amp(-21))*edge(7.8n)
-+ + (amp(-13) - amp(-18))*edge(9.1n) + (amp(-9) - amp(-13))*edge(11.1n)
-+ + (amp(-5) - amp(-9))*edge(13.1n)
-+ + (amp(2) - amp(-5))*edge(15.1n)
++ + (amp(-26) - amp(-50))*edge(1.3n) + (amp(-22) - amp(-26))*edge(2.6n)
++ + (amp(-18) - amp(-22))*edge(3.9n) + (amp(-14) - amp(-18))*edge(5.2n)
++ + (amp(-9) - amp(-14))*edge(6.5n) + (amp(-5) - amp(-9))*edge(8.5n)
++ + (amp(2) - amp(-5))*edge(10.5n)
 bsrcp srcp 0 v = v(env) * sin(2 * pi * 28e9 * time)
 bsrcn srcn 0 v = -v(env) * sin(2 * pi * 28e9 * time)
 rsrcp srcp rfin_p 50
@@ -48,8 +47,11 @@ rlna rxo 0 50
 
 * Trapezoidal integration rings in the base and supply currents under the hold, so gear
 * is used. Its step is held to 0.5 ps, which keeps the small-signal gain within 0.1 dB of
-* the AC analysis at 28 GHz.
-.options method=gear
+* the AC analysis at 28 GHz. KLU factors the extracted core's matrix in half the time of
+* the default solver. SPICE's default reltol of 1e-3 would save a fifth more, but it moved
+* the driver's mean base current in the hold from -128 to -9 uA at tt, so the run keeps
+* 1e-4.
+.options method=gear klu
 .control
 * lv MOS nets, written by benches/mos_nets.py --update
 save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
@@ -72,7 +74,7 @@ save v(env) v(ant) v(vcc) i(vcc)
 + @q.xcore.xdrv.xqp4.qnpn13g2[ib] @q.xcore.xdrv.xqp5.qnpn13g2[ib] @q.xcore.xdrv.xqp6.qnpn13g2[ib]
 + @q.xcore.xdrv.xqn1.qnpn13g2[ib] @q.xcore.xdrv.xqn2.qnpn13g2[ib] @q.xcore.xdrv.xqn3.qnpn13g2[ib]
 + @q.xcore.xdrv.xqn4.qnpn13g2[ib] @q.xcore.xdrv.xqn5.qnpn13g2[ib] @q.xcore.xdrv.xqn6.qnpn13g2[ib]
-tran 0.5p 22.1n 0 0.5p
+tran 0.5p 16n 0 0.5p
 let ib_drv = @q.xcore.xdrv.xqp1.qnpn13g2[ib] + @q.xcore.xdrv.xqp2.qnpn13g2[ib] + @q.xcore.xdrv.xqp3.qnpn13g2[ib] + @q.xcore.xdrv.xqp4.qnpn13g2[ib] + @q.xcore.xdrv.xqp5.qnpn13g2[ib] + @q.xcore.xdrv.xqp6.qnpn13g2[ib] + @q.xcore.xdrv.xqn1.qnpn13g2[ib] + @q.xcore.xdrv.xqn2.qnpn13g2[ib] + @q.xcore.xdrv.xqn3.qnpn13g2[ib] + @q.xcore.xdrv.xqn4.qnpn13g2[ib] + @q.xcore.xdrv.xqn5.qnpn13g2[ib] + @q.xcore.xdrv.xqn6.qnpn13g2[ib]
 set wr_singlescale
 wrdata power.dat v(env) ib_drv v(ant) v(vcc) i(vcc)
