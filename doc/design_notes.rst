@@ -556,20 +556,59 @@ Neutralisation fault on the output stage went unseen
    corners (sp_tx, scratch copy). The fault now patches pa_driver.
 
 Run time of the full run
-   The full run on 4ddc8f7 (``bash .ci/run`` on a clean clone, 8 cores) took 24.5
-   minutes. Its single-threaded bench runs add up to 5,655 s (runs/cpu_time.csv), and
-   the two circuit faults to about 2,170 s more, against 3,589 s for the run that
-   landed before the corners were closed. The osc and trip decks now cost 168 and
-   1,605 s against 466 and 1,783 s, but the rest grew. The extracted core more than
-   doubled the cost of every whole-IP transient (kick 268 to 325 s a corner against 128
-   to 146 s with the same deck), the power bench's settled hold runs 453 to 603 s a
-   corner with ngspice's own solver, and the le_line fault runs it once more at every
-   corner. Measured as CPU time of the whole ``.ci/run``, the run used 7,932 core-seconds
-   against 6,642 for the landed commit on the same machine (its run shared the machine
-   with three other runs), 1.19 times where 1.1 was the aim. The miss stands in
-   signoff/pending (ci_cpu_time). The largest savings left
-   are a shorter kick once ring_tail can be read sooner, and KLU back in the power deck
-   with an operating point that converges under it.
+   The first comparison was not made on one machine. The full run on 4ddc8f7 used 7,932
+   core-seconds on one machine, and the landed 93618e1 6,642 on the same machine while
+   three other runs shared it, which read as 1.19 times. On a later machine, alone and
+   each from a clean clone with an empty HOME, ``bash .ci/run`` used 10,292
+   core-seconds (user and system time) on 93618e1 and 14,411 on 10e790f, whose circuit
+   and benches are those of 4ddc8f7: 1.40 times. runs/cpu_time_93618e1.csv holds the
+   landed run's bench times on that machine; two of its osc runs were stopped at their
+   5-minute time-out, so its figure is if anything low. On 10e790f the power bench took
+   3,889 s over four corners and the le_line fault ran it once more (the faults check
+   took 1,092 s of wall time on four workers), kick 2,304 s, trip 2,796 s and top 999 s.
+
+   Fixes, each run at tt from the CI run's folders on that machine first:
+
+   - The power deck is 16 ns long instead of 22.1. The AM-AM steps are 4 dB apart from
+     -26 dBm (the last gives 6.2 dBm out at ss_hot, so 3 dBm is bracketed at every
+     corner), the -13 dBm level is gone, and the top drive is held 4.5 ns. Read back
+     from the 22.1 ns runs of 10e790f cut at 4.5 ns of hold, Psat moved by 0.002 dB at
+     most at the four corners. In the new deck Psat, PAE and the device peaks agree
+     with the old within 0.002 dB, 0.005 points and 9 mV, and amam within 0.02 dB
+     (``signoff sim signoff/unapa28.toml power``, four corners). With le_line
+     bypassed, amam at ss_hot reads 0.86 dB (0.83 in the old deck), so the fault is
+     still caught.
+   - KLU in the power and kick decks. The power deck's operating point now converges
+     with KLU at all four corners (in dynamic gmin stepping; at tt it failed before the
+     retune). KLU halves the factor time, which was a sixth of the power run, and
+     kick's figures agree with the default solver's within 1%.
+   - Tried and not kept: SPICE's default reltol of 1e-3 in the power deck saved a
+     fifth of its time but moved the driver's mean base current in the hold from -128
+     to -9 uA and the DC power by 0.4% at tt. In the trip deck noopiter with source
+     stepping cut a three-point sweep's iterations by a quarter, but two seeded runs
+     went from 51 and 22 s to 185 and 410 s and their fine sweeps gave no result. Each
+     of trip's three analyses spends most of its 3,000 to 3,600 Newton iterations on
+     full operating points at its first three points, each solved again by dynamic gmin
+     stepping (with ngdebug on: the first after the direct solve puts iref at NaN, the
+     third after a singular matrix at an r3_cmc resistor's internal node in wincmp). No
+     option tried here avoided that, and the trip deck is as it was.
+
+   The full run on 9eca830 (``bash .ci/run`` on a clean clone with an empty HOME, alone
+   on the same machine as the two runs above) took 32.1 minutes and 10,384
+   core-seconds: 1.01 times the landed run, where 1.1 is the budget. Its bench runs
+   add up to 8,049 s (runs/cpu_time.csv): power 2,028 s over four corners, kick 1,621,
+   trip 2,864 and top 1,032; the longest run is power at ff_cold, 636 s, and every
+   bench's ``minutes`` is at least four times its longest run there (kick, idle and top
+   were raised to 45, 10 and 25). The faults check took 684 s of wall time against
+   1,092.
+
+   With le_line bypassed the small-signal gain is 27 to 37 dB, so at tt, ss_cold and
+   ff_cold the first AM-AM step (-26 dBm) already passes 3 dBm out, and amam there is
+   interpolated from the small-signal level across 22 to 23 dB of output. It reads
+   0.80, 1.01 and 1.72 dB, a straight line over that span and so a coarse figure. At
+   ss_hot the steps bracket 3 dBm 3.4 dB apart and amam reads 0.86 dB, so the fault is
+   caught on a bracketed reading as well. The healthy circuit's 21 to 29 dB keeps every
+   bracket within 4 dB.
 
 Crossed corners
    ``make crossed`` ran power, sp_tx, sp_rx, bias_loop, idle, trip (nominal devices)
@@ -584,3 +623,5 @@ Crossed corners
    7.66%, against 0.2 to 0.5% at the locked corners, and no seeded run was made there.
    The idle bench reads 1.3205 V on logic edges wherever vddd is 1.32 V, which the
    rule_lv_mos_edges row already lists. The kick bench was not run at these corners.
+   These runs were made with the 22.1 ns power deck of that time, before the 16 ns one
+   under Run time of the full run; they have not been run again.
