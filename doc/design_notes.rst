@@ -470,7 +470,8 @@ Power read before it settled
    6 ns hold at +2 dBm available whose output is fitted with an exponential (time
    constant bounded at 0.2 to 20 ns) and read where it settles. On a 20 ns hold the fit
    of the first 6 ns agreed with the hold's end within 0.02 dB at tt and ss_hot. Device
-   peaks are read in the settled windows only.
+   peaks are read in the settled windows only. The deck was later cut to 16 ns, with two
+   PAE levels and a 4.5 ns hold (see Run time of the full run).
 
 Power operating point at tt with KLU
    After cas_bias and the driver centre-tap feed went in, the power deck's operating
