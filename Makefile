@@ -1,5 +1,6 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+VVP ?= vvp
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -12,6 +13,17 @@ all: build/unapa28_seq.vvp gds
 build/unapa28_seq.vvp: rtl/unapa28_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -s unapa28_seq_cosim -o $@ $<
+
+# Sequencer testbench, built in signoff's run folder when there is one so that no two
+# runs share a file. The run fails only if it does not print both figures.
+SEQ_TB_DIR = $(or $(SIGNOFF_DIR),build/seq_tb)
+
+seq-tb:
+	mkdir -p $(SEQ_TB_DIR)
+	$(IVERILOG) -g2012 -Wall -s unapa28_seq_tb -o $(SEQ_TB_DIR)/unapa28_seq_tb.vvp benches/unapa28_seq_tb.sv rtl/unapa28_seq.sv
+	$(VVP) -n $(SEQ_TB_DIR)/unapa28_seq_tb.vvp > $(SEQ_TB_DIR)/seq_tb.log; status=$$?; cat $(SEQ_TB_DIR)/seq_tb.log; exit $$status
+	tail -n 2 $(SEQ_TB_DIR)/seq_tb.log | tr '\n' ' ' | grep -Eq '^failures = [0-9]+ x_after_reset = [0-9]+ $$' \
+	  || { echo "seq-tb: the bench did not print both figures" >&2; exit 1; }
 
 # LAYOUT
 
@@ -69,4 +81,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all gds drc plots loadpull passives trip-nominal crossed test check clean
+.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed test check clean

@@ -508,6 +508,47 @@ lv MOS rule at a 1.32 V logic supply
    the millivolt, the rule's own resolution. The trx_switch gate to drain, the largest
    pair that the drive itself sets, is below it with the gate at 0.93 of sw_on.
 
+Sequencer testbench
+   benches/unapa28_seq_tb.sv (the seq_tb bench, ``make seq-tb``) checks the ten outputs
+   of unapa28_seq against a cycle model a quarter period after every rising clock edge
+   and 1 ns after every mode-pin change. The model takes each st_word bit from the
+   comparator pattern that the bench set, never from cmp_lo and cmp_hi. Pins change half
+   a period away from the rising edge. The bench covers:
+
+   - every ordered pair of the eight tx_en, rx_en and test_en settings at 90 and 30 MHz
+     and with the clock stopped low and high,
+   - a self-test run at 90 and at 30 MHz for a healthy pattern and seven failing ones
+     (off-state leak, each stage low or high, comparator stuck low or high), so that
+     every st_word bit is seen set and cleared,
+   - st_start held, pulsed for one period, pulsed for 0.6 of a period over an edge and
+     for 0.4 of a period between edges (no run), raised again during a run (ignored) and
+     after done, and high as test_en rises (a run starts once the sequencer is released),
+   - test_en falling in each phase and after done, with the clock running and stopped
+     high and low,
+   - power-up from unknown pins with the clock running, held low and held high.
+
+   The bench's comparator is a pure delay on the stage currents. The sequencer samples
+   at count SETTLE - 1 from the second synchroniser flop, so it reads the comparator as
+   it stood at the edge SETTLE - 2 periods after the enable changed. The bench settles
+   the comparator SETTLE - 2.5 periods after each change (150 ns at 90 MHz, 450 ns at
+   30 MHz), between two edges. On the clean design the bench gives failures = 0 and
+   x_after_reset = 0 (``signoff sim signoff/unapa28.toml seq_tb``, 1.7 s of wall time
+   here). Sampling at SETTLE - 2 (tests/faults/seq_early_sample.patch) gives
+   failures = 1020, and a scratch copy of the bench whose comparator settles one period
+   later fails the clean design on 866 checks. No failure was found in the sequencer.
+
+   After reset means any time once test_en has been low, because test_en is the
+   sequencer's only clear. The clear is written as an asynchronous clear on the falling
+   edge of test_en, so a simulation that starts test_en at 0 with no event and no clock
+   edge leaves the flops unknown, and en_drv, en_out and st_word go unknown once test_en
+   rises (a scratch bench). The synthesised flops clear on the level, and the reset test
+   powers up from unknown pins, which gives that edge.
+
+Unknown comparator in the first testbench
+   Icarus 13 returns true for ``$isunknown`` of a concatenation of an automatic
+   function's arguments, so the bench's comparator read unknown from the first mode change
+   on and 1468 checks failed. The bench now tests for unknowns with ``===``.
+
 Layout
 ------
 
