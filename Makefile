@@ -70,6 +70,27 @@ trip-nominal: all
 crossed: all
 	$(PYTHON) benches/crossed.py
 
+# Device peaks above the top drive, at every corner
+overdrive: all
+	$(PYTHON) benches/overdrive.py
+
+# TX and RX S-parameters of every corner for users
+CORNERS ?= tt ss_hot ss_cold ff_cold
+touchstone: all
+	mkdir -p build/touchstone
+	set -e; for corner in $(CORNERS); do for mode in tx rx; do \
+	  signoff sim signoff/unapa28.toml sp_$$mode --corner $$corner --out build/touchstone/run_$${mode}_$$corner > build/touchstone.log 2>&1 \
+	    || { echo "sp_$$mode at $$corner failed, see build/touchstone.log"; exit 1; }; \
+	  cp build/touchstone/run_$${mode}_$$corner/spec/sp_$$mode/$$corner/sp_$$mode.ts build/touchstone/unapa28_$${mode}_$$corner.ts; \
+	done; done
+	ls build/touchstone/*.ts
+
+# Curves and characteristics of doc/datasheet.rst from a full run
+RUN ?= build/signoff/unapa28
+datasheet:
+	test -n "$(COMMIT)" || { echo "give the run's commit: make datasheet COMMIT=..."; exit 1; }
+	$(PYTHON) doc/datasheet.py $(RUN) $(COMMIT)
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -81,4 +102,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed test check clean
+.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive touchstone datasheet test check clean

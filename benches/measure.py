@@ -81,6 +81,17 @@ def loss_max_db(network, f_lo, f_hi):
     return float(np.max(-20 * np.log10(np.abs(network.s[inside, 1, 0]))))
 
 
+def return_loss_min_db(network, port, f_lo, f_hi):
+    """Smallest return loss of one port (0 is the first) in the band, as a positive number of dB."""
+    inside = _band(network, f_lo, f_hi)
+    if not 0 <= port < network.nports:
+        raise MeasureError(f"no port {port} in a {network.nports}-port")
+    reflection = np.abs(network.s[inside, port, port])
+    if np.any(reflection <= 0):
+        raise MeasureError("a reflection of zero has no return loss in dB")
+    return float(np.min(-20 * np.log10(reflection)))
+
+
 def stability(network, f_lo, f_hi):
     """Lowest Rollett K and highest |delta| in the band.
 

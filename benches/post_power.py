@@ -108,7 +108,7 @@ def settle_fit(t, y, tau=None):
 
 # LEVELS
 
-def levels(time, env):
+def levels(time, env, hold_min=HOLD_MIN):
     """(start, stop, amplitude) of every flat stretch of the envelope, in time order."""
     scale = float(np.max(np.abs(env)))
     if not scale > 0:
@@ -131,8 +131,8 @@ def levels(time, env):
         index = end
     if len(found) < 3:
         raise measure.MeasureError("fewer than three drive levels in the run")
-    if found[-1][1] - found[-1][0] < HOLD_MIN:
-        raise measure.MeasureError(f"the last level is held for less than {HOLD_MIN * 1e9:g} ns")
+    if found[-1][1] - found[-1][0] < hold_min:
+        raise measure.MeasureError(f"the last level is held for less than {hold_min * 1e9:g} ns")
     return found
 
 

@@ -68,6 +68,19 @@ def test_loss_is_positive_and_worst():
     assert measure.loss_max_db(net, 24.25e9, 29.5e9) == pytest.approx(2.5)
 
 
+def test_return_loss_is_positive_and_worst_either_order():
+    f = [24, 26, 28, 30]
+    for s11 in ([0.1, 0.2, 0.5, 0.1], [0.5, 0.2, 0.1, 0.1]):
+        net = network([20] * 4, f, s11=np.array(s11), s22=0.01)
+        assert measure.return_loss_min_db(net, 0, 24e9, 29.5e9) == pytest.approx(6.0206, abs=1e-3)
+        assert measure.return_loss_min_db(net, 1, 24e9, 29.5e9) == pytest.approx(40, abs=1e-9)
+
+
+def test_return_loss_refuses_missing_port():
+    with pytest.raises(MeasureError):
+        measure.return_loss_min_db(network([20] * 3, [24, 26, 28]), 2, 24e9, 28e9)
+
+
 def test_band_needs_points():
     net = network([1, 1], [10, 40])
     with pytest.raises(MeasureError):

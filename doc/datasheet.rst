@@ -1,0 +1,287 @@
+=====================================================================
+unapa28: 24.25 to 29.5 GHz power amplifier with TRX switch, SG13G2
+=====================================================================
+
+Description
+===========
+
+unapa28 is a differential two-stage power amplifier for 5G NR bands n257, n258 and
+n261, built on IHP SG13G2 with npn13G2 HBTs and sg13_lv MOS. It runs from 2.5 V and
+is meant for the beamformer IC of a millimetre-wave phased-array module. A
+common-emitter driver with cross-coupled neutralising capacitors feeds a cascode output
+stage through a transformer, and an output balun takes the signal to a single-ended
+50 ohm antenna port. The output stage's emitter-degeneration line is sized by load-pull
+so that its AM-AM contour covers the load presented across the band.
+
+A shunt NMOS switch at the far end of a lumped quarter-wave pi forms the
+transmit/receive switch, so one antenna port serves the PA in TX and an LNA in RX. A
+window comparator reads a replica of each stage's quiescent current, and a small
+sequencer in 1.2 V logic runs a production self-test and reports a pass/fail word.
+
+- 8 dBm or more saturated output at every corner, 12.2 dBm at the slow, hot corner
+- gain flat within 0.5 dB up to 3 dBm output at every corner
+- unconditionally stable from 1 to 60 GHz in TX and RX
+- RX loss below 3 dB from antenna to receive port across the band
+- quiescent power of about 83 mW in TX
+- self-test of both stages' bias through a replica and a window comparator
+
+The transformers, the balun, the quarter-wave inductor and the degeneration line are
+lumped models with a Q of 15 at 28 GHz. A full-band layout of them with
+electromagnetic models is not done yet.
+
+Block diagram
+=============
+
+::
+
+                vcc                 vcc                       vcc (centre tap)
+                 |                   |                           |
+  rfin_p  +---------+  +---------+  +---------+  +-----------+  +-----------+    ant
+  ------->| xfmr_in |--|pa_driver|--| xfmr_is |--| pa_output |--| balun_out |--+------> 50 ohm
+  rfin_n  |         |--|  CE, Cn |--|         |--|cascode, Cn|--|           |  |
+  ------->+---------+  +---------+  +---------+  +-----------+  +-----------+  |
+           ct = vb_drv      | isense  ct = vb_out    |   |  | isense     trx_switch (C at ant)
+                            |                     le_line vcas                 |
+    iref  +-----------+     |   +---------+ +---------+                    lambda4 (series L)
+   ------>| iref_dist |-----+---| pa_bias | | pa_bias |                        |
+          +-----------+     |   | driver  | | output  |               trx_switch (C and
+              i_win  i_osc  |   +----^----+ +----^----+               shunt NMOS at rxo) --> rxo
+                |      |    v        en_drv      en_out                      ^ sw_on
+            +--------+ | cmp_lo, cmp_hi  +--------------+ en_drv, en_out, sw_on
+            | wincmp |-+---------------->| unapa28_seq  |----------------------+
+            +--------+ |                 | 1.2 V logic  |----> st_word[6:0]
+   test_en ---> st_osc +------ clk ----->|              |<---- tx_en, rx_en, test_en, st_start
+                                         +--------------+
+
+Pins
+====
+
+.. csv-table::
+   :header: Pin, Direction, Description
+
+   "rfin_p, rfin_n", in, "RF input, 100 ohm differential, AC-coupled by xfmr_in"
+   ant, out, "RF output, 50 ohm single-ended, DC ground through the balun"
+   rxo, out, "receive output, 50 ohm, into the LNA input"
+   iref, in, "100 uA reference current sunk by the IP, pin near 1.8 V"
+   "tx_en, rx_en", in, "mode pins, 1.2 V CMOS"
+   test_en, in, "self-test enable, 1.2 V CMOS; low clears the sequencer"
+   st_start, in, "self-test start on a rising edge, 1.2 V CMOS"
+   st_word[6:0], out, "self-test word, 1.2 V CMOS (table in Self-test)"
+   vcc, supply, "2.5 V, 2.375 to 2.625 V"
+   vddd, supply, "logic supply of the host IC, 1.2 V, 1.08 to 1.32 V"
+   gnd, supply, ground
+
+Modes
+-----
+
+The mode pins are decoded by gates alone, so TX and RX need no clock.
+
+.. csv-table::
+   :header: Mode, Pins, Driver and output stage, Switch, "st_osc, wincmp"
+
+   TX, "tx_en = 1, rx_en = 0, test_en = 0", on, "on (rxo shorted)", off
+   RX, "tx_en = 0, rx_en = 1, test_en = 0", "off, cascode bases held", off, off
+   Safe, "both or neither, test_en = 0", off, on, off
+   Test, test_en = 1, "one at a time, by the sequencer", on, on
+
+In RX the output stage is off but its cascode bases stay biased, so the collector
+capacitance and the balun tuning do not move between modes. With the switch on, rxo
+is shorted and the pi presents an open at ant.
+
+Absolute maximum ratings
+========================
+
+Beyond these the devices leave their rated limits (npn13G2 BVcbo of 3.8 V minimum,
+1.32 V across any sg13_lv MOS). The supply limits are the highest values at which the
+device limits were checked in simulation, not breakdown figures.
+
+.. csv-table::
+   :header: Parameter, Max, Unit, Basis
+
+   vcc, 2.625, V, "every bench at ff_cold"
+   vddd, 1.32, V, "sg13_lv MOS rule"
+   "Logic inputs (tx_en, rx_en, test_en, st_start)", vddd, V, "sg13_lv MOS rule"
+   "RF input power, available, CW at 28 GHz", +5, dBm, "make overdrive, every corner"
+   Operating temperature, -40 to 85, C, "corners of the specification"
+
+The input power rating comes from ``make overdrive`` (benches/overdrive.py, results in
+runs/overdrive.csv), which steps the drive from +2 to +11 dBm in 3 dB steps at every
+corner and reads the device peaks at the end of each 1.5 ns level. At +5 dBm the largest
+peaks are 3.61 V collector to base in the driver and 3.29 V in the cascode (both
+ff_cold). At +8 dBm the driver's collector-base peak reaches 3.86 V at ss_cold, 4.07 V
+at tt and 4.40 V at ff_cold. The driver sets the rating, because the output stage
+saturates and its swing hardly grows while the driver's keeps growing. The levels are
+shorter than the thermal settling of the power bench's hold (a time constant of 1.7 to
+2.4 ns), so these are the peaks of a drive that has just arrived.
+
+Recommended operating conditions
+================================
+
+.. csv-table::
+   :header: Parameter, Min, Typ, Max, Unit
+
+   vcc, 2.375, 2.5, 2.625, V
+   vddd, 1.08, 1.2, 1.32, V
+   Temperature, -40, 27, 85, C
+   iref, , 100, , uA
+   "Source impedance at rfin_p, rfin_n", , 100, , "ohm, differential"
+   Load at ant and at rxo, , 50, , ohm
+
+Electrical characteristics
+==========================
+
+The figures come from one run of the project's sign-off configuration at four corners.
+
+.. csv-table::
+   :header: Corner, Process, vcc (V), vddd (V), Temperature (C), "Passives and HBTs"
+
+   tt, typical, 2.5, 1.2, 27, typical
+   ss_hot, slow, 2.375, 1.08, 85, worst case
+   ss_cold, slow, 2.375, 1.08, -40, worst case
+   ff_cold, fast, 2.625, 1.32, -40, best case
+
+Min and max are taken over the four corners and typical is tt. The last column says
+which netlist made each figure:
+
+- extracted: pa_output, trx_switch and pa_bias from their drawn and extracted layouts,
+  the other blocks from their schematics with junction areas and estimated wire loads,
+  and the passives as lumped models. signoff's own tables label such a figure
+  "schematic", because it calls a figure "layout" only where every block is drawn.
+- schematic: every block from its schematic (st_osc's bench holds no drawn block).
+- model: the complex-baseband model, fitted at the same corner from a transistor run
+  of the extracted netlist.
+
+.. characteristics table: generated by doc/datasheet.py, do not edit by hand
+.. end of characteristics table
+
+The ITRS figure of merit (Psat + gain + 10 log PAE(%) + 20 log f(GHz)) is reported and
+not judged. Input and output return loss are read from the TX Touchstone file of the
+same run. They are low because the input transformer and the output balun are sized
+for the driver's base and the load line of the output stage, not for a conjugate
+match, and a system that needs 10 dB must place a matching network or an isolator
+ahead.
+
+Typical curves
+==============
+
+S-parameters in TX at each corner, 1 to 60 GHz, with the band shaded:
+
+.. image:: plots/ds_sparameters.png
+
+Rollett K in TX and in RX (the lower of the antenna-to-rxo and input-to-antenna
+two-ports):
+
+.. image:: plots/ds_stability.png
+
+RX loss from antenna to rxo:
+
+.. image:: plots/ds_rx_loss.png
+
+Output power, gain and PAE at 28 GHz against available input power, from the stepped
+drive of the power bench (each level read at its settled end, the top level at its
+fitted asymptote):
+
+.. image:: plots/ds_power.png
+
+AM-AM and AM-PM of the model at each corner (lines), with the transistor points that
+it was fitted to (dots):
+
+.. image:: plots/ds_model.png
+
+The 400 MHz 64-QAM OFDM record through the model at tt, at 3 dBm average output,
+spectrum and received constellation:
+
+.. image:: plots/ds_ofdm.png
+
+Complex-baseband model
+======================
+
+The model is the Python in model/. It describes the whole amplifier at 28 GHz as a
+complex gain that depends on the input amplitude, from AM-AM and AM-PM curves fitted
+at each corner to a transistor transient with a stepped drive. Its agreement with the
+transistors is checked on a separate CW hold at the drive that gives 3 dBm output,
+which the fit does not use. The OFDM record runs on the model only: 120 kHz subcarrier
+spacing, 264 resource blocks, a seeded random 64-QAM payload and no crest-factor
+reduction.
+
+Self-test
+=========
+
+With test_en high, st_osc clocks the sequencer and wincmp compares a replica of each
+stage's current against windows at 0.75 and 1.25 of its nominal value. A rising
+st_start runs three phases and then sets done. Each phase is sampled 16 clock cycles
+after it starts, which is twice the worst settling time of the trip path at the
+fastest clock (90 MHz) plus the synchroniser and a spare cycle.
+
+.. csv-table::
+   :header: Phase, Stages on, Bits sampled
+   :widths: 8, 20, 40
+
+   1, none, "off_ok (cmp_lo low)"
+   2, driver, "drv_lo_ok (cmp_lo high), drv_hi_ok (cmp_hi low)"
+   3, output stage, "out_lo_ok, out_hi_ok"
+   4, none, "done, and pass as the AND of the five bits"
+
+.. csv-table:: st_word
+   :header: Bit, Name, Set when
+
+   6, done, the sequence has finished
+   5, pass, every bit below is set
+   4, off_ok, no stage current with both stages off
+   3, out_hi_ok, output-stage current below 1.25 of nominal
+   2, out_lo_ok, output-stage current above 0.75 of nominal
+   1, drv_hi_ok, driver current below 1.25 of nominal
+   0, drv_lo_ok, driver current above 0.75 of nominal
+
+st_start is synchronised in two cycles and edge-detected in one, and each phase lasts
+16 cycles, so done rises about 51 cycles after st_start: 1.7 us at 30 MHz and 0.57 us
+at 90 MHz, the two extremes of st_osc. The sequencer's testbench runs the sequence at
+both extremes, and the whole-IP bench runs it on the transistor circuit with st_osc at
+each corner (the self-test row of the table above).
+
+The replica units sit on each stage's own bias line (vb), so the self-test sees the
+bias chain and not the stage's own devices. The list below follows from the circuit.
+None of these faults was simulated.
+
+.. csv-table::
+   :header: Single fault, Caught by, Why
+   :widths: 36, 18, 46
+
+   "iref open, or an iref_dist mirror open", "drv_lo_ok, out_lo_ok", "no bias current reaches either pa_bias"
+   "a pa_bias reference or helper open", "that stage's lo bit", "vb falls and the replica follows"
+   "en_drv or en_out stuck on", off_ok, "current in phase 1"
+   "a bias mirror ratio 25% or more off", "lo or hi bit", "the replica follows vb"
+   "an open or weak HBT unit in a stage", not caught, "the replica is a separate device on the same vb"
+   "le_line, transformer or balun open or shorted", not caught, "outside the replica's path"
+   "a neutralising capacitor missing", not caught, "no DC effect"
+   "trx_switch stuck", not caught, "the switch is on through the whole test"
+
+Layout
+======
+
+pa_output, trx_switch and pa_bias are drawn from the kit's PCells by the scripts in
+layout/, clean in the kit's DRC deck, LVS-matched and extracted back into every bench.
+
+.. csv-table::
+   :header: Block, Layout
+
+   pa_output, |pa_output|
+   trx_switch, |trx_switch|
+   pa_bias, |pa_bias|
+
+.. |pa_output| image:: plots/layout_pa_output.png
+   :width: 240
+.. |trx_switch| image:: plots/layout_trx_switch.png
+   :width: 240
+.. |pa_bias| image:: plots/layout_pa_bias.png
+   :width: 240
+
+Deliverables
+============
+
+- cells/ and passives/: SPICE subcircuits of every block and the lumped passives.
+- rtl/unapa28_seq.sv: the sequencer.
+- model/: the complex-baseband model.
+- `make touchstone` writes the TX (two-port) and RX (three-port) S-parameters of each
+  corner as Touchstone 2 files into build/touchstone/, with the 100 ohm differential
+  input and the 50 ohm ports each at their own reference.
