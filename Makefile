@@ -58,6 +58,15 @@ trip-nominal: all
 crossed: all
 	$(PYTHON) benches/crossed.py
 
+# SEQUENCER FLOW
+
+# unapa28_seq through ORFS in build/flow (or SIGNOFF_DIR), then sign-off timing and the kit's DRC
+seq-flow:
+	flow/run_flow.sh
+
+seq-flow-plot:
+	$(KLAYOUT) -zz -r flow/plot_layout.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -69,4 +78,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all gds drc plots loadpull passives trip-nominal crossed test check clean
+.PHONY: all gds drc plots loadpull passives trip-nominal crossed seq-flow seq-flow-plot test check clean

@@ -136,9 +136,10 @@ Figures of the same run that no row holds:
 | RX supply current (mA) | idle | 10.39 | 10.39 (tt) |
 <!-- end of results table -->
 
-The model, the sequencer's own testbench and its trip through the flow are not built
-yet, so model_gain, evm, seq_bench, seq_reset, flow_slow, flow_fast and flow_drc stand
-open in signoff/pending. The run time of every bench at every corner is in
+The model and the sequencer's own testbench are not built yet, so model_gain, evm,
+seq_bench and seq_reset stand open in signoff/pending. The sequencer's trip through the
+flow (flow_slow, flow_fast and flow_drc) is met in its own bench run, described in
+doc/design_notes.rst, and the table above predates it. The run time of every bench at every corner is in
 runs/cpu_time.csv, and the crossed corners (MOS against HBT and passive corners,
 temperature against supply) are in runs/crossed_corners.csv.
 
