@@ -626,3 +626,110 @@ Crossed corners
    rule_lv_mos_edges row already lists. The kick bench was not run at these corners.
    These runs were made with the 22.1 ns power deck of that time, before the 16 ns one
    under Run time of the full run; they have not been run again.
+
+Sequencer through the flow
+--------------------------
+
+unapa28_seq (not its cosim wrapper) goes through the stock OpenROAD-flow-scripts with
+the ihp-sg13g2 platform, from flow/run_flow.sh (``make seq-flow``, and the seq_flow
+bench). The script works in build/flow, or in the folder that signoff gives it, and
+writes nothing into the sources or into the flow's own tree. The routed result is then
+timed by OpenSTA and checked by the kit's DRC deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Setting
+     - Value
+     - Reason
+   * - Die and core
+     - 140 by 140 um, core 100 by 100 um at 20 um in
+     - The platform's power ring needs a core of 100 um or more and 20 um around it
+       (smaller was not tried). The cells take about a quarter of the core.
+   * - Clock
+     - 11.1 ns on clk, 0.1 ns uncertainty
+     - st_osc runs at 30 to 90 MHz over the corners.
+   * - Corners
+     - CORNERS = slow fast with the kit's slow_1p08V_125C and fast_1p32V_m40C
+       Liberty, HOLD_SLACK_MARGIN 0.1 ns
+     - The two ends of the 1.08 to 1.32 V logic supply. The flow repairs setup and
+       hold at both, and the margin leaves room for the sign-off derate.
+   * - Sign-off timing
+     - 6_final.v and 6_final.spef in ``sta``, one corner at a time, derate 0.95 early
+       and 1.05 late on cells and nets
+     - The flow's own timing has no derate and loads both corners in one session.
+   * - Clock tree
+     - CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um
+     - Liberty's fanout limit of 8 holds on the clock nets too.
+   * - Fill
+     - sg13g2_fill_1 and sg13g2_fill_2
+     - The kit's decap cells break M1.b as fill (not tried again here).
+   * - Routing tracks
+     - Metal1 to Metal5 at 0.48 um in x and 0.42 um in y, layer adjustment 0.3
+     - See the pin access note below.
+   * - Kit DRC
+     - run_drc.py with ``--mp=1 --no_density --run_mode=flat``
+     - As ``make drc``, with flat mode for speed. Density is a matter for the chip
+       that takes the IP in, so no metal fill is added.
+
+The constraints in flow/constraint.sdc treat the ports as follows:
+
+- test_en, st_start, cmp_lo and cmp_hi enter two-flop synchronisers (test_en also
+  clears its own), so their hold and removal checks are false. One clock period bounds
+  the way to the first stage, which the spare cycle of the settle count covers.
+- tx_en, rx_en and test_en reach en_drv, en_out, sw_on and st_word through gates
+  alone, because st_osc is stopped in TX and RX. A 5 ns bound replaces the clock check
+  on these paths, and hold is false.
+- The outputs have no capturing register on clk, so a zero output delay bounds each
+  register path to them at one period.
+
+Results of the last run (``signoff sim signoff/unapa28.toml seq_flow``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack (ns)
+     - 3.842
+     - 4.459
+   * - Worst hold slack (ns)
+     - 0.360
+     - 0.091
+   * - slack_slow_ns and slack_fast_ns
+     - 0.360
+     - 0.091
+
+The routed block has 143 cells: 27 registers (sg13g2_dfrbpq_1), 73 multi-input gates
+and tie cells, 5 inverters, 32 cells that the flow added (16 port buffers, 7 fanout
+buffers and 9 delay cells for hold at the fast corner) and a clock tree of 5 buffers
+with one dummy load. The worst setup path is test_en to st_word[5] against the 5 ns mode bound. The worst
+hold paths are register to register at the fast corner. The flow's own setup slack
+was 3.89 ns at its end, against 3.84 ns with the sign-off derate. Synthesis found no
+latch, and check_setup in the sign-off session reports no unconstrained or unclocked
+point at either corner.
+
+The detailed router ended with 0 violations (29 after its first pass) and the kit's deck
+(main and maximal rule sets) read 0, so violations is 0. The flow's GDS carries its pins
+on datatype 2 with their text on 25, and the deck reads it as written. Three runs of the
+bench (two under signoff, one from ``make seq-flow``) took 163 to 188 s of wall time and
+169 to 193 core-seconds on one core. The flow takes about 120 to 140 s of it, of which
+its own steps take 80 s and ORFS's make calls between them the rest. The two timing
+sessions take a few seconds and the DRC 43 to 67 s. LVS was not run, because the flow's
+``make lvs`` fails as installed. The layout is in doc/plots/layout_unapa28_seq.png
+(``make seq-flow-plot`` after ``make seq-flow``).
+
+Pin access with the platform's tracks
+   With the platform's own tracks (pitches of 0.48 and 0.42 um alternating by layer,
+   the same in x and y) pin access took 75 s in global routing and again in detailed
+   routing, and the whole flow 4.6 minutes. The tracks miss the cells' grid of 0.48 um sites and
+   3.78 um rows. Fix: flow/make_tracks.tcl puts Metal1 to Metal5 on that grid and
+   flow/fastroute.tcl holds back 30% of each layer. Pin access now takes about 23 s
+   and the flow under 3 minutes, with no router violation.
+
+Kit DRC run time
+   The kit's deck in its default deep mode took 134 s on this block. In flat mode it
+   reads the same rules in 43 to 67 s with the same clean result.
