@@ -91,6 +91,15 @@ datasheet:
 	test -n "$(COMMIT)" || { echo "give the run's commit: make datasheet COMMIT=..."; exit 1; }
 	$(PYTHON) doc/datasheet.py $(RUN) $(COMMIT)
 
+# SEQUENCER FLOW
+
+# unapa28_seq through ORFS in build/flow (or SIGNOFF_DIR), then sign-off timing and the kit's DRC
+seq-flow:
+	flow/run_flow.sh
+
+seq-flow-plot:
+	$(KLAYOUT) -zz -r flow/plot_layout.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -102,4 +111,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive touchstone datasheet test check clean
+.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive touchstone datasheet seq-flow seq-flow-plot test check clean
