@@ -92,7 +92,7 @@ def sample_folders(spec, bench, corner):
 
 def logged(folder):
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         if (folder / name).is_file():
             figures |= read_figures(folder / name)
     if not figures:

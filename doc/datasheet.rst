@@ -262,18 +262,27 @@ Layout
 pa_output, trx_switch and pa_bias are drawn from the kit's PCells by the scripts in
 layout/, clean in the kit's DRC deck, LVS-matched and extracted back into every bench.
 
+unapa28_seq is placed and routed from its RTL by the stock OpenROAD flow with the
+kit's cells (flow/run_flow.sh, ``make seq-flow``): 143 cells on a 140 by 140 um die,
+clean in the router and the kit's DRC deck, and timed by OpenSTA on the routed netlist
+and its parasitics at the slow and fast library corners with a 5% derate. Its LVS was
+not run, because the flow's ``make lvs`` fails as installed.
+
 .. csv-table::
    :header: Block, Layout
 
    pa_output, |pa_output|
    trx_switch, |trx_switch|
    pa_bias, |pa_bias|
+   unapa28_seq, |unapa28_seq|
 
 .. |pa_output| image:: plots/layout_pa_output.png
    :width: 240
 .. |trx_switch| image:: plots/layout_trx_switch.png
    :width: 240
 .. |pa_bias| image:: plots/layout_pa_bias.png
+   :width: 240
+.. |unapa28_seq| image:: plots/layout_unapa28_seq.png
    :width: 240
 
 Deliverables

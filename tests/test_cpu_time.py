@@ -24,6 +24,20 @@ def test_seconds_per_corner_and_sample(tmp_path):
     assert rows == [("osc", "ss_hot", 1, 5, 5), ("trip", "tt", 2, 40, 30)]
 
 
+def test_command_bench_counts(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 model/characterise.py\n")
+    (folder / "command.log").write_text("done\n")
+    os.utime(folder / "command.log.cmd", (100, 100))
+    os.utime(folder / "command.log", (400, 400))
+    make_run(tmp_path / "spec" / "osc" / "tt", 50, 55)
+    assert cpu_time.table(tmp_path / "spec") == [("model", "tt", 1, 300, 300), ("osc", "tt", 1, 5, 5)]
+    (folder / "command.log").unlink()
+    with pytest.raises(SystemExit):
+        cpu_time.table(tmp_path / "spec")
+
+
 def test_missing_log_fails(tmp_path):
     folder = tmp_path / "spec" / "top" / "tt"
     folder.mkdir(parents=True)
