@@ -508,6 +508,92 @@ lv MOS rule at a 1.32 V logic supply
    the millivolt, the rule's own resolution. The trx_switch gate to drain, the largest
    pair that the drive itself sets, is below it with the gate at 0.93 of sw_on.
 
+Model
+-----
+
+The complex-baseband model (model/pa_model.py) is memoryless in the envelope,
+``y = G(|x|) x`` with ``G = g exp(j phi)``, where ``|x|^2`` is the available input
+power and ``|y|^2`` the power in the antenna load. The model bench (model/characterise.py) fits it at each
+corner from a swept 28 GHz transient that it runs itself, on the same netlists as the
+decks, and then compares it with a CW hold and runs the OFDM record.
+
+Fit
+   Gain in dB and AM-PM in degrees are each a shape-preserving piecewise cubic (PCHIP)
+   against the available input power in dBm through the measured points. Below the
+   lowest point the gain is flat, and above the top point the output power and phase
+   are held. We chose PCHIP over a Rapp AM-AM and a Saleh AM-PM because the points are
+   exact reads of one circuit, and a curve of two or three parameters would add its own
+   error to the 0.5 dB agreement. A plain cubic spline would overshoot between steps of
+   5 to 6 dB around the knee, whereas PCHIP stays within the range of neighbouring
+   points, so the model's AM-AM is never larger than its points allow. The knots go to
+   model_fit.json in the run folder and to the bench's log.
+
+Sweep and hold
+   The sweep has the power deck's pins, loads and settings (gear, KLU, a 0.5 ps step
+   and the header's reltol of 1e-4), 1 ns raised-cosine edges, and seven levels of
+   1.3 ns at -46, -30, -24, -19, -14, -9 and -3 dBm available. Each level is read by
+   Fourier over its last 0.3 ns, and AM-PM is the phase of ant's fundamental against
+   that of the differential source. The lowest level stays more than 10 dB below 3 dBm
+   out even with the 37 dB of gain that le_line bypassed gives at ff_cold. The top
+   level compresses ss_hot, the weakest corner, by 6.6 dB, so the OFDM peaks about
+   10 dB above the 3 dBm average fall inside the fitted range at every corner.
+
+   The agreement run is a second deck, a CW hold at the drive that the fitted model
+   puts at 3 dBm out, with a 1 ns edge and 2 ns flat, read in five 0.3 ns windows after
+   the first 0.5 ns. A hold whose windows spread less than 0.005 dB is read in its last
+   window, as post_power.py takes such a hold, and otherwise its output is fitted with
+   an exponential. The largest spread seen was 0.0009 dB. In a 6 ns scratch hold at
+   -21 dBm at tt the output read 3.651 to 3.653 dBm from 0.3 ns after the edge to the
+   end, so at this level the reads settle within the edge. gain_err_db is the
+   difference between the model's gain and the hold's at the hold's own drive. The hold
+   does not enter the fit.
+
+OFDM record
+   model/ofdm.py builds one slot (14 symbols) of 120 kHz spacing, 3168 subcarriers, a
+   4096-point FFT at 491.52 MS/s and the normal cyclic prefix, oversampled four times,
+   with 64-QAM on every subcarrier from a fixed seed and no clipping or filtering. The
+   input is scaled until the model's mean output is 3 dBm. EVM is taken over all data
+   subcarriers after one best-fit complex gain, and ACLR over 380.16 MHz at +-400 MHz,
+   of which the worse side is printed. Both spectra in ofdm_spectrum.csv are in dB
+   against the output's mean density over the main channel, with the input raised by
+   the small-signal gain, so that a linear amplifier would overlay them. The input's own
+   ACLR is -44.5 dB. Its PAPR is 10.72 dB as the peak over the record (papr_db) and
+   9.60 dB at 0.01% of the CCDF (papr_ccdf_db). The record takes about 1 s in Python.
+
+Agreement at the corners
+   ``signoff sim signoff/unapa28.toml model --corner C --out build/sim_C`` on 8927d9c,
+   the four corners at once and then one at a time, with the same figures both ways:
+
+   =======  ==========  ===========  =========  ==========  ===========  =========  ==========  ========  =========
+   Corner   Gain (dB)   Drive (dBm)  Hold (dB)  Model (dB)  gain_err     AM-AM      AM-PM       EVM (dB)  ACLR (dB)
+                        at 3 dBm                            (dB)         (dB)       at 3 dBm
+   =======  ==========  ===========  =========  ==========  ===========  =========  ==========  ========  =========
+   tt       24.84       -21.68       24.689     24.683      0.006        0.161      -0.04       -28.8     -34.9
+   ss_hot   21.06       -17.74       20.744     20.739      0.006        0.324      -0.49       -25.2     -31.6
+   ss_cold  24.57       -21.41       24.414     24.406      0.008        0.160      -0.25       -27.9     -34.1
+   ff_cold  29.05       -25.97       28.973     28.972      0.001        0.080      +0.23       -32.5     -38.0
+   =======  ==========  ===========  =========  ==========  ===========  =========  ==========  ========  =========
+
+   The model's AM-AM agrees with the power bench's (0.168 dB at tt, 0.335 dB at
+   ss_hot) within 0.011 dB. EVM meets the stretch row everywhere, with ss_hot only
+   0.18 dB inside it. The largest lv MOS voltage in the read windows is vddd itself.
+
+le_line bypassed
+   With tests/faults/le_line_bypassed.patch applied to a copy of 8927d9c
+   (``signoff sim signoff/unapa28.toml model --corner tt`` there), the small-signal gain is 31.69 dB and the model's AM-AM
+   reads 0.509 dB, so model_amam_tt and model_amam fail. EVM moves to -23.4 dB and
+   ACLR to -29.9 dB, while gain_err_db stays at 0.017 dB. The hold at the same drive
+   reads 0.525 dB below the small-signal gain, so the thin margin over 0.5 dB is the
+   faulty circuit's own and not a product of the interpolation.
+
+Run time
+   Run one at a time, with other work on the machine at a load of 1.5 to 3, the model
+   bench took 307 s at tt, 212 s at ss_hot, 262 s at ss_cold and 309 s at
+   ff_cold (wall time, all but 2 s of it user time), 1,090 s over the four corners. The
+   sweep is three quarters of each run and the OFDM record about 1 s. Four at once, the
+   runs took 334 to 433 s of ngspice each, and the faulty copy at tt took 356 s. The
+   bench's 30 minutes are at least four times the longest of these.
+
 Layout
 ------
 

@@ -2,8 +2,8 @@
 
 Numerology 3 (120 kHz), 264 resource blocks, a 4096-point FFT at 491.52 MS/s and the
 normal cyclic prefix, whose first symbol of each half-subframe is 16 kappa longer (3GPP
-TS 38.211, section 5.3.1). Every subcarrier carries 64-QAM (section 5.1.5) from a seeded
-payload. The waveform is built oversampled and is neither clipped nor filtered.
+NR, Physical channels and modulation, section 5.3.1). Every subcarrier carries 64-QAM
+(section 5.1.5) from a seeded payload. The waveform is built oversampled and is neither clipped nor filtered.
 """
 
 import math
@@ -28,7 +28,7 @@ class OfdmError(RuntimeError):
 
 
 def qam64(bits):
-    """38.211 64-QAM: six bits a symbol, unit average power."""
+    """NR 64-QAM mapping: six bits a symbol, unit average power."""
     bits = np.asarray(bits, int).reshape(-1, 6)
     b = 1 - 2 * bits
     real = b[:, 0] * (4 - b[:, 2] * (2 - b[:, 4]))

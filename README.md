@@ -196,6 +196,7 @@ signoff/pending, which lists every row not met and every part not built yet.
 | passives/ | lumped models of the transformers, balun, quarter-wave inductor and le_line |
 | rtl/ | the sequencer and its ngspice wrapper (d_cosim with Icarus) |
 | benches/ | ngspice decks, their Python post scripts and the shared measurements |
+| model/ | the complex-baseband model, the OFDM record and the model bench that fits them |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, the design review table and plots |
 | runs/ | results of long runs outside CI |
