@@ -592,7 +592,7 @@ Run time
    ff_cold (wall time, all but 2 s of it user time), 1,090 s over the four corners. The
    sweep is three quarters of each run and the OFDM record about 1 s. Four at once, the
    runs took 334 to 433 s of ngspice each, and the faulty copy at tt took 356 s. The
-   bench's 30 minutes are at least four times the longest of these.
+   bench's 35 minutes are more than four times the longest of these.
 
 Layout
 ------
