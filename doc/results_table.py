@@ -29,6 +29,8 @@ OTHER = [
     ("power", "vce_drv_max_v", "driver peak Vce, settled", "V", "max"),
     ("power", "ib_drv_min_ua", "driver base current, most negative (out of the base)", "uA", "min"),
     ("idle", "irx_ma", "RX supply current", "mA", "max"),
+    ("model", "aclr_db", "ACLR of the OFDM record at 3 dBm output, worse side (model)", "dB", "max"),
+    ("model", "papr_db", "PAPR of the OFDM record's input", "dB", "max"),
 ]
 
 
@@ -129,7 +131,7 @@ def other_figures(spec):
     for bench, figure, *_ in OTHER:
         for corner in CORNERS:
             folder = Path(spec) / bench / corner
-            logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+            logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
             if not logs:
                 continue
             values = {}
