@@ -136,12 +136,11 @@ Figures of the same run that no row holds:
 | RX supply current (mA) | idle | 10.39 | 10.39 (tt) |
 <!-- end of results table -->
 
-The model is not built yet, so model_gain and evm stand open in signoff/pending. The
-sequencer's testbench (seq_bench, seq_reset) and its trip through the flow (flow_slow,
-flow_fast, flow_drc) came after this run and are met in their own bench runs, described
-in doc/design_notes.rst. The run time of every bench at every corner is in
-runs/cpu_time.csv, and the crossed corners (MOS against HBT and passive corners,
-temperature against supply) are in runs/crossed_corners.csv.
+The run time of every bench at every corner is in runs/cpu_time.csv, and the crossed
+corners (MOS against HBT and passive corners, temperature against supply) are in
+runs/crossed_corners.csv. The [datasheet](doc/datasheet.rst) gives the figures as
+minimum, typical and maximum over the corners with their curves, the absolute maximum
+ratings and the self-test.
 
 The drawn blocks and their own rows, from `signoff run` on each block's configuration:
 
@@ -151,10 +150,17 @@ The drawn blocks and their own rows, from `signoff run` on each block's configur
 | trx_switch | ![trx_switch](doc/plots/layout_trx_switch.png) | switch_ron, on resistance from rx to ground |
 | pa_bias | ![pa_bias](doc/plots/layout_pa_bias.png) | bias_zout, vb source impedance |
 
+unapa28_seq is placed and routed from its RTL by the stock OpenROAD-flow-scripts
+(flow/run_flow.sh, the seq_flow bench), clean in the router and the kit's DRC deck and
+timed by OpenSTA at the slow and fast corners with a 5% derate. Its LVS is not run,
+because the flow's `make lvs` fails as installed.
+
+![unapa28_seq](doc/plots/layout_unapa28_seq.png)
+
 ## Running it
 
-On a fresh machine of this kind (the IHP kit in $PDK_ROOT, ngspice 45, Icarus and
-signoff installed):
+On a fresh machine of this kind (the IHP kit in $PDK_ROOT, ngspice 45, Icarus,
+OpenROAD-flow-scripts in $FLOW_HOME and signoff installed):
 
 ```
 python3 -m pip install -r requirements.txt
@@ -164,8 +170,8 @@ make check                                                  # the tests and the 
 
 `make check` runs the pytest tests of the project's own measurements and then
 `signoff run` on each configuration in signoff/. `bash .ci/run` does the same after
-installing the Python packages, and is what CI runs. Four longer or occasional runs
-are make targets outside CI, each of which rewrites its results:
+installing the Python packages, and is what CI runs. Longer or occasional runs are
+make targets outside CI, each of which rewrites its results:
 
 | Target | What it runs | Wall time | Results |
 |---|---|---|---|
@@ -173,6 +179,10 @@ are make targets outside CI, each of which rewrites its results:
 | `make passives` | L and Q at 28 GHz and R at DC of each lumped winding | under a second | runs/passives.txt |
 | `make trip-nominal` | trip at every corner with nominal devices | 40 seconds | runs/trip_nominal.txt |
 | `make crossed` | the shortest bench of each block, and the power bench, at five crossed corners | about 25 minutes on three cores | runs/crossed_corners.csv |
+| `make overdrive` | device peaks at +2 to +11 dBm drive, every corner | about 11 minutes on four cores | runs/overdrive.csv |
+| `make touchstone` | TX and RX S-parameters of every corner, for users | about 2 minutes | build/touchstone/*.ts |
+| `make datasheet COMMIT=...` | the datasheet's curves and characteristics table from a full run in build/signoff/unapa28 | a minute | doc/plots/ds_*.png, doc/datasheet.rst |
+| `make seq-tb`, `make seq-flow` | the sequencer's testbench, and its flow, alone | seconds, 3 minutes | build/seq_tb/, build/flow/ |
 
 After a full run, `python3 doc/results_table.py build/signoff/unapa28 COMMIT` rewrites
 the results table above.
@@ -198,7 +208,8 @@ signoff/pending, which lists every row not met and every part not built yet.
 | rtl/ | the sequencer and its ngspice wrapper (d_cosim with Icarus) |
 | benches/ | ngspice decks, their Python post scripts and the shared measurements |
 | model/ | the complex-baseband model, the OFDM record and the model bench that fits them |
+| flow/ | the sequencer's OpenROAD-flow-scripts configuration, constraints and sign-off timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table and plots |
+| doc/ | the datasheet, design notes, the design review table, plots and the scripts that write the tables and curves |
 | runs/ | results of long runs outside CI |
 | tests/ | pytest tests of the measurements, and tests/cases/ for inputs the project writes |
