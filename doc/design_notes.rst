@@ -754,6 +754,15 @@ Crossed corners
    These runs were made with the 22.1 ns power deck of that time, before the 16 ns one
    under Run time of the full run; they have not been run again.
 
+   The trip row was then run with its 20 seeds at ff, 85 C and 2.625 V
+   (``signoff sim build/crossed_trip/crossed.toml trip --corner ff_hot_high --samples 20``
+   on the configuration that benches/crossed.py writes). Two seeds miss the 10% row,
+   10.68 and 11.61%, both on the driver's edges, and the other 18 read 5.0 to 9.8%. The
+   driver replica reads 2.4 to 9.5% below its stage there over the seeds (6.0% with
+   nominal devices), the offset that the centre-tap feed was meant to remove (Driver
+   replica below its stage). The locked corners hold at 7.53% worst, and the case stays
+   listed in signoff/pending.
+
 Overdrive of the driver
    The absolute maximum input power was found with ``make overdrive``
    (benches/overdrive.py and benches/overdrive.sp, runs/overdrive.csv), which steps the
