@@ -118,6 +118,17 @@ Gain deviation between drive steps
    interpolates the gain at the limit from the two steps around it. The power deck
    keeps 1.5 dB drive steps as well.
 
+Overdrive of the driver
+   The absolute maximum input power was found with ``make overdrive``
+   (benches/overdrive.py and benches/overdrive.sp, runs/overdrive.csv), which steps the
+   drive to +2, +5, +8 and +11 dBm available at the four corners and reads the device
+   peaks in the last 0.5 ns of each 1.5 ns level. Above the power bench's +2 dBm top
+   drive the output stage is saturated and its swing hardly grows (cascode Vcb 3.29 V
+   at +5 dBm and 3.38 V at +11 dBm, ff_cold), but the driver keeps growing. Its
+   collector-base peak is 3.61 V at +5 dBm and 3.86 to 4.40 V at +8 dBm (ss_cold, tt
+   and ff_cold), over BVcbo. The datasheet rates the input at +5 dBm for this reason.
+   No circuit change was made, because the specification's drive ends well below it.
+
 Self-test
 ---------
 
@@ -762,17 +773,6 @@ Crossed corners
    nominal devices), the offset that the centre-tap feed was meant to remove (Driver
    replica below its stage). The locked corners hold at 7.53% worst, and the case stays
    listed in signoff/pending.
-
-Overdrive of the driver
-   The absolute maximum input power was found with ``make overdrive``
-   (benches/overdrive.py and benches/overdrive.sp, runs/overdrive.csv), which steps the
-   drive to +2, +5, +8 and +11 dBm available at the four corners and reads the device
-   peaks in the last 0.5 ns of each 1.5 ns level. Above the power bench's +2 dBm top
-   drive the output stage is saturated and its swing hardly grows (cascode Vcb 3.29 V
-   at +5 dBm and 3.38 V at +11 dBm, ff_cold), but the driver keeps growing. Its
-   collector-base peak is 3.61 V at +5 dBm and 3.86 to 4.40 V at +8 dBm (ss_cold, tt
-   and ff_cold), over BVcbo. The datasheet rates the input at +5 dBm for this reason.
-   No circuit change was made, because the specification's drive ends well below it.
 
 Sequencer through the flow
 --------------------------
