@@ -633,10 +633,19 @@ Agreement at the corners
 le_line bypassed
    With tests/faults/le_line_bypassed.patch applied to a copy of 8927d9c
    (``signoff sim signoff/unapa28.toml model --corner tt`` there), the small-signal gain is 31.69 dB and the model's AM-AM
-   reads 0.509 dB, so model_amam_tt and model_amam fail. EVM moves to -23.4 dB and
-   ACLR to -29.9 dB, while gain_err_db stays at 0.017 dB. The hold at the same drive
-   reads 0.525 dB below the small-signal gain, so the thin margin over 0.5 dB is the
-   faulty circuit's own and not a product of the interpolation.
+   reads 0.509 dB, so model_amam fails. EVM moves to -23.4 dB and ACLR to -29.9 dB,
+   while gain_err_db stays at 0.017 dB. The hold at the same drive reads 0.525 dB below
+   the small-signal gain, so the thin margin over 0.5 dB is the faulty circuit's own
+   and not a product of the interpolation.
+
+   A fault entry that rested on 0.009 dB would be lost to any small change of the
+   circuit, so the same patch was run at ss_hot and ff_cold (``signoff sim
+   signoff/unapa28.toml model --corner ss_hot,ff_cold`` on a patched copy of f146e3e).
+   The model's AM-AM reads 0.772 dB at ss_hot and 0.605 dB at ff_cold, EVM -21.1 and
+   -25.6 dB, ACLR -27.6 and -32.1 dB. The fault's second entry (le_line_bypassed_model)
+   therefore reruns the row model_amam_ss_hot, which holds model.amam_db at ss_hot alone.
+   ss_hot is also the corner where the healthy model's AM-AM is nearest the limit
+   (0.324 dB), and its model run is the shortest (212 s).
 
 Run time
    Run one at a time, with other work on the machine at a load of 1.5 to 3, the model
