@@ -142,8 +142,11 @@ pass on a faulty circuit. The results of those runs are in the README.
      - None kept. A feed of the xfmr_is centre tap through Rs/3 in test, shorted by a
        PMOS outside test, brought the driver's nominal error to 0.2%, but its
        saturating npn level shifter stalled the top bench at ff_cold, so it was taken
-       out and the 3.7 to 4.0% stays in the trip budget (design notes).
-     - make trip-nominal (runs/trip_nominal.txt), trip at every corner.
+       out and the 3.7 to 4.0% stays in the trip budget (design notes). At ff, 85 C
+       and 2.625 V, a crossed corner, the same offset grows to 6% and 2 of 20 seeds
+       miss the 10% row, which stays open in signoff/pending.
+     - make trip-nominal (runs/trip_nominal.txt), trip at every corner, and the seeded
+       trip run at ff, 85 C and 2.625 V (design notes, Crossed corners).
    * - B5
      - top ran gear with an unbounded step in the 28 GHz window, whose numerical loss
        read 0.8 to 1.0 dB low and would damp an oscillation above 40 GHz.
