@@ -248,7 +248,7 @@ def plot_stability(spec, source):
         axes[0].semilogy(net.f / 1e9, net.stability, color=COLOURS[corner], label=corner, lw=1)
     for corner, net in networks(spec, "sp_rx").items():
         k = np.minimum(net.subnetwork([1, 2]).stability, net.subnetwork([0, 1]).stability)
-        axes[1].semilogy(net.f / 1e9, k, color=COLOURS[corner], label=corner, lw=1)
+        axes[1].plot(net.f / 1e9, k, color=COLOURS[corner], label=corner, lw=1)
     for axis, mode in zip(axes, ("TX, input to antenna", "RX, lower of both two-ports")):
         axis.axhline(1, color="grey", ls="--", lw=0.8)
         axis.set_title(mode, fontsize=9)
