@@ -107,7 +107,7 @@ def table(config, values):
             continue
         (corner, value, netlist), typical = worst(row, found)
         tt_text = f"{typical[1]:.4g}" if typical else ""
-        worst_text = f"{value:.4g} ({corner})" if len(found) > 1 else f"{corner} only"
+        worst_text = f"{value:.4g} ({corner})" if len(found) > 1 or corner != "tt" else "tt only"
         lines.append(f"| {row['name']} | {limit(row)} | {tt_text} | {worst_text} | {netlist} | {status(row, value)} |")
     return lines
 

@@ -87,3 +87,13 @@ def test_other_figure_missing_from_a_run_fails(tmp_path, monkeypatch):
     write_run(tmp_path, "top", "tt", "gain28_db = 26.7\n")
     with pytest.raises(ResultsError):
         results_table.other_figures(tmp_path)
+
+
+def test_a_row_at_one_corner_other_than_tt_shows_its_value(tmp_path, monkeypatch):
+    config = tmp_path / "one.toml"
+    config.write_text('[[spec]]\nname = "hot"\nfigure = "b.x"\nmax = 0.5\ncorners = ["ss_hot"]\n\n'
+                      '[[spec]]\nname = "typ"\nfigure = "b.x"\nmax = 0.5\ncorners = ["tt"]\n')
+    values = {"hot": [("ss_hot", 0.32, "schematic")], "typ": [("tt", 0.16, "schematic")]}
+    lines = results_table.table(config, values)
+    assert lines[2] == "| hot | ≤ 0.5 |  | 0.32 (ss_hot) | schematic | met |"
+    assert lines[3] == "| typ | ≤ 0.5 | 0.16 | tt only | schematic | met |"
