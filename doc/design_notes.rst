@@ -758,6 +758,16 @@ Run time of the full run
    caught on a bracketed reading as well. The healthy circuit's 21 to 29 dB keeps every
    bracket within 4 dB.
 
+   With the model, the sequencer's testbench and flow, and their two fault entries, the
+   run on 1c47d50 (``bash .ci/run`` on a clean clone with an empty HOME, alone on the
+   same machine) used 12,031 core-seconds, 1.17 times the landed run's 10,292, against
+   a budget of 1.25. The model bench took 282 to 331 s a corner (1,204 s in all),
+   seq_flow 169 s and seq_tb under a second (runs/cpu_time.csv). The faults check took
+   1,177 s of wall time against 684, with the le_line fault's model entry and the
+   sequencer fault as its new runs. The whole run took 42.5 minutes of wall time on
+   8 cores, over the 30 minutes that CI aims at: signoff's spec check took 1,278 s and
+   its faults check 1,177 s after it.
+
 Crossed corners
    ``make crossed`` ran power, sp_tx, sp_rx, bias_loop, idle, trip (nominal devices)
    and osc at five corners that the locked ones do not hold: ss at -40 C and 2.625 V,
