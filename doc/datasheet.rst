@@ -251,8 +251,9 @@ Self-test
 With test_en high, st_osc clocks the sequencer and wincmp compares a replica of each
 stage's current against windows at 0.75 and 1.25 of its nominal value. A rising
 st_start runs three phases and then sets done. Each phase is sampled 16 clock cycles
-after it starts, which is twice the worst settling time of the trip path at the
-fastest clock (90 MHz) plus the synchroniser and a spare cycle.
+after it starts. Twice the worst settling time of the trip path (55 ns) is 10 cycles at
+the fastest clock (90 MHz), the synchroniser adds 2 and a spare 1, and the rest leaves
+room for the bias to change between phases.
 
 .. csv-table::
    :header: Phase, Stages on, Bits sampled
