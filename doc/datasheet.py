@@ -7,8 +7,6 @@ RUN_FOLDER is the folder that `signoff run signoff/unapa28.toml` leaves
 two marker lines of doc/datasheet.rst.
 """
 
-import csv
-import math
 import sys
 from pathlib import Path
 
@@ -17,7 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import pa_model  # noqa: E402
 import post_power  # noqa: E402
 from results_table import read_figures  # noqa: E402
 
@@ -101,21 +101,12 @@ def logged(folder):
 
 
 def read_csv(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: needs columns {', '.join(columns)}")
-        try:
-            rows = [[float(line[name]) for name in columns] for line in reader]
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{path}: a value is not a number")
-    data = np.array(rows)
-    if data.size == 0 or not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{path}: empty or non-finite")
-    return data
+    """The model bench's CSV columns as one array, read by the model's own table reader."""
+    try:
+        found = pa_model.read_table(path, columns)
+    except pa_model.ModelError as error:
+        raise DatasheetError(str(error))
+    return np.column_stack([found[column] for column in columns])
 
 
 def networks(spec, bench):
