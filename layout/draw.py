@@ -7,7 +7,9 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
+PIN, TEXT = 2, 25
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
@@ -56,7 +58,35 @@ class Block:
         self.top.insert(pya.DCellInstArray(self.vias[key].cell_index(), pya.DTrans(pya.DVector(x, y))))
 
     def label(self, layer, x, y, text):
-        self.top.shapes(self.layer(layer, 25)).insert(pya.DText(text, x, y))
+        self.top.shapes(self.layer(layer, TEXT)).insert(pya.DText(text, x, y))
+
+    # PASSIVES
+
+    def polygon(self, layer, points):
+        self.top.shapes(self.layer(layer)).insert(pya.DPolygon([pya.DPoint(x, y) for x, y in points]))
+
+    def path(self, layer, points, width):
+        """Wire along a centre line, with square ends flush with the end points."""
+        self.top.shapes(self.layer(layer)).insert(pya.DPath([pya.DPoint(x, y) for x, y in points], width).polygon())
+
+    def ring(self, x1, y1, x2, y2, width, name="ring"):
+        """Closed Metal1 ground ring whose outer edge is the given box."""
+        outer = pya.DBox(x1, y1, x2, y2)
+        inner = outer.enlarged(-width, -width)
+        region = pya.Region(outer.to_itype(self.layout.dbu)) - pya.Region(inner.to_itype(self.layout.dbu))
+        self.top.shapes(self.layer("Metal1")).insert(region)
+        self.label("Metal1", x1 + width / 2, (y1 + y2) / 2, name)
+
+    def port(self, layer, x1, y1, x2, y2, name):
+        """Terminal where a lead on layer crosses the ground ring.
+
+        The pin box is the lead's overlap with the ring. The EM model puts a vertical
+        lumped port through its centre line, across its longer side, from the ring up
+        to the lead.
+        """
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layer(layer, PIN)).insert(box)
+        self.label(layer, box.center().x, box.center().y, name)
 
     def save(self):
         path = os.path.join(os.environ.get("GDS_DIR", "build/gds"), f"{self.name}.gds")
