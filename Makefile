@@ -6,13 +6,19 @@ PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 DRAWN = pa_bias trx_switch pa_output
+PASSIVES = xfmr_in xfmr_is balun_out lambda4 ct_feed le_line
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-all: build/unapa28_seq.vvp gds
+all: build/unapa28_seq.vvp gds build/mos_nets.spice
 
 build/unapa28_seq.vvp: rtl/unapa28_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -s unapa28_seq_cosim -o $@ $<
+
+# lv MOS nets that the benches save, from the present cells
+build/mos_nets.spice: benches/mos_nets.py $(wildcard cells/*.spice benches/*.sp)
+	mkdir -p build
+	$(PYTHON) benches/mos_nets.py --write $@
 
 # Sequencer testbench, built in signoff's run folder when there is one so that no two
 # runs share a file. The run fails only if it does not print both figures.
@@ -27,21 +33,21 @@ seq-tb:
 
 # LAYOUT
 
-gds: $(DRAWN:%=build/gds/%.gds)
+gds: $(DRAWN:%=build/gds/%.gds) $(PASSIVES:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -zz -r $<
 
 # The kit's deck on one thread, density aside
 drc: gds
-	set -e; for cell in $(DRAWN); do \
+	set -e; for cell in $(DRAWN) $(PASSIVES); do \
 	  rm -rf build/drc/$$cell; mkdir -p build/drc/$$cell; \
 	  $(PYTHON) $(KIT_DRC) --path=build/gds/$$cell.gds --mp=1 --density_thr=1 --no_density --run_dir=build/drc/$$cell > build/drc/$$cell.log 2>&1; \
 	  grep -q "No DRC violations" build/drc/$$cell.log || { grep "error(s)" build/drc/$$cell.log | grep -v " 0 error"; echo "$$cell: DRC failed, see build/drc/$$cell.log"; exit 1; }; \
 	  echo "$$cell: DRC clean"; done
 
 plots: gds
-	$(KLAYOUT) -zz -r layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd cells="$(DRAWN) $(PASSIVES)"
 
 loadpull:
 	$(PYTHON) benches/loadpull.py

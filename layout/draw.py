@@ -17,7 +17,7 @@ class Block:
     def __init__(self, name):
         self.library = pya.Library.library_by_name("SG13_dev")
         if self.library is None:
-            raise SystemExit("SG13_dev not found: set KLAYOUT_PATH to the kit's klayout folder")
+            raise RuntimeError("SG13_dev not found: set KLAYOUT_PATH to the kit's klayout folder")
         self.name = name
         self.layout = pya.Layout()
         self.layout.technology_name = "sg13g2"
@@ -34,7 +34,7 @@ class Block:
     def place(self, pcell, params, x, y, rotation=0):
         cell = self.layout.create_cell(pcell, "SG13_dev", {k: str(v) for k, v in params.items()})
         if cell is None:
-            raise SystemExit(f"PCell {pcell} not found")
+            raise RuntimeError(f"PCell {pcell} not found")
         trans = pya.DCplxTrans(1, rotation, False, x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell
@@ -69,13 +69,25 @@ class Block:
         """Wire along a centre line, with square ends flush with the end points."""
         self.top.shapes(self.layer(layer)).insert(pya.DPath([pya.DPoint(x, y) for x, y in points], width).polygon())
 
-    def ring(self, x1, y1, x2, y2, width, name="ring"):
-        """Closed Metal1 ground ring whose outer edge is the given box."""
+    def ring(self, x1, y1, x2, y2, width, name="ring", cut="top", gap=10):
+        """Metal1 ground ring whose outer edge is the given box.
+
+        The ring is cut once, at the middle of one side, because a closed ring is a
+        shorted turn around the winding and takes off a sixth of a single turn's
+        inductance.
+        """
         outer = pya.DBox(x1, y1, x2, y2)
         inner = outer.enlarged(-width, -width)
         region = pya.Region(outer.to_itype(self.layout.dbu)) - pya.Region(inner.to_itype(self.layout.dbu))
+        xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
+        slot = {"top": pya.DBox(xm - gap / 2, y2 - width, xm + gap / 2, y2),
+                "bottom": pya.DBox(xm - gap / 2, y1, xm + gap / 2, y1 + width),
+                "left": pya.DBox(x1, ym - gap / 2, x1 + width, ym + gap / 2),
+                "right": pya.DBox(x2 - width, ym - gap / 2, x2, ym + gap / 2)}
+        if cut is not None:
+            region -= pya.Region(slot[cut].to_itype(self.layout.dbu))
         self.top.shapes(self.layer("Metal1")).insert(region)
-        self.label("Metal1", x1 + width / 2, (y1 + y2) / 2, name)
+        self.label("Metal1", x1 + width / 2, y1 + width / 2, name)
 
     def port(self, layer, x1, y1, x2, y2, name):
         """Terminal where a lead on layer crosses the ground ring.
