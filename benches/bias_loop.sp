@@ -1,6 +1,7 @@
 * unapa28 loop gain of the two pa_bias helper loops in TX
 .include "../cells/unapa28.spice"
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "$ROOT/build/mos_nets.spice"
 
 * SUPPLIES AND REFERENCE
 vcc vcc 0 {vdd}
@@ -44,19 +45,7 @@ vinjo injo 0 dc 0 ac 0
 op
 set wr_singlescale
 wrdata bias_op.dat v(xcore.vb_drv) v(xcore.xbias_drv.qb) v(xcore.vb_out) v(xcore.xbias_out.qb)
-* lv MOS nets, written by benches/mos_nets.py --update
-wrdata mos_nets.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
-+ v(vddd) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb)
-+ v(xcore.xbias_out.gk) v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1)
-+ v(xcore.xosc.sn2) v(xcore.xosc.sn3) v(xcore.xosc.sn4) v(xcore.xosc.sn5) v(xcore.xosc.sp1) v(xcore.xosc.sp2)
-+ v(xcore.xosc.sp3) v(xcore.xosc.sp4) v(xcore.xosc.sp5) v(xcore.xosc.x1) v(xcore.xosc.x2) v(xcore.xosc.x3)
-+ v(xcore.xosc.x4) v(xcore.xosc.x5) v(xcore.xosc.y1) v(xcore.xref.cutd) v(xcore.xref.cuto) v(xcore.xref.gd)
-+ v(xcore.xref.go) v(xcore.xref.pgd) v(xcore.xref.pgo) v(xcore.xref.vhalf) v(xcore.xref.xd) v(xcore.xref.xo)
-+ v(xcore.xsw.gate) v(xcore.xwin.cs_hi) v(xcore.xwin.cs_lo) v(xcore.xwin.ct_hi) v(xcore.xwin.ct_lo) v(xcore.xwin.ds3_hi)
-+ v(xcore.xwin.ds3_lo) v(xcore.xwin.dt3_hi) v(xcore.xwin.dt3_lo) v(xcore.xwin.enb) v(xcore.xwin.enbuf) v(xcore.xwin.g)
-+ v(xcore.xwin.mr_hi) v(xcore.xwin.mr_lo) v(xcore.xwin.out_hi) v(xcore.xwin.out_lo) v(xcore.xwin.outb_hi) v(xcore.xwin.outb_lo)
-+ v(xcore.xwin.s3_hi) v(xcore.xwin.s3_lo) v(xcore.xwin.vsw)
-* end of lv MOS nets
+wrdata mos_nets.dat $mos_nets
 
 alter vinjd ac=1
 ac dec 40 1k 10g

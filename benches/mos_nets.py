@@ -1,9 +1,10 @@
 """Column names of a deck's wrdata files, and the lv MOS terminal nets of the core.
 
 Every bench of unapa28_core saves each lv MOS terminal net of the core, so that its post
-script can print the largest terminal-to-terminal voltage. The save and wrdata commands
-for them sit between marker comments in each deck, and
-`python3 benches/mos_nets.py --update DECK...` writes them anew from the present cells.
+script can print the largest terminal-to-terminal voltage. The nets are held in the
+ngspice variable mos_nets, set in build/mos_nets.spice, which each such deck includes and
+`make` writes with `python3 benches/mos_nets.py --write build/mos_nets.spice`. Reading a
+deck's columns fails when that file is missing or its nets differ from the present cells.
 `python3 benches/mos_nets.py --vmax DECK FILE` prints the figure from a run folder's file.
 A net missing from the data fails.
 """
@@ -20,6 +21,11 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
+
+# GENERATED NET LIST
+GENERATED = "build/mos_nets.spice"
+INCLUDE = f'.include "$ROOT/{GENERATED}"'
+VARIABLE = "mos_nets"
 
 
 def _cards(path):
@@ -50,12 +56,15 @@ def _subckts(path):
     return found
 
 
-def wrdata_columns(deck, name):
+def wrdata_columns(deck, name, root=ROOT):
     """The vectors that the deck's wrdata command writes into the file name, in order."""
     for card in _cards(deck):
         words = card.split()
         if words[0].lower() == "wrdata" and len(words) > 2 and words[1] == name:
-            return words[2:]
+            columns = []
+            for word in words[2:]:
+                columns += saved_nets(deck, root) if word == f"${VARIABLE}" else [word]
+            return columns
     raise measure.MeasureError(f"{deck} writes no wrdata file {name}")
 
 
@@ -115,7 +124,7 @@ def mos_vmax(waves, terminals):
             elif f"v({net})" in waves:
                 values.append(waves[f"v({net})"])
             else:
-                raise measure.MeasureError(f"the data lacks v({net}) of {device}; rerun benches/mos_nets.py --update on the deck")
+                raise measure.MeasureError(f"the data lacks v({net}) of {device}; run make to write {GENERATED} anew")
         for i in range(4):
             for j in range(i + 1, 4):
                 peak = float(np.max(np.abs(np.asarray(values[i]) - np.asarray(values[j]))))
@@ -124,32 +133,53 @@ def mos_vmax(waves, terminals):
     return worst, where
 
 
-BEGIN = "* lv MOS nets, written by benches/mos_nets.py --update"
-END = "* end of lv MOS nets"
-
-
-def vectors(deck):
-    nets = sorted({net for _, nets in mos_terminals(deck) for net in nets if net != "0"})
+def vectors(deck, root=ROOT):
+    nets = sorted({net for _, nets in mos_terminals(deck, root=root) for net in nets if net != "0"})
     return [f"v({net})" for net in nets]
 
 
-def update(deck):
-    """Write the commands between each pair of markers anew, keeping their verb and file."""
-    lines = Path(deck).read_text().split("\n")
-    wanted = vectors(deck)
-    out, index = [], 0
-    while index < len(lines):
-        out.append(lines[index])
-        if lines[index].strip() == BEGIN:
-            end = lines.index(END, index + 1)
-            verb = lines[index + 1].split()
-            head = verb[:2] if verb[0].lower() == "wrdata" else verb[:1]
-            words = head + wanted
-            out += [" ".join(words[:8])] + ["+ " + " ".join(words[i:i + 6]) for i in range(8, len(words), 6)]
-            index = end
-            continue
-        index += 1
-    Path(deck).write_text("\n".join(out))
+def users(root=ROOT):
+    """The decks in benches/ that include the generated list."""
+    return sorted(path for path in (root / "benches").glob("*.sp")
+                  if any(card.lower() == INCLUDE.lower() for card in _cards(path)))
+
+
+def list_text(wanted):
+    lines = [f"set {VARIABLE} = ("] + ["+ " + " ".join(wanted[i:i + 6]) for i in range(0, len(wanted), 6)] + ["+ )"]
+    command = f"python3 benches/mos_nets.py --write {GENERATED}"
+    return "\n".join([f"* written by {command} from the cells", ".control", *lines, ".endc", ""])
+
+
+def write(path, root=ROOT):
+    """Writes the list of the decks that include it. They must place the core alike."""
+    decks = users(root)
+    if not decks:
+        raise measure.MeasureError(f"no deck in {root / 'benches'} has the line {INCLUDE}")
+    lists = {deck.name: vectors(deck, root) for deck in decks}
+    wanted = lists[decks[0].name]
+    if differ := [name for name, nets in lists.items() if nets != wanted]:
+        raise measure.MeasureError(f"{', '.join(differ)} give other lv MOS nets than {decks[0].name}")
+    Path(path).write_text(list_text(wanted))
+
+
+def saved_nets(deck, root=ROOT):
+    """The nets of the generated list, which must be those of the present cells for this deck."""
+    if not any(card.lower() == INCLUDE.lower() for card in _cards(deck)):
+        raise measure.MeasureError(f"{deck} uses ${VARIABLE} but lacks the line {INCLUDE}")
+    path = root / GENERATED
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing; run make")
+    found = [card.split() for card in _cards(path) if card.split()[:2] == ["set", VARIABLE]]
+    if len(found) != 1 or found[0][2:4] != ["=", "("] or found[0][-1] != ")":
+        raise measure.MeasureError(f"{path} does not set {VARIABLE} once as a list")
+    saved = found[0][4:-1]
+    wanted = vectors(deck, root)
+    if saved != wanted:
+        lacking = " ".join(sorted(set(wanted) - set(saved))[:3]) or "none"
+        extra = " ".join(sorted(set(saved) - set(wanted))[:3]) or "none"
+        raise measure.MeasureError(f"{path} is stale for {Path(deck).name}: {len(saved)} nets where the cells give "
+                                   f"{len(wanted)}, lacking {lacking}, extra {extra}; run make")
+    return saved
 
 
 def mos_vmax_file(data_path, deck):
@@ -159,9 +189,12 @@ def mos_vmax_file(data_path, deck):
 
 
 def main(argv):
-    if len(argv) >= 3 and argv[1] == "--update":
-        for name in argv[2:]:
-            update(Path(name))
+    if len(argv) == 3 and argv[1] == "--write":
+        try:
+            write(Path(argv[2]))
+        except measure.MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         return 0
     if len(argv) == 4 and argv[1] == "--vmax":
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -173,7 +206,7 @@ def main(argv):
         print(f"mos_vmax_v = {value:.6g}")
         print(f"worst lv MOS: {device}", file=sys.stderr)
         return 0
-    print("usage: python3 benches/mos_nets.py --update DECK... | --vmax DECK FILE", file=sys.stderr)
+    print("usage: python3 benches/mos_nets.py --write FILE | --vmax DECK FILE", file=sys.stderr)
     return 2
 
 

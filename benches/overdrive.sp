@@ -1,6 +1,7 @@
 * unapa28 overdrive in TX, device peaks above the top drive of the power bench
 .include "../cells/unapa28.spice"
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "$ROOT/build/mos_nets.spice"
 
 * SUPPLIES AND REFERENCE
 vcc vcc 0 {vdd}
@@ -49,19 +50,7 @@ rlna rxo 0 50
 * 1e-4.
 .options method=gear klu
 .control
-* lv MOS nets, written by benches/mos_nets.py --update
-save v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc) v(vddd)
-+ v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb) v(xcore.xbias_out.gk)
-+ v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1) v(xcore.xosc.sn2)
-+ v(xcore.xosc.sn3) v(xcore.xosc.sn4) v(xcore.xosc.sn5) v(xcore.xosc.sp1) v(xcore.xosc.sp2) v(xcore.xosc.sp3)
-+ v(xcore.xosc.sp4) v(xcore.xosc.sp5) v(xcore.xosc.x1) v(xcore.xosc.x2) v(xcore.xosc.x3) v(xcore.xosc.x4)
-+ v(xcore.xosc.x5) v(xcore.xosc.y1) v(xcore.xref.cutd) v(xcore.xref.cuto) v(xcore.xref.gd) v(xcore.xref.go)
-+ v(xcore.xref.pgd) v(xcore.xref.pgo) v(xcore.xref.vhalf) v(xcore.xref.xd) v(xcore.xref.xo) v(xcore.xsw.gate)
-+ v(xcore.xwin.cs_hi) v(xcore.xwin.cs_lo) v(xcore.xwin.ct_hi) v(xcore.xwin.ct_lo) v(xcore.xwin.ds3_hi) v(xcore.xwin.ds3_lo)
-+ v(xcore.xwin.dt3_hi) v(xcore.xwin.dt3_lo) v(xcore.xwin.enb) v(xcore.xwin.enbuf) v(xcore.xwin.g) v(xcore.xwin.mr_hi)
-+ v(xcore.xwin.mr_lo) v(xcore.xwin.out_hi) v(xcore.xwin.out_lo) v(xcore.xwin.outb_hi) v(xcore.xwin.outb_lo) v(xcore.xwin.s3_hi)
-+ v(xcore.xwin.s3_lo) v(xcore.xwin.vsw)
-* end of lv MOS nets
+save $mos_nets
 save v(env) v(ant) v(vcc) i(vcc)
 + v(xcore.c1_p) v(xcore.c1_n) v(xcore.b1_p) v(xcore.b1_n) v(xcore.xdrv.ep1) v(xcore.xdrv.en1)
 + v(xcore.c2_p) v(xcore.c2_n) v(xcore.xout.m_p) v(xcore.xout.m_n) v(xcore.b2_p) v(xcore.b2_n)
@@ -77,17 +66,5 @@ wrdata overdrive.dat v(env) ib_drv v(ant) v(vcc) i(vcc)
 + v(xcore.c1_p) v(xcore.c1_n) v(xcore.b1_p) v(xcore.b1_n) v(xcore.xdrv.ep1) v(xcore.xdrv.en1)
 + v(xcore.c2_p) v(xcore.c2_n) v(xcore.xout.m_p) v(xcore.xout.m_n) v(xcore.b2_p) v(xcore.b2_n)
 + v(xcore.e2_p) v(xcore.e2_n) v(xcore.vcas)
-* lv MOS nets, written by benches/mos_nets.py --update
-wrdata overdrive_mos.dat v(clk) v(cmp_hi) v(cmp_lo) v(rxo) v(test_en) v(vcc)
-+ v(vddd) v(xcore.i_drv) v(xcore.i_osc) v(xcore.i_out) v(xcore.xbias_drv.gk) v(xcore.xbias_drv.kb)
-+ v(xcore.xbias_out.gk) v(xcore.xbias_out.kb) v(xcore.xosc.gn) v(xcore.xosc.gp) v(xcore.xosc.na1) v(xcore.xosc.sn1)
-+ v(xcore.xosc.sn2) v(xcore.xosc.sn3) v(xcore.xosc.sn4) v(xcore.xosc.sn5) v(xcore.xosc.sp1) v(xcore.xosc.sp2)
-+ v(xcore.xosc.sp3) v(xcore.xosc.sp4) v(xcore.xosc.sp5) v(xcore.xosc.x1) v(xcore.xosc.x2) v(xcore.xosc.x3)
-+ v(xcore.xosc.x4) v(xcore.xosc.x5) v(xcore.xosc.y1) v(xcore.xref.cutd) v(xcore.xref.cuto) v(xcore.xref.gd)
-+ v(xcore.xref.go) v(xcore.xref.pgd) v(xcore.xref.pgo) v(xcore.xref.vhalf) v(xcore.xref.xd) v(xcore.xref.xo)
-+ v(xcore.xsw.gate) v(xcore.xwin.cs_hi) v(xcore.xwin.cs_lo) v(xcore.xwin.ct_hi) v(xcore.xwin.ct_lo) v(xcore.xwin.ds3_hi)
-+ v(xcore.xwin.ds3_lo) v(xcore.xwin.dt3_hi) v(xcore.xwin.dt3_lo) v(xcore.xwin.enb) v(xcore.xwin.enbuf) v(xcore.xwin.g)
-+ v(xcore.xwin.mr_hi) v(xcore.xwin.mr_lo) v(xcore.xwin.out_hi) v(xcore.xwin.out_lo) v(xcore.xwin.outb_hi) v(xcore.xwin.outb_lo)
-+ v(xcore.xwin.s3_hi) v(xcore.xwin.s3_lo) v(xcore.xwin.vsw)
-* end of lv MOS nets
+wrdata overdrive_mos.dat $mos_nets
 .endc
