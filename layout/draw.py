@@ -73,7 +73,7 @@ class Block:
         """Metal1 ground ring whose outer edge is the given box.
 
         The ring is cut once, at the middle of one side, because a closed ring is a
-        shorted turn around the winding and takes off a sixth of a single turn's
+        shorted turn around the winding and takes about 5% off a single turn's
         inductance.
         """
         outer = pya.DBox(x1, y1, x2, y2)

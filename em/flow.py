@@ -1,0 +1,209 @@
+"""EM models of the drawn passives: two meshes each, their agreement, and the Wheeler check.
+
+Usage: python em/flow.py [NAME ...] [--python EM_PYTHON] [--out build/em] [--skip-runs]
+"""
+
+import argparse
+import csv
+import json
+import math
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Terminal order of each passive (the model's ports less the ring), and its windings
+# as (plus, minus) terminals, minus "ring" for a winding that ends on the ring.
+PASSIVES = {
+    "xfmr_is": (["p", "n", "pct", "sp", "sn", "sct"], {"primary": ("p", "n"), "secondary": ("sp", "sn")}),
+    "xfmr_in": (["p", "n", "sp", "sn", "ct"], {"primary": ("p", "n"), "secondary": ("sp", "sn")}),
+    "balun_out": (["p", "n", "pct", "ant"], {"primary": ("p", "n"), "secondary": ("ant", "ring")}),
+    "lambda4": (["ant", "rxo"], {"series": ("ant", "rxo")}),
+    "ct_feed": (["ct", "vcc"], {"choke": ("ct", "vcc")}),
+    "le_line": (["e_p", "e_n"], {"side_p": ("e_p", "ring"), "side_n": ("e_n", "ring")}),
+}
+COARSE_UM, FINE_UM, FINER_UM = 6.0, 4.5, 4.0
+REPORT_GHZ = 28.0
+L_LIMIT, K_LIMIT, Q_LIMIT = 0.02, 0.02, 0.10
+
+
+class FlowError(Exception):
+    pass
+
+
+# REDUCTION
+
+def read_network(path):
+    """Frequencies, S and terminal names of an EM result."""
+    import skrf
+
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no such file")
+    names = None
+    for line in path.read_text().splitlines():
+        if line.startswith("! ports:"):
+            names = line.split(":", 1)[1].split()
+    if names is None:
+        raise FlowError(f"{path}: no '! ports:' line")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:  # skrf raises several types on a garbled file
+        raise FlowError(f"{path}: {error}") from error
+    if network.nports != len(names):
+        raise FlowError(f"{path}: {network.nports} ports but {len(names)} names")
+    return network.f, network.s, names
+
+
+def winding_figures(frequency, s, names, windings, at_ghz=REPORT_GHZ, z0=50.0):
+    """L (H) and Q of each winding with every other terminal open, and k of each pair, at one frequency."""
+    index = int(np.argmin(abs(frequency - at_ghz * 1e9)))
+    if abs(frequency[index] - at_ghz * 1e9) > 1e6:
+        raise FlowError(f"no point at {at_ghz} GHz")
+    identity = np.eye(len(names))
+    z = z0 * (identity + s[index]) @ np.linalg.inv(identity - s[index])
+    omega = 2 * math.pi * frequency[index]
+
+    def vector(terminals):
+        v = np.zeros(len(names))
+        for sign, terminal in zip((1, -1), terminals):
+            if terminal != "ring":
+                if terminal not in names:
+                    raise FlowError(f"terminal {terminal} is not among {names}")
+                v[names.index(terminal)] = sign
+        return v
+
+    vectors = {name: vector(terminals) for name, terminals in windings.items()}
+    figures = {}
+    for name, v in vectors.items():
+        impedance = v @ z @ v
+        figures[f"L_{name}"] = impedance.imag / omega
+        figures[f"Q_{name}"] = impedance.imag / impedance.real
+    keys = list(vectors)
+    for i, a in enumerate(keys):
+        for b in keys[i + 1:]:
+            mutual = (vectors[a] @ z @ vectors[b]).imag / omega
+            figures[f"k_{a}_{b}"] = mutual / math.sqrt(figures[f"L_{a}"] * figures[f"L_{b}"])
+    return figures
+
+
+def agreement(coarse, fine):
+    """Largest relative change of L and Q and absolute change of k between two meshes, and whether each holds."""
+    worst = {"L": 0.0, "k": 0.0, "Q": 0.0}
+    for key, value in coarse.items():
+        other = fine[key]
+        kind = key.split("_")[0]
+        change = abs(other - value) if kind == "k" else abs(other / value - 1)
+        worst[kind] = max(worst[kind], change)
+    holds = worst["L"] <= L_LIMIT and worst["k"] <= K_LIMIT and worst["Q"] <= Q_LIMIT
+    return worst, holds
+
+
+# RUNS
+
+def run_em(python, name, ports, mesh, out, tag, frequencies=None):
+    command = [python, "em/run_em.py", name, "--ports", ",".join(ports), "--mesh", str(mesh), "--out", str(out), "--tag", tag]
+    if frequencies:
+        command += ["--frequencies", frequencies]
+    log = Path(out) / f"{name}{tag}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    if status:
+        raise FlowError(f"{' '.join(command)} failed, see {log}")
+    return Path(out) / f"{name}{tag}.s{len(ports)}p"
+
+
+def passive(python, name, out, skip_runs):
+    ports, windings = PASSIVES[name]
+    coarse = Path(out) / f"{name}.s{len(ports)}p"
+    fine = Path(out) / f"{name}_fine.s{len(ports)}p"
+    if not skip_runs:
+        run_em(python, name, ports, COARSE_UM, out, "")
+        run_em(python, name, ports, FINE_UM, out, "_fine", str(REPORT_GHZ))
+    figures = {mesh: winding_figures(*read_network(path), windings) for mesh, path in ((COARSE_UM, coarse), (FINE_UM, fine))}
+    worst, holds = agreement(figures[COARSE_UM], figures[FINE_UM])
+    meshes = [COARSE_UM, FINE_UM]
+    if not holds:
+        finer = Path(out) / f"{name}_finer.s{len(ports)}p"
+        if not skip_runs or not finer.exists():
+            run_em(python, name, ports, FINER_UM, out, "_finer", str(REPORT_GHZ))
+        figures[FINER_UM] = winding_figures(*read_network(finer), windings)
+        worst, holds = agreement(figures[FINE_UM], figures[FINER_UM])
+        meshes = [FINE_UM, FINER_UM]
+    records = {mesh: json.loads((Path(out) / f"{name}{tag}.json").read_text())
+               for mesh, tag in ((COARSE_UM, ""), (FINE_UM, "_fine"), (FINER_UM, "_finer")) if mesh in figures}
+    return {"name": name, "figures": figures, "worst": worst, "holds": holds, "meshes": meshes, "records": records}
+
+
+def wheeler(python, out, skip_runs):
+    results = {}
+    for name in ("em_turn", "em_turn_short"):
+        if not skip_runs:
+            run_em(python, name, ["a"], 5.0, out, "", "2,5,10")
+        results[name] = Path(out) / f"{name}.s1p"
+    check = subprocess.run([sys.executable, "em/wheeler.py", str(results["em_turn"]), str(results["em_turn_short"])],
+                           cwd=ROOT, capture_output=True, text=True)
+    return check.returncode, check.stdout + check.stderr
+
+
+def write_tables(results, wheeler_status, wheeler_text, out):
+    rows = []
+    for result in results:
+        for mesh, figures in result["figures"].items():
+            record = result["records"][mesh]
+            for key, value in figures.items():
+                unit = {"L": 1e12, "k": 1, "Q": 1}[key.split("_")[0]]
+                rows.append({"passive": result["name"], "mesh_um": mesh, "figure": key + ("_ph" if key[0] == "L" else ""),
+                             "value_28ghz": f"{value * unit:.4g}", "tetrahedra": record["tetrahedra"],
+                             "seconds": record["seconds"], "peak_gb": record["peak_gb"]})
+    with open(Path(out) / "flow.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    lines = [f"{r['name']}: meshes {r['meshes'][0]} and {r['meshes'][1]} um, L {100 * r['worst']['L']:.2f}%, "
+             f"k {r['worst']['k']:.4f}, Q {100 * r['worst']['Q']:.1f}%, {'agree' if r['holds'] else 'DISAGREE'}"
+             for r in results]
+    lines += ["", "Wheeler check:", wheeler_text.strip()]
+    (Path(out) / "flow.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("names", nargs="*")
+    parser.add_argument("--python", default=sys.executable, help="the Python that has EMerge")
+    parser.add_argument("--out", default="build/em")
+    parser.add_argument("--skip-runs", action="store_true", help="reduce the results already in --out")
+    args = parser.parse_args(argv[1:])
+    names = args.names or list(PASSIVES)
+    unknown = [name for name in names if name not in PASSIVES]
+    if unknown:
+        print(f"flow: unknown passive {unknown}", file=sys.stderr)
+        return 2
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    try:
+        wheeler_status, wheeler_text = wheeler(args.python, args.out, args.skip_runs)
+        results = []
+        for name in names:
+            results.append(passive(args.python, name, args.out, args.skip_runs))
+            if not results[-1]["holds"]:
+                break
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    write_tables(results, wheeler_status, wheeler_text, args.out)
+    print(f"flow: {time.time() - start:.0f} s")
+    failed = [r["name"] for r in results if not r["holds"]]
+    if failed:
+        print(f"flow: meshes disagree on {failed[0]}, flow stopped", file=sys.stderr)
+        return 1
+    return 1 if wheeler_status else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
