@@ -97,6 +97,31 @@ datasheet:
 	test -n "$(COMMIT)" || { echo "give the run's commit: make datasheet COMMIT=..."; exit 1; }
 	$(PYTHON) doc/datasheet.py $(RUN) $(COMMIT)
 
+# EM MODELS OF THE PASSIVES
+# Outside CI. One EM run at a time, up to 17 GB; EMerge compiles for about ten minutes
+# on its first run and writes caches under HOME, which is kept in build/em.
+
+EM_VENV = build/emvenv
+EM_PYTHON = $(EM_VENV)/bin/python
+EM_HOME = $(CURDIR)/build/em/home
+
+$(EM_PYTHON): requirements-em.txt
+	python3 -m venv $(EM_VENV)
+	$(EM_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-em.txt
+
+em: gds build/gds/em_turn.gds $(EM_PYTHON)
+	mkdir -p $(EM_HOME)
+	HOME=$(EM_HOME) XDG_CACHE_HOME=$(EM_HOME)/cache MPLCONFIGDIR=$(EM_HOME)/matplotlib \
+	  $(PYTHON) em/flow.py --python $(EM_PYTHON) --out build/em
+	cp build/em/flow.txt runs/em_flow.txt
+	cp build/em/flow.csv runs/em_passives.csv
+
+# Fitted models of the EM results, checked against their drawings by make test
+fit:
+	mkdir -p passives/fitted
+	set -e; for cell in $(PASSIVES); do \
+	  $(PYTHON) em/fit.py $$cell --touchstone $$(ls build/em/$$cell.s*p) --out passives/fitted/$$cell.spice; done
+
 # SEQUENCER FLOW
 
 # unapa28_seq through ORFS in build/flow (or SIGNOFF_DIR), then sign-off timing and the kit's DRC
@@ -108,6 +133,7 @@ seq-flow-plot:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) em/digest.py check passives/*.spice $(wildcard passives/fitted/*.spice)
 
 # Every configuration in signoff/ but the locked limits files
 check: test
@@ -117,4 +143,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive touchstone datasheet seq-flow seq-flow-plot test check clean
+.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive touchstone datasheet seq-flow seq-flow-plot em fit test check clean
