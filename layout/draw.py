@@ -1,3 +1,4 @@
+import math
 import os
 
 import pya
@@ -11,6 +12,13 @@ LAYERS = {
 }
 PIN, TEXT = 2, 25
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+DBU = 0.001
+GRID = 0.005          # the kit's manufacturing grid
+
+# WINDINGS
+FAR = 1000            # past every drawn shape
+MIN_EDGE = 1          # the EM mesher drops finer detail
+CROSS_SPACE = 3       # from the TopMetal2 strip to the band ends beside it
 
 
 class Block:
@@ -21,7 +29,7 @@ class Block:
         self.name = name
         self.layout = pya.Layout()
         self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
+        self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.vias = {}
 
@@ -89,6 +97,23 @@ class Block:
         self.top.shapes(self.layer("Metal1")).insert(region)
         self.label("Metal1", x1 + width / 2, y1 + width / 2, name)
 
+    def windings(self, metal2, metal1, cuts):
+        """TopMetal2 and TopMetal1 windings and their TopVia2 cuts, once no edge is too short."""
+        for layer, region in (("TopMetal2", metal2), ("TopMetal1", metal1)):
+            for shape in region.each_merged():
+                for edge in shape.each_edge():
+                    if edge.length() * DBU < MIN_EDGE:
+                        length, where = edge.length() * DBU, edge.p1.to_dtype(DBU)
+                        raise RuntimeError(f"{self.name} {layer}: edge of {length:.3f} um at {where}")
+        self.top.shapes(self.layer("TopMetal2")).insert(metal2.merged())
+        self.top.shapes(self.layer("TopMetal1")).insert(metal1.merged())
+        self.top.shapes(self.layer("TopVia2")).insert(cuts)
+
+    def ports(self, layer, gap, width, y1, y2, left, right):
+        """Terminals of a lead pair mirrored about x = 0, gap from the axis."""
+        self.port(layer, -gap - width, y1, -gap, y2, left)
+        self.port(layer, gap, y1, gap + width, y2, right)
+
     def port(self, layer, x1, y1, x2, y2, name):
         """Terminal where a lead on layer crosses the ground ring.
 
@@ -105,6 +130,103 @@ class Block:
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
         print(f"wrote {path}")
+
+
+# REGIONS
+
+def snap(value, step=0.01):
+    """10 nm grid by default, so that crossings of 45-degree edges land on the kit's 5 nm grid."""
+    return round(value / step) * step
+
+
+def box(x1, y1, x2, y2):
+    return pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(DBU))
+
+
+def polygon(points):
+    return pya.Region(pya.DPolygon([pya.DPoint(x, y) for x, y in points]).to_itype(DBU))
+
+
+def pair(gap, width, y1, y2):
+    """Two leads mirrored about x = 0, gap from the axis."""
+    return box(-gap - width, y1, -gap, y2) + box(gap, y1, gap + width, y2)
+
+
+def octagon(radius):
+    a = snap(radius * math.tan(math.pi / 8))
+    return polygon([(a, -radius), (radius, -a), (radius, a), (a, radius),
+                    (-a, radius), (-radius, a), (-radius, -a), (-a, -radius)])
+
+
+def turn(radius, width):
+    return octagon(radius + width / 2) - octagon(radius - width / 2)
+
+
+def vias(area):
+    """TopVia2 cuts on a 2 um pitch wherever a cut keeps its 0.5 um enclosure."""
+    keep = area.sized(-round(0.5 / DBU))
+    bbox = keep.bbox()
+    size, pitch, grid = round(0.9 / DBU), round(2 / DBU), round(0.01 / DBU)
+    cuts = pya.Region()
+    for x in range(-(-bbox.left // grid) * grid, bbox.right, pitch):
+        for y in range(-(-bbox.bottom // grid) * grid, bbox.top, pitch):
+            cuts.insert(pya.Box(x, y, x + size, y + size))
+    return cuts.inside(keep)
+
+
+def two_turns(outer, width, space, gap):
+    """Both turns, p and n at the bottom, and the crossover at the top.
+
+    The strip from the outer left to the inner right stays on TopMetal2. Its mirror image
+    runs on TopMetal1 and lands on the other two band ends through TopVia2. Each landing
+    reaches the strip's far corner, so that no acute corner is left on TopMetal1.
+    """
+    inner = outer - width - space
+    join = (width + space) / 2
+    middle = (outer + inner) / 2
+    low, high = snap(middle - width / math.sqrt(2)), snap(middle + width / math.sqrt(2))
+    bottom, top = inner - width / 2, outer + width / 2
+    strip = polygon([(low - bottom, bottom), (high - bottom, bottom),
+                     (high - top, top), (low - top, top)])
+    clear = math.ceil((high - outer + width / 2 + CROSS_SPACE * math.sqrt(2)) * 100) / 100
+
+    reach = top - low
+    if reach <= snap(bottom * math.tan(math.pi / 8)):
+        end = box(-reach, -FAR, FAR, FAR)
+    else:
+        # Past the inner turn's flat a vertical end would meet its diagonal at 45 degrees,
+        # so the landing ends square to the diagonal instead.
+        cut = bottom - reach
+        end = polygon([(cut - FAR, FAR), (cut + FAR, -FAR), (3 * FAR, -FAR), (3 * FAR, FAR)])
+
+    upper = turn(outer, width) - box(-join, 0, clear, FAR) - box(-gap, -FAR, gap, 0)
+    lower = turn(inner, width) - box(-clear, 0, join, FAR)
+    metal2 = upper + lower + strip
+    metal1 = (strip.transformed(pya.Trans.M90)
+              + (turn(outer, width) & box(join, 0, reach, FAR))
+              + (turn(inner, width) & box(-FAR, 0, -join, FAR) & end))
+    cuts = pya.Region()
+    landings = (box(clear, outer - width / 2, FAR, top), box(-FAR, bottom, -clear, inner + width / 2))
+    for landing in landings:
+        found = vias(metal1 & metal2 & landing)
+        if found.is_empty():
+            raise RuntimeError(f"no TopVia2 fits on a crossover landing of the {outer} um turn")
+        cuts += found
+    return metal2, metal1, cuts
+
+
+def stacked(outer, width, space, lead_gap, secondary_width, secondary_space, half):
+    """Two TopMetal2 turns over one TopMetal1 turn, all leads out to half.
+
+    The secondary is open at the top, secondary_space clear of the crossover, and its ends
+    run up while p and n run down. Returns the half gap between the secondary's ends too.
+    """
+    metal2, metal1, cuts = two_turns(outer, width, space, lead_gap)
+    gap = snap(metal1.bbox().right * DBU + secondary_space)
+    metal1 += turn(outer, secondary_width) - box(-gap, 0, gap, FAR)
+    metal2 += pair(lead_gap, width, -half, -outer)
+    metal1 += pair(gap, secondary_width, outer - secondary_width / 2, half)
+    return metal2, metal1, cuts, gap
 
 
 class Channel:

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block
+from draw import GRID, Block, snap
 
 RADIUS = 62.5       # centre-line apothem of the octagonal turn, sets L
 WIDTH = 10          # TopMetal2 turn and leads
@@ -11,14 +11,9 @@ CLEARANCE = 25      # turn to ring
 RING = 10           # Metal1 ring width
 TAN = 0.414213562   # tan(22.5 deg), half side over apothem of a regular octagon
 
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
 block = Block("lambda4")
 outer, inner = RADIUS + WIDTH / 2, RADIUS - WIDTH / 2
-side_out, side_in = snap(outer * TAN), snap(inner * TAN)
+side_out, side_in = snap(outer * TAN, GRID), snap(inner * TAN, GRID)
 edge = outer + CLEARANCE + RING
 g = GAP / 2
 

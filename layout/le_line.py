@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block
+from draw import GRID, Block, snap
 
 LENGTH = 170        # each line on its centre line, from its lead to the common end, sets L
 WIDTH = 20          # TopMetal2 lines and leads
@@ -17,10 +17,6 @@ STACK = {"vn_columns": 40, "vn_rows": 20, "vt1_columns": 20, "vt1_rows": 10,
          "vt2_columns": 9, "vt2_rows": 4}   # about 19 by 8 um, inside the ring and the lead
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
 def mirror(points):
     return [(-x, y) for x, y in reversed(points)]
 
@@ -28,10 +24,10 @@ def mirror(points):
 block = Block("le_line")
 g = GAP / 2
 lead_x = g + WIDTH / 2
-half = snap((LENGTH + lead_x + (4 - 2 * math.sqrt(2)) * CHAMFER) / 4)
+half = snap((LENGTH + lead_x + (4 - 2 * math.sqrt(2)) * CHAMFER) / 4, GRID)
 outer, inner = half + WIDTH / 2, half - WIDTH / 2
-corner_out = snap(CHAMFER + WIDTH * (1 - 1 / math.sqrt(2)))
-corner_in = snap(CHAMFER - WIDTH * (1 - 1 / math.sqrt(2)))
+corner_out = snap(CHAMFER + WIDTH * (1 - 1 / math.sqrt(2)), GRID)
+corner_in = snap(CHAMFER - WIDTH * (1 - 1 / math.sqrt(2)), GRID)
 edge = outer + CLEARANCE + RING
 if corner_in < 1 or inner - corner_in < g + WIDTH + 1:
     raise RuntimeError("le_line: the leads do not fit on the loop's bottom side")
