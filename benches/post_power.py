@@ -67,9 +67,10 @@ def load(folder):
 def settle_fit(t, y, tau=None):
     """Fit y = settled + step * exp(-(t - t[0]) / tau) and return (settled, step, tau).
 
-    tau is searched between TAU_MIN and TAU_MAX unless given. A fit that wants a longer
-    time constant than TAU_MAX cannot place the asymptote and raises, unless the data is
-    already within SETTLED_DB of it.
+    tau is searched between TAU_MIN and TAU_MAX unless given. Data whose spread is within
+    SETTLED_DB is taken as settled, at TAU_MIN. A fit that wants a longer time constant
+    than TAU_MAX cannot place the asymptote and raises, unless the data is already within
+    SETTLED_DB of it.
     """
     t = np.asarray(t, float)
     y = np.asarray(y, float)
@@ -89,6 +90,12 @@ def settle_fit(t, y, tau=None):
             raise measure.MeasureError("the time constant must be positive")
         (settled, step), _ = solve(tau)
         return float(settled), float(step), float(tau)
+
+    # A hold already flat within SETTLED_DB has no time constant to find: a fit of its
+    # round-off wanders to TAU_MAX and can put the asymptote anywhere.
+    if np.ptp(y) <= SETTLED_DB:
+        (settled, step), _ = solve(TAU_MIN)
+        return float(settled), float(step), float(TAU_MIN)
 
     grid = np.geomspace(TAU_MIN, TAU_MAX, 61)
     errors = [solve(value)[1] for value in grid]

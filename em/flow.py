@@ -1,6 +1,6 @@
 """EM models of the drawn passives: two meshes each, their agreement, and the Wheeler check.
 
-Usage: python em/flow.py [NAME ...] [--python EM_PYTHON] [--out build/em] [--skip-runs]
+Usage: python em/flow.py [NAME ...] [--python EM_PYTHON] [--out build/em] [--rerun]
 """
 
 import argparse
@@ -26,7 +26,10 @@ PASSIVES = {
     "ct_feed": (["ct", "vcc"], {"choke": ("ct", "vcc")}),
     "le_line": (["e_p", "e_n"], {"side_p": ("e_p", "ring"), "side_n": ("e_n", "ring")}),
 }
-COARSE_UM, FINE_UM, FINER_UM = 6.0, 4.5, 4.0
+# The model comes from the full sweep at MODEL_UM. A coarser mesh at 28 GHz checks it,
+# and a finer one is called only when the two disagree. xfmr_is at 6 um takes 103k
+# tetrahedra and 17 GB, so 5 um is the finest that fits the machine.
+MODEL_UM, CHECK_UM, FINER_UM = 6.0, 8.0, 5.0
 REPORT_GHZ = 28.0
 L_LIMIT, K_LIMIT, Q_LIMIT = 0.02, 0.02, 0.10
 
@@ -105,7 +108,14 @@ def agreement(coarse, fine):
 
 # RUNS
 
-def run_em(python, name, ports, mesh, out, tag, frequencies=None):
+def run_em(python, name, ports, mesh, out, tag, frequencies=None, rerun=False):
+    """One EM run, or the result already in out when it is there and rerun is not asked."""
+    touchstone = Path(out) / f"{name}{tag}.s{len(ports)}p"
+    record = Path(out) / f"{name}{tag}.json"
+    if touchstone.exists() and record.exists() and not rerun:
+        if json.loads(record.read_text()).get("mesh_um") != mesh:
+            raise FlowError(f"{touchstone} was run at another mesh; rerun it")
+        return touchstone
     command = [python, "em/run_em.py", name, "--ports", ",".join(ports), "--mesh", str(mesh), "--out", str(out), "--tag", tag]
     if frequencies:
         command += ["--frequencies", frequencies]
@@ -114,37 +124,29 @@ def run_em(python, name, ports, mesh, out, tag, frequencies=None):
         status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
     if status:
         raise FlowError(f"{' '.join(command)} failed, see {log}")
-    return Path(out) / f"{name}{tag}.s{len(ports)}p"
+    return touchstone
 
 
-def passive(python, name, out, skip_runs):
+def passive(python, name, out, rerun):
     ports, windings = PASSIVES[name]
-    coarse = Path(out) / f"{name}.s{len(ports)}p"
-    fine = Path(out) / f"{name}_fine.s{len(ports)}p"
-    if not skip_runs:
-        run_em(python, name, ports, COARSE_UM, out, "")
-        run_em(python, name, ports, FINE_UM, out, "_fine", str(REPORT_GHZ))
-    figures = {mesh: winding_figures(*read_network(path), windings) for mesh, path in ((COARSE_UM, coarse), (FINE_UM, fine))}
-    worst, holds = agreement(figures[COARSE_UM], figures[FINE_UM])
-    meshes = [COARSE_UM, FINE_UM]
+    runs = {MODEL_UM: run_em(python, name, ports, MODEL_UM, out, "", rerun=rerun),
+            CHECK_UM: run_em(python, name, ports, CHECK_UM, out, "_check", str(REPORT_GHZ), rerun)}
+    figures = {mesh: winding_figures(*read_network(path), windings) for mesh, path in runs.items()}
+    worst, holds = agreement(figures[CHECK_UM], figures[MODEL_UM])
+    meshes = [CHECK_UM, MODEL_UM]
     if not holds:
-        finer = Path(out) / f"{name}_finer.s{len(ports)}p"
-        if not skip_runs or not finer.exists():
-            run_em(python, name, ports, FINER_UM, out, "_finer", str(REPORT_GHZ))
-        figures[FINER_UM] = winding_figures(*read_network(finer), windings)
-        worst, holds = agreement(figures[FINE_UM], figures[FINER_UM])
-        meshes = [FINE_UM, FINER_UM]
-    records = {mesh: json.loads((Path(out) / f"{name}{tag}.json").read_text())
-               for mesh, tag in ((COARSE_UM, ""), (FINE_UM, "_fine"), (FINER_UM, "_finer")) if mesh in figures}
+        runs[FINER_UM] = run_em(python, name, ports, FINER_UM, out, "_finer", str(REPORT_GHZ), rerun)
+        figures[FINER_UM] = winding_figures(*read_network(runs[FINER_UM]), windings)
+        worst, holds = agreement(figures[MODEL_UM], figures[FINER_UM])
+        meshes = [MODEL_UM, FINER_UM]
+    records = {mesh: json.loads(path.with_suffix(".json").read_text()) for mesh, path in runs.items()}
     return {"name": name, "figures": figures, "worst": worst, "holds": holds, "meshes": meshes, "records": records}
 
 
-def wheeler(python, out, skip_runs):
+def wheeler(python, out, rerun):
     results = {}
     for name in ("em_turn", "em_turn_short"):
-        if not skip_runs:
-            run_em(python, name, ["a"], 5.0, out, "", "2,5,10")
-        results[name] = Path(out) / f"{name}.s1p"
+        results[name] = run_em(python, name, ["a"], 5.0, out, "", "2,5,10", rerun)
     check = subprocess.run([sys.executable, "em/wheeler.py", str(results["em_turn"]), str(results["em_turn_short"])],
                            cwd=ROOT, capture_output=True, text=True)
     return check.returncode, check.stdout + check.stderr
@@ -177,7 +179,7 @@ def main(argv):
     parser.add_argument("names", nargs="*")
     parser.add_argument("--python", default=sys.executable, help="the Python that has EMerge")
     parser.add_argument("--out", default="build/em")
-    parser.add_argument("--skip-runs", action="store_true", help="reduce the results already in --out")
+    parser.add_argument("--rerun", action="store_true", help="run again what is already in --out")
     args = parser.parse_args(argv[1:])
     names = args.names or list(PASSIVES)
     unknown = [name for name in names if name not in PASSIVES]
@@ -187,10 +189,10 @@ def main(argv):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     start = time.time()
     try:
-        wheeler_status, wheeler_text = wheeler(args.python, args.out, args.skip_runs)
+        wheeler_status, wheeler_text = wheeler(args.python, args.out, args.rerun)
         results = []
         for name in names:
-            results.append(passive(args.python, name, args.out, args.skip_runs))
+            results.append(passive(args.python, name, args.out, args.rerun))
             if not results[-1]["holds"]:
                 break
     except FlowError as error:

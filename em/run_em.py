@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stack as kit_stack  # noqa: E402
 
 # 1 to 60 GHz, densest over the band and its neighbours
-FREQUENCIES_GHZ = [1, 3, 6, 10, 14, 17, 20, 22, 24, 26, 28, 30, 32, 35, 40, 45, 50, 55, 60]
+FREQUENCIES_GHZ = [1, 4, 8, 12, 16, 20, 24, 26, 28, 30, 32, 36, 45, 60]
 MARGIN_UM = 100         # ring to the box's side walls
 AIR_UM = 300            # passivation to the lid; at 60 um the lid took 7% off a turn's L
 CLOSE_UM = 1.0          # via arrays are merged into blocks across gaps up to twice this

@@ -47,6 +47,23 @@ def test_fit_accepts_a_flat_hold():
     assert settled == pytest.approx(11.0, abs=1e-9)
 
 
+def test_fit_takes_a_flat_noisy_hold_as_settled():
+    # the ff_cold hold of one power run: flat to 1 mdB, which a free fit ran to 20 ns
+    t = (13.25 + 0.5 * np.arange(6)) * NS
+    y = np.array([14.0949, 14.0954, 14.0945, 14.0946, 14.0947, 14.0943])
+    settled, _, tau = post_power.settle_fit(t, y)
+    assert settled == pytest.approx(np.mean(y[1:]), abs=2e-4)
+    assert tau == pytest.approx(post_power.TAU_MIN)
+
+
+def test_fit_still_refuses_a_slow_drift_just_over_the_flat_limit():
+    t = (13.25 + 0.5 * np.arange(6)) * NS
+    for sign in (1, -1):
+        y = 14.0 + sign * 0.002 * np.arange(6)
+        with pytest.raises(MeasureError):
+            post_power.settle_fit(t, y)
+
+
 @pytest.mark.parametrize("case", ["nan", "short", "unequal", "backwards", "drift", "tau"])
 def test_fit_rejects_garbled_input(case):
     t = np.linspace(0, 5, 11) * NS
