@@ -80,6 +80,10 @@ crossed: all
 overdrive: all
 	$(PYTHON) benches/overdrive.py
 
+# Device peaks at the top drive into 50 ohm and a 3:1 load at four phases, ff_cold
+ruggedness: all
+	$(PYTHON) benches/ruggedness.py
+
 # TX and RX S-parameters of every corner for users
 CORNERS ?= tt ss_hot ss_cold ff_cold
 touchstone: all
@@ -143,4 +147,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive touchstone datasheet seq-flow seq-flow-plot em fit test check clean
+.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive ruggedness touchstone datasheet seq-flow seq-flow-plot em fit test check clean
