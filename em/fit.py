@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import re
 import shlex
 import sys
@@ -8,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 ROOT = Path(__file__).resolve().parents[1]
 RING = "ring"
@@ -475,9 +476,34 @@ def fit(topology, em, substrate=False, start=None):
         z, s = analyse(netlist(topology, trial, em.r_dc, substrate), topology.ports, frequencies)
         return residuals(z, s, em, wide, tight)
 
-    result = least_squares(error, encode(values, free), method="lm", x_scale="jac",
-                           xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=300)
+    # A drawing can sit far from today's values. Scale every inductance together to the
+    # EM result first, then fit inside a factor of 20 of that start, because a free fit
+    # from far away can run a capacitance off to a short.
+    if start is None:
+        values = scaled_start(topology, values, em, tight)
+    x0 = encode(values, free)
+    span = np.array([2.6 if key[1] == "k" else np.log(20) for key in free])
+    lower, upper = x0 - span, x0 + span
+    for index, key in enumerate(free):
+        if key[1] == "k":
+            lower[index], upper[index] = -2.6, 2.6
+    result = least_squares(error, np.clip(x0, lower + 1e-9, upper - 1e-9), bounds=(lower, upper), method="trf",
+                           x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=400)
     return {**values, **decode(result.x, free)}
+
+
+def scaled_start(topology, values, em, tight):
+    """The start values with every inductance scaled by the one factor that best meets the
+    EM result's self reactances in the tight band."""
+    em_x = np.imag(np.diagonal(em.z[tight], axis1=1, axis2=2))
+
+    def misfit(log_scale):
+        trial = {key: value * math.exp(log_scale) if key[1] in ("l", "la") else value for key, value in values.items()}
+        z, _ = analyse(netlist(topology, trial, em.r_dc, False), topology.ports, em.frequencies[tight])
+        return float(np.sum((np.imag(np.diagonal(z, axis1=1, axis2=2)) - em_x) ** 2))
+
+    best = minimize_scalar(misfit, bounds=(math.log(0.1), math.log(10)), method="bounded")
+    return {key: value * math.exp(best.x) if key[1] in ("l", "la") else value for key, value in values.items()}
 
 
 # JUDGEMENT

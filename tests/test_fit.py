@@ -104,6 +104,15 @@ def test_le_line_fitted_back_with_dc_resistance_given(tmp_path):
     assert "(EM run)" in text and ".subckt le_line e_p e_n ring" in text
 
 
+def test_le_line_fitted_back_from_three_times_its_start(tmp_path):
+    # a drawing far from the start values, as a first EM run of a passive can be
+    values = {key: value * 3 if key[1] in ("l", "la") else value for key, value in LE_LINE.items()}
+    found = elements(fitted(tmp_path, "le_line", values))
+    assert found["lp"] == pytest.approx(300e-12, rel=0.01)
+    assert found["kl"] == pytest.approx(-0.15, rel=0.01)
+    assert found["cn"] == pytest.approx(2.5e-15, rel=0.01)
+
+
 def test_non_positive_definite_coupling_refused(tmp_path):
     topology = fit.TOPOLOGIES["xfmr_is"]
     values = dict(XFMR_IS)
