@@ -120,11 +120,15 @@ em: gds build/gds/em_turn.gds $(EM_PYTHON)
 	cp build/em/flow.txt runs/em_flow.txt
 	cp build/em/flow.csv runs/em_passives.csv
 
-# Fitted models of the EM results, checked against their drawings by make test
+# Fitted models of the EM results, checked against their drawings by make test. Every
+# passive is tried and recorded; any that fails its judgement fails the target.
 fit:
-	mkdir -p passives/fitted
-	set -e; for cell in $(PASSIVES); do \
-	  $(PYTHON) em/fit.py $$cell --touchstone $$(ls build/em/$$cell.s*p) --out passives/fitted/$$cell.spice; done
+	mkdir -p passives/fitted build/em
+	status=0; for cell in $(PASSIVES); do \
+	  echo "== $$cell"; $(PYTHON) em/fit.py $$cell --touchstone "$$(ls build/em/$$cell.s[0-9]p)" \
+	    --out passives/fitted/$$cell.spice || status=1; \
+	done > build/em/fit.txt 2>&1; \
+	( echo "# written by make fit"; cat build/em/fit.txt ) > runs/em_fit.txt; cat runs/em_fit.txt; exit $$status
 
 # SEQUENCER FLOW
 

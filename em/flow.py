@@ -193,12 +193,12 @@ def main(argv):
         results = []
         for name in names:
             results.append(passive(args.python, name, args.out, args.rerun))
+            write_tables(results, wheeler_status, wheeler_text, args.out)
             if not results[-1]["holds"]:
                 break
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    write_tables(results, wheeler_status, wheeler_text, args.out)
     print(f"flow: {time.time() - start:.0f} s")
     failed = [r["name"] for r in results if not r["holds"]]
     if failed:
