@@ -75,6 +75,13 @@ def s21_min_db(network, f_lo, f_hi):
     return float(np.min(20 * np.log10(np.abs(network.s[inside, 1, 0]))))
 
 
+def s21_ripple_db(network, f_lo, f_hi):
+    """Spread of S21 in the band, highest less lowest, in dB."""
+    inside = _band(network, f_lo, f_hi)
+    gain = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
+    return float(np.max(gain) - np.min(gain))
+
+
 def loss_max_db(network, f_lo, f_hi):
     """Largest insertion loss in the band, as a positive number of dB."""
     inside = _band(network, f_lo, f_hi)

@@ -50,7 +50,8 @@ def reduce_tx(folder):
     net = network(folder / "sp_tx.dat", PORTS["tx"])
     k_min, delta_max = measure.stability(net, *SPAN)
     s21_28 = 20 * np.log10(abs(net.s[np.argmin(abs(net.f - F0)), 1, 0]))
-    return {"s21_min_db": measure.s21_min_db(net, *BAND), "s21_28_db": s21_28, "k_min": k_min, "delta_max": delta_max,
+    return {"s21_min_db": measure.s21_min_db(net, *BAND), "s21_28_db": s21_28, "s21_ripple_db": measure.s21_ripple_db(net, *BAND),
+            "rl_in_min_db": measure.return_loss_min_db(net, 0, *BAND), "k_min": k_min, "delta_max": delta_max,
             "mos_vmax_v": mos_vmax(folder, "sp_tx")}
 
 

@@ -16,6 +16,17 @@ xin rfin_p rfin_n b1_p b1_n ct_drv gnd xfmr_in
 * The centre tap is fed through 20 ohm to damp the driver's common mode, whose input
 * resistance the avalanche current makes negative near 28 GHz.
 xrct ct_drv vb_drv gnd rppd w=10u l=0.5u b=0 m=1
+
+* input match
+* The 246 ohm across the driver bases lowers the input's Q, so that with the retuned
+* xfmr_in and 57 fF across the bases the input return loss is 10 dB or more over the
+* band. The MIM is split into two with their plates swapped, so that both bases see
+* the same bottom-plate load.
+xrb1 b1_p b1_n gnd rppd w=2u l=1.63u b=0 m=1
+xcb1a b1_p b1_n cap_cmim w=4.33u l=4.33u m=1
+xcb1b b1_n b1_p cap_cmim w=4.33u l=4.33u m=1
+
+* stages
 xdrv b1_p b1_n c1_p c1_n vb_drv isense gnd pa_driver
 xis c1_p c1_n vcc_drv b2_p b2_n vb_out gnd xfmr_is
 xout b2_p b2_n e2_p e2_n c2_p c2_n vb_out vcas isense gnd pa_output

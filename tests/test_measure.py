@@ -62,6 +62,16 @@ def test_s21_min_picks_lowest_in_band_either_order():
     assert measure.s21_min_db(falling, 24.25e9, 29.5e9) == pytest.approx(12)
 
 
+def test_ripple_is_the_spread_in_band_either_order():
+    f = [20, 24.25, 26, 28, 29.5, 35]
+    rising = network([0, 12, 14.5, 16, 13, 40], f)
+    falling = network([40, 13, 16, 14.5, 12, 0], f)
+    assert measure.s21_ripple_db(rising, 24.25e9, 29.5e9) == pytest.approx(4)
+    assert measure.s21_ripple_db(falling, 24.25e9, 29.5e9) == pytest.approx(4)
+    # a loss in the band counts as much as a gain
+    assert measure.s21_ripple_db(network([0, -2, -1, -3, -2, 0], f), 24.25e9, 29.5e9) == pytest.approx(2)
+
+
 def test_loss_is_positive_and_worst():
     f = [24, 25, 28, 30]
     net = network([-1.0, -2.5, -1.5, -9], f)

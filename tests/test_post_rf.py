@@ -60,6 +60,10 @@ def test_tx_figures_known_answer(tmp_path):
     assert figures["mos_vmax_v"] == pytest.approx(1.2)
     assert figures["s21_min_db"] == pytest.approx(14.75, abs=1e-6)
     assert figures["s21_28_db"] == pytest.approx(16.0, abs=1e-6)
+    inside = (f >= 24.25e9) & (f <= 29.5e9)
+    assert figures["s21_ripple_db"] == pytest.approx(s21[inside].max() - s21[inside].min(), abs=1e-6)
+    assert figures["s21_ripple_db"] > 5
+    assert figures["rl_in_min_db"] == pytest.approx(-20 * np.log10(0.2), abs=1e-6)
     k, delta = measure.stability(post_sp.network(tmp_path / "sp_tx.dat", (100.0, 50.0)), 1e9, 60e9)
     assert figures["k_min"] == pytest.approx(k) and figures["delta_max"] == pytest.approx(delta)
 
