@@ -1,6 +1,6 @@
 """EM models of the drawn passives: two meshes each, their agreement, and the Wheeler check.
 
-Usage: python em/flow.py [NAME ...] [--python EM_PYTHON] [--out build/em] [--rerun]
+Usage: python em/flow.py [NAME ...] [--python EM_PYTHON] [--out build/em] [--rerun] [--report-only] [--keep-going]
 """
 
 import argparse
@@ -30,6 +30,7 @@ PASSIVES = {
 # and a finer one is called only when the two disagree. xfmr_is at 6 um takes 103k
 # tetrahedra and 17 GB, so 5 um is the finest that fits the machine.
 MODEL_UM, CHECK_UM, FINER_UM = 6.0, 8.0, 5.0
+MEMORY_GB = 22.0        # of the machine's 24, for one EM run
 REPORT_GHZ = 28.0
 L_LIMIT, K_LIMIT, Q_LIMIT = 0.02, 0.02, 0.10
 
@@ -127,20 +128,29 @@ def run_em(python, name, ports, mesh, out, tag, frequencies=None, rerun=False):
     return touchstone
 
 
-def passive(python, name, out, rerun):
+def passive(python, name, out, rerun, report_only=False):
+    """Both meshes of one passive; with report_only, the model mesh too runs at 28 GHz alone."""
     ports, windings = PASSIVES[name]
-    runs = {MODEL_UM: run_em(python, name, ports, MODEL_UM, out, "", rerun=rerun),
-            CHECK_UM: run_em(python, name, ports, CHECK_UM, out, "_check", str(REPORT_GHZ), rerun)}
+    model = run_em(python, name, ports, MODEL_UM, out, "_at28", str(REPORT_GHZ), rerun) if report_only \
+        else run_em(python, name, ports, MODEL_UM, out, "", rerun=rerun)
+    runs = {MODEL_UM: model, CHECK_UM: run_em(python, name, ports, CHECK_UM, out, "_check", str(REPORT_GHZ), rerun)}
     figures = {mesh: winding_figures(*read_network(path), windings) for mesh, path in runs.items()}
     worst, holds = agreement(figures[CHECK_UM], figures[MODEL_UM])
     meshes = [CHECK_UM, MODEL_UM]
     if not holds:
+        # memory grows about as the square of the mesh's density
+        projected = json.loads(model.with_suffix(".json").read_text())["peak_gb"] * (MODEL_UM / FINER_UM) ** 2
+        if projected > MEMORY_GB:
+            records = {mesh: json.loads(path.with_suffix(".json").read_text()) for mesh, path in runs.items()}
+            return {"name": name, "figures": figures, "worst": worst, "holds": False, "meshes": meshes,
+                    "records": records, "note": f"the {FINER_UM} um mesh would take about {projected:.0f} GB"}
         runs[FINER_UM] = run_em(python, name, ports, FINER_UM, out, "_finer", str(REPORT_GHZ), rerun)
         figures[FINER_UM] = winding_figures(*read_network(runs[FINER_UM]), windings)
         worst, holds = agreement(figures[MODEL_UM], figures[FINER_UM])
         meshes = [MODEL_UM, FINER_UM]
     records = {mesh: json.loads(path.with_suffix(".json").read_text()) for mesh, path in runs.items()}
-    return {"name": name, "figures": figures, "worst": worst, "holds": holds, "meshes": meshes, "records": records}
+    return {"name": name, "figures": figures, "worst": worst, "holds": holds, "meshes": meshes, "records": records,
+            "note": ""}
 
 
 def wheeler(python, out, rerun):
@@ -152,7 +162,7 @@ def wheeler(python, out, rerun):
     return check.returncode, check.stdout + check.stderr
 
 
-def write_tables(results, wheeler_status, wheeler_text, out):
+def write_tables(results, wheeler_status, wheeler_text, out, command):
     rows = []
     for result in results:
         for mesh, figures in result["figures"].items():
@@ -163,13 +173,15 @@ def write_tables(results, wheeler_status, wheeler_text, out):
                              "value_28ghz": f"{value * unit:.4g}", "tetrahedra": record["tetrahedra"],
                              "seconds": record["seconds"], "peak_gb": record["peak_gb"]})
     with open(Path(out) / "flow.csv", "w", newline="") as handle:
+        handle.write(f"# written by {command}\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
     lines = [f"{r['name']}: meshes {r['meshes'][0]} and {r['meshes'][1]} um, L {100 * r['worst']['L']:.2f}%, "
              f"k {r['worst']['k']:.4f}, Q {100 * r['worst']['Q']:.1f}%, {'agree' if r['holds'] else 'DISAGREE'}"
+             + (f" ({r['note']})" if r["note"] else "")
              for r in results]
-    lines += ["", "Wheeler check:", wheeler_text.strip()]
+    lines = [f"# written by {command}", *lines, "", "Wheeler check:", wheeler_text.strip()]
     (Path(out) / "flow.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -180,6 +192,8 @@ def main(argv):
     parser.add_argument("--python", default=sys.executable, help="the Python that has EMerge")
     parser.add_argument("--out", default="build/em")
     parser.add_argument("--rerun", action="store_true", help="run again what is already in --out")
+    parser.add_argument("--report-only", action="store_true", help="both meshes at 28 GHz alone, no model sweep")
+    parser.add_argument("--keep-going", action="store_true", help="go on to the next passive when meshes disagree")
     args = parser.parse_args(argv[1:])
     names = args.names or list(PASSIVES)
     unknown = [name for name in names if name not in PASSIVES]
@@ -187,14 +201,16 @@ def main(argv):
         print(f"flow: unknown passive {unknown}", file=sys.stderr)
         return 2
     Path(args.out).mkdir(parents=True, exist_ok=True)
+    command = "python3 em/flow.py " + " ".join(argv[1:])
     start = time.time()
     try:
-        wheeler_status, wheeler_text = wheeler(args.python, args.out, args.rerun)
+        wheeler_status, wheeler_text = (0, "not run with --report-only") if args.report_only \
+            else wheeler(args.python, args.out, args.rerun)
         results = []
         for name in names:
-            results.append(passive(args.python, name, args.out, args.rerun))
-            write_tables(results, wheeler_status, wheeler_text, args.out)
-            if not results[-1]["holds"]:
+            results.append(passive(args.python, name, args.out, args.rerun, args.report_only))
+            write_tables(results, wheeler_status, wheeler_text, args.out, command)
+            if not results[-1]["holds"] and not args.keep_going:
                 break
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -202,7 +218,7 @@ def main(argv):
     print(f"flow: {time.time() - start:.0f} s")
     failed = [r["name"] for r in results if not r["holds"]]
     if failed:
-        print(f"flow: meshes disagree on {failed[0]}, flow stopped", file=sys.stderr)
+        print(f"flow: meshes disagree on {', '.join(failed)}", file=sys.stderr)
         return 1
     return 1 if wheeler_status else 0
 
