@@ -102,6 +102,7 @@ device limits were checked in simulation, not breakdown figures.
    vddd, 1.32, V, "sg13_lv MOS rule"
    "Logic inputs (tx_en, rx_en, test_en, st_start)", vddd, V, "sg13_lv MOS rule"
    "RF input power, available, CW at 28 GHz", +5, dBm, "make overdrive, every corner"
+   "Load VSWR at ant, +2 dBm available", 3:1, , "make ruggedness, ff_cold, four phases"
    Operating temperature, -40 to 85, C, "corners of the specification"
 
 The input power rating comes from ``make overdrive`` (benches/overdrive.py, results in
@@ -113,6 +114,14 @@ at tt and 4.40 V at ff_cold. The driver sets the rating, because the output stag
 saturates and its swing hardly grows while the driver's keeps growing. The levels are
 shorter than the thermal settling of the power bench's hold (a time constant of 1.7 to
 2.4 ns), so these are the peaks of a drive that has just arrived.
+
+The load VSWR rating comes from ``make ruggedness`` (benches/ruggedness.py, results in
+runs/ruggedness.csv), which holds the top drive of the power bench, +2 dBm available at
+28 GHz, into 50 ohm and into a 3:1 load at 0, 90, 180 and 270 degrees at ff_cold, the
+corner of the highest swing, and reads the settled peaks. The cascode's
+collector-base peak is 3.23 V into 50 ohm and 3.64 V at 90 degrees (30 + j40 ohm),
+against the 3.8 V BVcbo minimum, and the driver's is 3.142 V at most. Phases between the
+four were not run.
 
 Recommended operating conditions
 ================================
@@ -318,6 +327,49 @@ not run, because the flow's ``make lvs`` fails as installed.
    pa_bias, |pa_bias|
    unapa28_seq, |unapa28_seq|
 
+The six passives are drawn on TopMetal2 and TopMetal1 inside cut Metal1 ground rings,
+clean in the kit's DRC deck (``make drc``), and modelled from their GDS with EMerge
+(``make em``). The figures below are at 28 GHz, each winding with every other terminal
+open, from the EM runs recorded in runs/em_flow.txt, runs/em_passives.csv and
+runs/em_transformers.txt. The benches do not use them yet, and simulate the lumped
+models of passives/ (runs/passives.txt).
+
+.. csv-table::
+   :header: Passive, "EM at 28 GHz, 6 um mesh", Meshes (8 and 6 um)
+
+   lambda4, "270.9 pH, Q 30", agree
+   ct_feed, "1310 pH, Q 20", agree
+   le_line, "277.6 pH a side, k 0.036", agree
+   xfmr_in, "2179 pH primary, 911 pH secondary, k 0.33", "L 2.4% apart at 6 and 5 um"
+   balun_out, "at its open-winding resonance", disagree
+   xfmr_is, "at its open-winding resonance", disagree
+
+No fitted model passes its judgement yet (runs/em_fit.txt), and the drawings are not
+yet at the lumped values (doc/design_notes.rst, First EM runs of the drawings).
+
+.. csv-table::
+   :header: Passive, Layout
+
+   xfmr_in, |xfmr_in|
+   xfmr_is, |xfmr_is|
+   balun_out, |balun_out|
+   lambda4, |lambda4|
+   ct_feed, |ct_feed|
+   le_line, |le_line|
+
+.. |xfmr_in| image:: plots/layout_xfmr_in.png
+   :width: 160
+.. |xfmr_is| image:: plots/layout_xfmr_is.png
+   :width: 160
+.. |balun_out| image:: plots/layout_balun_out.png
+   :width: 160
+.. |lambda4| image:: plots/layout_lambda4.png
+   :width: 160
+.. |ct_feed| image:: plots/layout_ct_feed.png
+   :width: 160
+.. |le_line| image:: plots/layout_le_line.png
+   :width: 160
+
 .. |pa_output| image:: plots/layout_pa_output.png
    :width: 240
 .. |trx_switch| image:: plots/layout_trx_switch.png
@@ -336,8 +388,11 @@ The same run caught the four planted faults: le_line bypassed (on the transistor
 AM-AM and on the model's), the neutralising capacitors wired to the same side, and the
 sequencer sampling one clock early. The following were not run or are open:
 
-- the transformers, balun and quarter-wave inductor are lumped models, with no
-  electromagnetic model of a drawn layout;
+- the transformers, balun, quarter-wave inductor, choke and le_line are simulated as
+  lumped models; their drawings and EM models (Layout) are not yet at the lumped values,
+  and no fitted model has passed its judgement (runs/em_fit.txt);
+- the band's ripple is 5 to 6 dB against the project's rows of 2 dB at tt and 3 dB
+  at every corner (signoff/pending);
 - at ff, 85 C and 2.625 V, a corner that the specification does not hold, 2 of 20
   seeds put the trip error at 10.7 and 11.6% (signoff/pending);
 - on enable edges at ff_cold, logic nodes rise up to 19 mV above the 1.32 V logic

@@ -484,6 +484,15 @@ Power read before it settled
    peaks are read in the settled windows only. The deck was later cut to 16 ns, with two
    PAE levels and a 4.5 ns hold (see Run time of the full run).
 
+Settling fit of a flat hold
+   With attempt 1 of the input retune (Input match and band ripple), the power bench
+   at ff_cold stopped with "no settling within a time constant of 20 ns". The hold's
+   six reads were flat within 1.1 mdB (14.0943 to 14.0954 dBm), and a free fit of that
+   round-off ran its time constant to 20 ns and put the asymptote more than 5 mdB from
+   the last read. Fix: a hold whose reads already lie within 5 mdB is taken as settled
+   and read at the shortest time constant, and a steady drift of 10 mdB still fails
+   (tests/test_post_power.py). The same hold then read Psat 14.09 dBm.
+
 Power operating point at tt with KLU
    After cas_bias and the driver centre-tap feed went in, the power deck's operating
    point at tt failed in gmin and source stepping alike (first full run after the
@@ -899,3 +908,137 @@ Pin access with the platform's tracks
 Kit DRC run time
    The kit's deck in its default deep mode took 134 s on this block. In flat mode it
    reads the same rules in 43 to 67 s with the same clean result.
+
+Passives drawn and modelled
+---------------------------
+
+The six passives are drawn by one KLayout script each in layout/, on TopMetal2 and
+TopMetal1 inside a Metal1 ground ring, and each reads no violation in the kit's deck
+(``make drc``). ``make em`` models each from its own GDS with EMerge in the stack of the
+kit's parasitic technology file (em/stack.py), and ``make fit`` fits the lumped topology
+of passives/ to each result (em/fit.py). The benches still simulate the hand-set lumped
+models of passives/, retuned below, because the first drawings are not yet at the
+retuned values (signoff/pending).
+
+Input match and band ripple
+   The landed sign-off run had S21 peaking at 22.2 to 23.5 GHz, a ripple of 4.2 to
+   6.9 dB from 24.25 to 29.5 GHz and 3 to 4 dB of input return loss. The driver's input
+   was matched only near its own resonance, and the interstage resonance sat below the
+   band. The project rows input_match (10 dB), ripple_tt (2 dB) and ripple (3 dB) now
+   hold these. Each attempt below was found by a differential-evolution search on the
+   sp_tx deck over 16 to 38 GHz, with the loss branches scaled with each inductance, the
+   DC resistances held and every transformer's inductance matrix checked positive
+   definite. The search script ran in a scratch folder and is not part of the project.
+
+   - Attempt 1 retuned all three transformers and added a 246 ohm rppd and split MIM
+     pairs of 57, 20 and 9 fF across the driver bases, the driver collectors and the
+     output bases. It met every new row at every corner (ripple 0.73 dB at tt and
+     2.62 dB at ss_hot, return loss 10.9 dB or more), but the power bench read amam
+     0.555 dB at ss_hot against the 0.5 dB row (0.313 at tt, 0.181 at ff_cold). With the
+     balun retuned the second-harmonic trap had to go from 63 to 77 fF to keep the
+     collectors' common mode at 10 to 20 ohm from 48.5 to 59 GHz (scratch AC run).
+   - Attempt 2 kept the original balun_out and trap with attempt 1's input and
+     interstage. amam read 0.576 dB at ss_hot, and the ripple 3.28 dB there in the
+     search's sweep. So the interstage retune, not the balun, took amam over the row,
+     most likely through the driver's larger swing at 28 GHz with the interstage
+     resonance moved into the band.
+   - The input network alone (attempt 1's xfmr_in, the 246 ohm and the 57 fF pair, with
+     the original interstage and balun) read amam 0.350 dB at ss_hot, against 0.335 dB
+     for the landed circuit in a run of the same day, and holds the input match.
+   - Attempt 3 held the interstage and searched the input network and balun_out. After
+     two generations the best point read 2.89 dB of ripple at tt but 4.39 dB at ff_cold,
+     4.8 dB less gain and 1.2 dB of output return loss, with the balun primary at 0.45
+     of its value, so it was not taken further.
+
+   The input network alone is kept. sp_tx and sp_rx on this circuit (``signoff sim``,
+   one corner at a time):
+
+   ========  ==========  ============  ==================  ==========  =========  =======
+   Corner    S21 min     S21 ripple    Input return loss   K (TX)      RX loss    K (RX)
+   ========  ==========  ============  ==================  ==========  =========  =======
+   tt        22.89 dB    5.40 dB       13.16 dB            82.3        1.59 dB    1.005
+   ss_hot    19.22 dB    5.12 dB       12.38 dB            109         2.00 dB    1.006
+   ss_cold   22.47 dB    6.32 dB       11.92 dB            67.3        1.87 dB    1.005
+   ff_cold   26.70 dB    6.27 dB       10.60 dB            55.6        1.30 dB    1.005
+   ========  ==========  ============  ==================  ==========  =========  =======
+
+   The ripple rows stay in signoff/pending with these figures. A flat band that keeps
+   amam needs its tilt taken from the low edge of the band rather than gain added at the
+   high edge, for example by an absorptive equalizer at the input, or by retuning the
+   interstage on the EM models together with le_line's load-pull.
+
+Ground ring as a shorted turn
+   A closed Metal1 ring 30 um outside a single 200 um TopMetal2 turn took 5% off its
+   inductance at 5 GHz (462.4 against 487.3 pH, EM at a 5 um mesh). Fix: every ring is
+   cut once by 10 um, on the symmetry axis where the terminals leave room (xfmr_in,
+   lambda4 at the top, le_line at the bottom between e_p and e_n), and on a side where a
+   centre tap crosses the ring on the axis (xfmr_is on the left, balun_out on the right
+   beside ant).
+
+EM box lid
+   The first EM runs closed the box 60 um above the passivation. The lid's image
+   current took 7% off the same turn (487.3 against 527.3 pH at 5 GHz), and the
+   Wheeler check read -9%. Moving the side walls from 60 to 150 um from the ring moved
+   it by 0.9%. Fix: the lid is 300 um above the passivation and the walls 100 um from
+   the ring, which cost 0.4 GB more on the turn. The check then reads -1.7% at 5 GHz
+   (runs/em_flow.txt).
+
+EM memory
+   xfmr_is at a 6 um conductor mesh in that box took 103k tetrahedra and 17 GB, so the
+   4.5 um mesh of the first plan would not fit 24 GB. With the machine shared by four
+   other simulations, each of its frequency points took 160 to 250 s, so its sweep was
+   cut from 19 to 14 points. Fix: the
+   model is the 6 um sweep, an 8 um run at 28 GHz checks it, and a 5 um run at 28 GHz
+   is called only when the two disagree (em/flow.py). The symmetry plane of the plan is
+   not used, because each transformer's crossover puts one strip on TopMetal1 and its
+   mirror on TopMetal2, so the halves are mirror images only in plan.
+
+le_line's return around its ring
+   The first le_line drawing runs its two lines from e_p and e_n at the bottom of the
+   ring to a common end tied to the ring's top side, sized by a filament estimate for
+   90 pH a side and a coupling of about +0.18 between the sides. Its EM model reads
+   277.6 pH a side at 28 GHz (274.9 at the check mesh) with a coupling of only +0.036,
+   because each side's current returns to its port through half of the ring, so the
+   loop is the whole ring and not the line. The fit with today's topology then misses
+   the self impedance by 3.9% and the transfer impedance by 24%. In the circuit the
+   emitters' return is the output stage's ground beside the array, not a ring around
+   the line. Fix (not drawn yet): le_line becomes a line over its own ground strap,
+   shorted to it at the far end, with the strap returning to the ring beside e_p and
+   e_n, and the fitted topology keeps the coupling kl between the sides.
+
+First EM runs of the drawings
+   The first drawings were sized by the current-sheet expression to the lumped values
+   before the input retune. At 28 GHz, each winding read with every other terminal
+   open (em/flow.py, runs/em_flow.txt and runs/em_transformers.txt):
+
+   ==========  ===================================  ======================================  ================
+   Passive     EM at 28 GHz (6 um mesh)             Lumped (runs/passives.txt)              Meshes
+   ==========  ===================================  ======================================  ================
+   lambda4     270.9 pH, Q 30                       280 pH, Q 15                            agree (8, 6 um)
+   ct_feed     1310 pH, Q 20                        1031 pH, Q 15                           agree (8, 6 um)
+   le_line     277.6 pH a side, k 0.036             96 pH a side                            agree (8, 6 um)
+   xfmr_in     2179 and 911 pH whole, k 0.33        486 pH whole, 167 pH a secondary half   L 2.4% apart
+   balun_out   open-winding reading near resonance  400 pH a primary half, 375 pH whole     disagree
+   xfmr_is     open-winding reading near resonance  607 and 329 pH a half                   disagree
+   ==========  ===================================  ======================================  ================
+
+   The transformers are too large. With the other windings open, balun_out and
+   xfmr_is resonate at about 28 GHz (Q near 1, and the sign of the reading flips
+   between meshes), and xfmr_in's readings are raised by a resonance just above the
+   band. The open-winding reading at 28 GHz cannot judge a transformer that close to
+   its resonance, so the next drawings are judged on the fit, and their windings are
+   shrunk to the lumped values with their resonances well above the band. The fits of
+   lambda4 and ct_feed miss the 2% on self impedance, by 2.1% and 9.9%
+   (runs/em_fit.txt), most likely because one capacitor at each end does not hold a
+   turn's distributed capacitance; a middle node is the next thing to try.
+
+Drawing rules met
+   - TopMetal1 Acute and TM1.a: a crossover strip's 45 degree corners stuck out past its
+     via landing. The landing now reaches the strip's far corner.
+   - TM1.b: a notch where a secondary lead joined its turn past the octagon's flat. The
+     lead now starts at the turn's inner edge.
+   - Slt.c: no shape of a passive is wider than 30 um, via stacks included.
+   - The octagons' vertices sit on the 5 nm grid with their diagonals at exactly 45
+     degrees, and turn spacing is 5 um or more beside lines wider than 5 um (TM2.bR).
+   - KLayout's ``-r`` swallows SystemExit and exits 0, so a script that stopped on its
+     own check looked clean. Every drawing script now raises RuntimeError, which exits 1.

@@ -7,7 +7,10 @@ plan at hand, by hand calculation from the kit's model cards. That showed eight 
 then measured in CW holds, nominal trip runs and a trapezoidal top run, which gave seven
 repairs (B1 to B7). The repaired circuit went to one more reviewer with only the
 requirements, the plan and the circuit files, who worked by hand from the model cards
-and with short scratch runs, and showed four more cases (V1 to V4). Each row gives the
+and with short scratch runs, and showed four more cases (V1 to V4). The next stage,
+the passives drawn and modelled electromagnetically, went to one reviewer with the
+requirements, the plan and the circuit files, who showed five cases (E1 to E5), and
+three more were measured on the landed circuit (M1 to M3). Each row gives the
 failing case, its severity, the fix that is now in the design and the run that covers
 it. Severity is *blocking* where a binding row would fail and *major* where a row could
 pass on a faulty circuit. The results of those runs are in the README.
@@ -199,3 +202,72 @@ pass on a faulty circuit. The results of those runs are in the README.
      - minor
      - The notes and the README were brought up to date, and the record is committed.
      - the records in runs/.
+   * - E1
+     - One TopMetal2 turn took 6 GB in EMerge, so xfmr_is at two meshes would not fit
+       24 GB, and a rule that took the finer of two disagreeing meshes would pass any
+       pair.
+     - blocking
+     - xfmr_is ran first: 103k tetrahedra and 17 GB at 6 um. The model is the 6 um
+       sweep, an 8 um run at 28 GHz checks L and k within 2% and Q within 10%, a 5 um
+       run is called when they disagree, and the flow stops when that pair disagrees
+       too. No symmetry plane is used (the crossovers mirror only in plan).
+     - make em (runs/em_flow.txt, runs/em_passives.csv); tests/test_em.py.
+   * - E2
+     - A fit tolerance of 0.2 dB and 3 degrees cannot tell le_line at 96 pH from 126 pH,
+       30 pH from an AM-AM cliff, and the array's emitter wiring adds 10 to 30 pH.
+     - major
+     - Fits are judged on self and transfer Z within 2% and 2 degrees from 20 to 35 GHz.
+       le_line's EM run with the array's emitter wiring, its load-pull on the EM model
+       and the run at 30 pH either side are not built yet.
+     - em/fit.py and tests/test_fit.py; signoff/pending (le_line_em_loadpull,
+       pa_output_redraw).
+   * - E3
+     - Pairwise couplings below 1 do not make the windings passive: 388, 388, 130 and
+       130 pH with kpp = kss = 0.35, ka = 0.80 and kb = 0.60 have a negative eigenvalue,
+       and ngspice runs such a model to 42 V in 2 ps.
+     - blocking
+     - The fit refuses a model whose inductance matrix is not positive definite, or
+       where I - S^H S has an eigenvalue below zero from 1 to 200 GHz. The search that
+       retuned the lumped models checked the same matrix at every point.
+     - tests/test_fit.py (that coupling set is refused); make fit.
+   * - E4
+     - The second-harmonic trap's return crosses ground metal that no model holds, and
+       100 um of strap moves the trap from 59 to 48.5 GHz.
+     - major
+     - Not built yet. The trap and balun_out are unchanged on the lumped models.
+     - signoff/pending (output_network_em); power at ff_cold (rule_vcb_out).
+   * - E5
+     - Nothing tied a fitted model to its drawing, so a redrawn passive would keep
+       passing on its old model.
+     - major
+     - Each fitted model carries a digest of its geometry, the stack and its port list,
+       and make test recomputes it from the redrawn GDS and fails on a mismatch.
+     - em/digest.py check in make test; tests/test_digest.py.
+   * - M1
+     - S21 peaked at 22.2 to 23.5 GHz, the ripple in the band was 4.2 to 6.9 dB and the
+       input return loss 3 to 4 dB.
+     - blocking
+     - xfmr_in was retuned with a 246 ohm load and a 57 fF pair across the driver bases,
+       which meets the input match at every corner. Three attempts at a flat band met
+       the ripple rows only by taking amam at ss_hot over 0.5 dB, so the ripple rows
+       stay pending (design notes, Input match and band ripple). The retune on the EM
+       models is not done.
+     - sp_tx at every corner (input_match, ripple_tt, ripple); signoff/pending
+       (unapa28:spec:ripple_tt, unapa28:spec:ripple, passives_em_in_circuit).
+   * - M2
+     - ngspice makes any node called gnd node 0, inside a subcircuit too, so a ring or
+       strap modelled through a port named gnd is ideal.
+     - major
+     - Every drawn ring is labelled ring and every fitted model names its return ring.
+       The deck that shows a return's impedance reaching the collectors is not built.
+     - tests/test_fit.py (no topology uses gnd); signoff/pending
+       (return_reaches_collectors).
+   * - M3
+     - Into a 3:1 load at 90 degrees at ff_cold the cascode's settled collector-base
+       peak was 3.66 V against 3.8 V.
+     - major
+     - ``make ruggedness`` drives +2 dBm into 50 ohm and into 3:1 at 0, 90, 180 and 270
+       degrees at ff_cold. On the present circuit the cascode's settled collector-base
+       peak is 3.64 V at 90 degrees and 3.23 V into 50 ohm, and the datasheet rates the
+       load VSWR at 3:1 for those four phases. Phases between them were not run.
+     - runs/ruggedness.csv; tests/test_ruggedness.py.

@@ -32,9 +32,15 @@ rfin_n  |         |--|  CE, Cn |--|         |--|cascode, Cn|--|           |  |
                                        +--------------+
 ```
 
-The transformers, the balun, the quarter-wave inductor and the emitter-degeneration line
-(le_line) are lumped models with Q = 15 at 28 GHz and, at DC, the resistance of the
-TopMetal2 line that each winding stands for. They stay outside the drawn core. The
+The transformers, the balun, the quarter-wave inductor, the centre-tap choke (ct_feed)
+and the emitter-degeneration line (le_line) are simulated as lumped models with Q = 15
+at 28 GHz and, at DC, the resistance of the TopMetal2 line that each winding stands for.
+They stay outside the drawn core. xfmr_in, with a 246 ohm load and 57 fF across the
+driver bases, matches the input to 10.6 dB or better over the band at every corner
+(project row input_match). The band still falls by 5 to 6 dB from its low edge to its
+high edge, and the project rows that hold its ripple are pending (doc/design_notes.rst).
+Each passive is also drawn and modelled electromagnetically (see Passives below), and
+the benches move to the fitted models once the drawings reach these values. The
 degeneration line is sized so that the output stage's AM-AM contour covers the load that
 the output match presents from 24 to 30 GHz, after 'High-linearity wideband power
 amplifier for millimetre-wave 5G base stations', section 2. On the schematic, the
@@ -157,6 +163,40 @@ The drawn blocks and their own rows, from `signoff run` on each block's configur
 | trx_switch | ![trx_switch](doc/plots/layout_trx_switch.png) | switch_ron, on resistance from rx to ground |
 | pa_bias | ![pa_bias](doc/plots/layout_pa_bias.png) | bias_zout, vb source impedance |
 
+## Passives
+
+Each passive is drawn by one short KLayout script in layout/, on TopMetal2 and
+TopMetal1 inside a Metal1 ground ring that is cut once so that it is no shorted turn.
+Every terminal that the circuit connects, centre taps included, crosses the ring as a
+lead and is a port of the EM model. `make drc` reads no violation on any of them in the
+kit's deck. signoff holds no drawn passive as a cell, because its LVS and extraction
+take kit devices only (signoff/pending, passives_signoff_cells).
+
+| Passive | Terminals | Layout |
+|---|---|---|
+| xfmr_in | p n sp sn ct | ![xfmr_in](doc/plots/layout_xfmr_in.png) |
+| xfmr_is | p n pct sp sn sct | ![xfmr_is](doc/plots/layout_xfmr_is.png) |
+| balun_out | p n pct ant | ![balun_out](doc/plots/layout_balun_out.png) |
+| lambda4 | ant rxo | ![lambda4](doc/plots/layout_lambda4.png) |
+| ct_feed | ct vcc | ![ct_feed](doc/plots/layout_ct_feed.png) |
+| le_line | e_p e_n | ![le_line](doc/plots/layout_le_line.png) |
+
+`make em` models each passive from its GDS with EMerge, a finite-element solver from
+PyPI (requirements-em.txt, in a venv of its own under build/, outside CI). The stack is
+the kit's parasitic technology file with a 50 ohm cm substrate over a conducting back,
+the metals are volumes with a surface impedance, and each terminal is a lumped port from
+the ring up to its lead. The model is a sweep from 1 to 60 GHz at a 6 um conductor mesh,
+checked at 28 GHz against an 8 um mesh (L and k within 2%, Q within 10%), with a 5 um
+run when the two disagree. The flow is checked first on one drawn TopMetal2 turn against
+the modified Wheeler expression (Mohan et al., Simple accurate expressions for planar
+spiral inductances, IEEE JSSC, 1999). `make fit` fits the lumped topology of passives/ to
+each result (em/fit.py), judged on self and transfer impedance within 2% and 2 degrees
+from 20 to 35 GHz and on transmission from 1 to 60 GHz, and writes nothing unless the
+inductance matrix is positive definite and the network passive up to 200 GHz. Each
+fitted model records a digest of its geometry, the stack and its ports, and `make test`
+fails when a drawing no longer matches its model. The results are in runs/em_flow.txt
+and runs/em_passives.csv.
+
 unapa28_seq is placed and routed from its RTL by the stock OpenROAD-flow-scripts
 (flow/run_flow.sh, the seq_flow bench), clean in the router and the kit's DRC deck and
 timed by OpenSTA at the slow and fast corners with a 5% derate. Its LVS is not run,
@@ -190,15 +230,18 @@ make targets outside CI, each of which rewrites its results:
 | `make touchstone` | TX and RX S-parameters of every corner, for users | about 2 minutes | build/touchstone/*.ts |
 | `make datasheet COMMIT=...` | the datasheet's curves and characteristics table from a full run in build/signoff/unapa28 | a minute | doc/plots/ds_*.png, doc/datasheet.rst |
 | `make seq-tb`, `make seq-flow` | the sequencer's testbench, and its flow, alone | seconds, 3 minutes | build/seq_tb/, build/flow/ |
+| `make em` | EM models of the six passives at two meshes, and the Wheeler check | 10 to 20 minutes a single-winding passive on a shared machine, 1 to 3 minutes a transformer mesh at 28 GHz | build/em/, runs/em_flow.txt, runs/em_passives.csv |
+| `make fit` | lumped models fitted to the EM results | seconds a passive | passives/fitted/ |
+| `make ruggedness` | device peaks at +2 dBm into a 3:1 load at four phases, ff_cold | about 23 minutes on four cores | runs/ruggedness.csv |
 
 After a full run, `python3 doc/results_table.py build/signoff/unapa28 COMMIT` rewrites
 the results table above.
 
-`make` also draws pa_bias, trx_switch and pa_output into build/gds/ with KLayout, from
-the scripts in layout/. `make drc` runs the kit's KLayout DRC deck on them on one thread
-(about 18 s a block), and `make plots` rewrites doc/plots/layout_*.png. Neither is part
-of CI, whose `signoff run` of each block's own configuration checks DRC, LVS and
-extraction.
+`make` also draws pa_bias, trx_switch, pa_output and the six passives into build/gds/
+with KLayout, from the scripts in layout/. `make drc` runs the kit's KLayout DRC deck on
+them on one thread (about 18 s a block and 30 to 40 s a passive), and `make plots`
+rewrites doc/plots/layout_*.png. Neither is part of CI, whose `signoff run` of each
+block's own configuration checks DRC, LVS and extraction of the three drawn blocks.
 
 signoff is a tool that the project needs: it runs the benches at the corners of
 signoff/corners.limits.toml and holds each figure to the locked rows. Only a last line
@@ -210,8 +253,9 @@ signoff/pending, which lists every row not met and every part not built yet.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and unapa28.spice for the whole IP |
-| layout/ | KLayout scripts that draw the laid-out blocks from the kit's PCells, and the plot script |
-| passives/ | lumped models of the transformers, balun, quarter-wave inductor and le_line |
+| layout/ | KLayout scripts that draw the laid-out blocks from the kit's PCells and the passives, and the plot script |
+| passives/ | lumped models of the transformers, balun, quarter-wave inductor, choke and le_line, and in fitted/ those fitted to the EM results |
+| em/ | the EM flow: the stack, the EMerge runs, the mesh check, the Wheeler check, the fit and the geometry digest |
 | rtl/ | the sequencer and its ngspice wrapper (d_cosim with Icarus) |
 | benches/ | ngspice decks, their Python post scripts and the shared measurements |
 | model/ | the complex-baseband model, the OFDM record and the model bench that fits them |
