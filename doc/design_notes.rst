@@ -247,6 +247,15 @@ Trip sweep cost
    16 s before. At ff_cold the second and third points of every sweep fall back to gmin
    stepping, whatever source is swept, so a run takes about 13 s there against 31 s.
 
+Trip operating point at ss_hot with seed 9
+   After the input network was added, the first operating point of the trip deck's
+   driver sweep failed at ss_hot with seed 9 (gmin, source stepping and the transient
+   operating point all failed, with a singular matrix at xcore.xwin.tap2), and the row
+   had no value. The new elements carry no DC current, so the seeded draws most likely
+   fell differently on the devices. Fix: ``rshunt=1e14`` in the trip deck, 10 fS from
+   every node to ground. The 20 samples at ss_hot then read 1.86 to 8.39% (sample 13),
+   against 7.53% at worst over the 80 samples of the landed run.
+
 Trip error budget
    With nominal devices (``make trip-nominal``, runs/trip_nominal.txt) every flip now
    lies within 0.5% of its edge. Each cell gives the replica-ratio, comparator and stage
