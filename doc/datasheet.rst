@@ -25,9 +25,9 @@ sequencer in 1.2 V logic runs a production self-test and reports a pass/fail wor
 - quiescent power of about 83 mW in TX
 - self-test of both stages' bias through a replica and a window comparator
 
-The transformers, the balun, the quarter-wave inductor and the degeneration line are
-lumped models with a Q of 15 at 28 GHz. A full-band layout of them with
-electromagnetic models is not done yet.
+The transformers, the balun, the quarter-wave inductor, the choke and the degeneration
+line are simulated as lumped models with a Q of 15 at 28 GHz. Each is drawn and
+modelled electromagnetically (Layout), but the benches do not use those models yet.
 
 Block diagram
 =============
@@ -166,43 +166,45 @@ which netlist made each figure:
    :header: Parameter, Min, Typ, Max, Unit, Netlist
    :widths: 44, 9, 9, 9, 8, 11
 
-   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 19.6, 23.2, 27.2, dB, extracted
-   "Small-signal gain at 28 GHz", 21.1, 24.9, 29.1, dB, extracted
-   "Input return loss in the band, lowest", 3.0, 3.5, 4.1, dB, extracted
+   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 19.2, 22.9, 26.7, dB, extracted
+   "Small-signal gain at 28 GHz", 21.1, 24.7, 28.6, dB, extracted
+   "Input return loss in the band, lowest", 10.6, 13.2, 13.2, dB, extracted
    "Output return loss in the band, lowest", 2.5, 3.2, 3.3, dB, extracted
-   "Rollett K, 1 to 60 GHz, TX, lowest", 23.94, 45.75, 58.30, , extracted
+   "Rollett K, 1 to 60 GHz, TX, lowest", 55.60, 82.32, 109.49, , extracted
    "Rollett K, 1 to 60 GHz, RX, lowest", 1.005, 1.005, 1.006, , extracted
    "RX loss, antenna to receive port, highest in the band", 1.30, 1.59, 2.00, dB, extracted
-   "Saturated output power at 28 GHz", 12.17, 13.37, 14.19, dBm, extracted
-   "Gain at 28 GHz, -50 dBm drive", 21.1, 24.8, 29.0, dB, extracted
-   "Gain deviation up to 3 dBm output", 0.08, 0.17, 0.34, dB, extracted
+   "Saturated output power at 28 GHz", 12.20, 13.40, 14.20, dBm, extracted
+   "Gain at 28 GHz, -50 dBm drive", 21.0, 24.6, 28.5, dB, extracted
+   "Gain deviation up to 3 dBm output", 0.10, 0.18, 0.35, dB, extracted
    "Peak power-added efficiency", 14.2, 17.1, 17.9, %, extracted
-   "ITRS figure of merit", 73.7, 79.5, 84.7, , extracted
-   "Output 1 dB compression point", 6.5, 8.2, 10.2, dBm, model
-   "Model against transistors, gain at 3 dBm output", 0.001, 0.006, 0.008, dB, model
-   "AM-PM at 3 dBm output", -0.49, -0.04, 0.23, deg, model
-   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -32.5, -28.8, -25.2, dB, model
-   "ACLR, same signal, worse side", -38.0, -34.9, -31.6, dB, model
+   "ITRS figure of merit", 73.6, 79.3, 84.2, , extracted
+   "Output 1 dB compression point", 6.4, 8.1, 10.1, dBm, model
+   "Model against transistors, gain at 3 dBm output", 0.003, 0.007, 0.008, dB, model
+   "AM-PM at 3 dBm output", -0.77, -0.28, 0.06, deg, model
+   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -32.8, -28.7, -25.2, dB, model
+   "ACLR, same signal, worse side", -38.2, -34.8, -31.6, dB, model
    "Quiescent DC power, TX, no drive", , 83.4, , mW, extracted
    "Supply current in RX", , 10.39, , mA, extracted
-   "28 GHz gain of the whole IP after the pins set TX", 21.1, 24.9, 29.1, dB, extracted
+   "28 GHz gain of the whole IP after the pins set TX", 21.0, 24.7, 28.5, dB, extracted
    "TX turn-on, tx_en to stage currents within 1%", 26, 39, 39, ns, extracted
    "Self-test, st_start to done", 1.16, 1.26, 1.50, us, extracted
    "Self-test clock", 42, 52, 59, MHz, schematic
    "Self-test oscillator start", 24, 27, 35, ns, schematic
-   "Window-comparator trip error, 20 seeds", 5.7, 7.5, 7.5, %, extracted
+   "Window-comparator trip error, 20 seeds", 6.1, 8.2, 8.4, %, extracted
    "Bias loop phase margin", 77, 78, 82, deg, extracted
 
-Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 1c47d50 (trip is the worst of its 20 seeded samples at each corner).
+Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 12e303b (trip is the worst of its 20 seeded samples at each corner).
 
 .. end of characteristics table
 
 The ITRS figure of merit (Psat + gain + 10 log PAE(%) + 20 log f(GHz)) is reported and
 not judged. Input and output return loss are read from the TX Touchstone file of the
-same run. They are low because the input transformer and the output balun are sized
-for the driver's base and the load line of the output stage, not for a conjugate
-match, and a system that needs 10 dB must place a matching network or an isolator
-ahead.
+same run. The input is matched to 10 dB or better over the band at every corner (row
+input_match), by xfmr_in with 246 ohm and 57 fF across the driver bases. The output
+return loss is low because the output balun is sized for the load line of the output
+stage, not for a conjugate match, and a system that needs a matched output must place
+an isolator after it. The gain falls by 5.1 to 6.3 dB across the band, against the
+project's ripple rows of 2 dB at tt and 3 dB at every corner, which are open.
 
 Typical curves
 ==============
@@ -391,7 +393,7 @@ sequencer sampling one clock early. The following were not run or are open:
 - the transformers, balun, quarter-wave inductor, choke and le_line are simulated as
   lumped models; their drawings and EM models (Layout) are not yet at the lumped values,
   and no fitted model has passed its judgement (runs/em_fit.txt);
-- the band's ripple is 5 to 6 dB against the project's rows of 2 dB at tt and 3 dB
+- the band's ripple is 5.1 to 6.3 dB against the project's rows of 2 dB at tt and 3 dB
   at every corner (signoff/pending);
 - at ff, 85 C and 2.625 V, a corner that the specification does not hold, 2 of 20
   seeds put the trip error at 10.7 and 11.6% (signoff/pending);
