@@ -926,8 +926,9 @@ TopMetal1 inside a Metal1 ground ring, and each reads no violation in the kit's 
 (``make drc``). ``make em`` models each from its own GDS with EMerge in the stack of the
 kit's parasitic technology file (em/stack.py), and ``make fit`` fits the lumped topology
 of passives/ to each result (em/fit.py). The benches still simulate the hand-set lumped
-models of passives/, retuned below, because the first drawings are not yet at the
-retuned values (signoff/pending).
+models of passives/, with xfmr_in retuned below, because the first drawings are far
+from those values and no fit passes yet (signoff/pending). The EM runs of this section
+used EMerge 2.8.9 in a venv made from requirements-em.txt outside the project folder.
 
 Input match and band ripple
    The landed sign-off run had S21 peaking at 22.2 to 23.5 GHz, a ripple of 4.2 to
