@@ -256,6 +256,15 @@ Trip operating point at ss_hot with seed 9
    every node to ground. The 20 samples at ss_hot then read 1.86 to 8.39% (sample 13),
    against 7.53% at worst over the 80 samples of the landed run.
 
+Run time after the input match
+   The full .ci/run on 12e303b took 13,604 core-seconds, against 12,263 for the landed
+   commit d0e444c run the same way on the same machine 50 minutes later (1.11 times,
+   runs/cpu_time.csv and runs/cpu_time_d0e444c.csv). The single-threaded bench runs
+   grew from 9,661 to 10,702 s, mostly in trip (+15%), power (+12%) and kick (+13%).
+   Those decks changed only by the three input-match devices (one rppd and two MIMs)
+   and, in trip, rshunt. Not fixed yet: the cause is not isolated, and the row stays in
+   signoff/pending (ci_cpu_time).
+
 Trip error budget
    With nominal devices (``make trip-nominal``, runs/trip_nominal.txt) every flip now
    lies within 0.5% of its edge. Each cell gives the replica-ratio, comparator and stage

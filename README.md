@@ -154,9 +154,12 @@ Figures of the same run that no row holds:
 | PAPR of the OFDM record's input (dB) | model | 10.72 | 10.72 (tt) |
 <!-- end of results table -->
 
-The run time of every bench at every corner is in runs/cpu_time.csv, and the crossed
-corners (MOS against HBT and passive corners, temperature against supply) are in
-runs/crossed_corners.csv. The [datasheet](doc/datasheet.rst) gives the figures as
+The run time of every bench at every corner is in runs/cpu_time.csv. The run took 1.11
+times the core-seconds of the landed commit run the same way on the same machine
+(runs/cpu_time_d0e444c.csv), which is over the project's budget and stands in
+signoff/pending (ci_cpu_time). The crossed corners (MOS against HBT and passive
+corners, temperature against supply) are in runs/crossed_corners.csv, from a run on an
+earlier circuit that was not made again. The [datasheet](doc/datasheet.rst) gives the figures as
 minimum, typical and maximum over the corners with their curves, the absolute maximum
 ratings and the self-test.
 
