@@ -1021,9 +1021,13 @@ le_line's return around its ring
    loop is the whole ring and not the line. The fit with today's topology then misses
    the self impedance by 3.9% and the transfer impedance by 24%. In the circuit the
    emitters' return is the output stage's ground beside the array, not a ring around
-   the line. Fix (not drawn yet): le_line becomes a line over its own ground strap,
+   the line. Fix (not committed yet): le_line becomes a line over its own ground strap,
    shorted to it at the far end, with the strap returning to the ring beside e_p and
-   e_n, and the fitted topology keeps the coupling kl between the sides.
+   e_n, and the fitted topology keeps the coupling kl between the sides. A trial
+   drawing of that kind in a scratch folder (300 um of 20 um TopMetal2 over a 28 um
+   Metal1 strap a side, clean in the kit's deck) read 113.2 pH a side at 28 GHz, Q 14.4
+   and a coupling of 0.015, with the 8 um mesh within 0.8%, so about 255 um would give
+   96 pH. Its fit still missed the 2% on self impedance.
 
 First EM runs of the drawings
    The first drawings were sized by the current-sheet expression to the lumped values
