@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import digest as geometry  # noqa: E402
 import stack as kit_stack  # noqa: E402
 
 # 1 to 60 GHz, densest over the band and its neighbours
@@ -242,11 +243,7 @@ def main(argv):
     record = {"cell": args.name, "gds": str(gds), "ports": names, "mesh_um": args.mesh, "margin_um": args.margin, "air_um": args.air, "tetrahedra": int(tetrahedra),
               "frequencies_ghz": [float(f) / 1e9 for f in frequency[order]], "seconds": round(seconds, 1),
               "peak_gb": round(peak_gb, 2), "threads": args.threads, "emerge": em.__version__}
-    try:
-        import digest as geometry
-        record["digest"] = geometry.digest(gds, stack, names)
-    except ImportError:
-        record["digest"] = None
+    record["digest"] = geometry.digest(gds, stack, names)
     (out / f"{stem}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"wrote {touchstone}: {len(names)} ports, {len(frequency)} points, mesh {args.mesh} um, "
           f"{tetrahedra} tetrahedra, {seconds:.0f} s, peak {peak_gb:.1f} GB")
