@@ -39,8 +39,9 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -zz -r $<
 
 # The kit's deck on one thread, density aside
+DRC_CELLS ?= $(DRAWN) $(PASSIVES)
 drc: gds
-	set -e; for cell in $(DRAWN) $(PASSIVES); do \
+	set -e; for cell in $(DRC_CELLS); do \
 	  rm -rf build/drc/$$cell; mkdir -p build/drc/$$cell; \
 	  $(PYTHON) $(KIT_DRC) --path=build/gds/$$cell.gds --mp=1 --density_thr=1 --no_density --run_dir=build/drc/$$cell > build/drc/$$cell.log 2>&1; \
 	  grep -q "No DRC violations" build/drc/$$cell.log || { grep "error(s)" build/drc/$$cell.log | grep -v " 0 error"; echo "$$cell: DRC failed, see build/drc/$$cell.log"; exit 1; }; \
@@ -83,6 +84,10 @@ overdrive: all
 # Device peaks at the top drive into 50 ohm and a 3:1 load at four phases, ff_cold
 ruggedness: all
 	$(PYTHON) benches/ruggedness.py
+
+# Whether the output network's modelled returns reach the collectors and emitters
+returns:
+	$(PYTHON) benches/returns.py --table runs/returns.txt
 
 # TX and RX S-parameters of every corner for users
 CORNERS ?= tt ss_hot ss_cold ff_cold
@@ -151,4 +156,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive ruggedness touchstone datasheet seq-flow seq-flow-plot em fit test check clean
+.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive ruggedness returns touchstone datasheet seq-flow seq-flow-plot em fit test check clean

@@ -109,20 +109,34 @@ def agreement(coarse, fine):
 
 # RUNS
 
+def drawn_digest(name, ports):
+    """Digest of the drawing in build/gds, as em/run_em.py records it."""
+    sys.path.insert(0, str(ROOT / "em"))
+    import digest
+
+    return digest.digest(ROOT / "build" / "gds" / f"{name}.gds", digest.kit_stack(), ports)
+
+
 def run_em(python, name, ports, mesh, out, tag, frequencies=None, rerun=False):
     """One EM run, or the result already in out when it is there and rerun is not asked."""
     touchstone = Path(out) / f"{name}{tag}.s{len(ports)}p"
     record = Path(out) / f"{name}{tag}.json"
     if touchstone.exists() and record.exists() and not rerun:
-        if json.loads(record.read_text()).get("mesh_um") != mesh:
+        stored = json.loads(record.read_text())
+        if stored.get("mesh_um") != mesh:
             raise FlowError(f"{touchstone} was run at another mesh; rerun it")
-        return touchstone
+        if stored.get("digest") == drawn_digest(name, ports):
+            return touchstone
+        print(f"{touchstone} is of an earlier drawing; running it again", flush=True)
     command = [python, "em/run_em.py", name, "--ports", ",".join(ports), "--mesh", str(mesh), "--out", str(out), "--tag", tag]
     if frequencies:
         command += ["--frequencies", frequencies]
     log = Path(out) / f"{name}{tag}.log"
     with open(log, "w") as handle:
-        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+        try:
+            status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+        except OSError as error:
+            raise FlowError(f"{' '.join(command)} could not start: {error}") from None
     if status:
         raise FlowError(f"{' '.join(command)} failed, see {log}")
     return touchstone

@@ -210,12 +210,20 @@ def test_read_network_refuses_a_file_without_port_names(tmp_path):
         flow.read_network(tmp_path / "none.s1p")
 
 
-def write_result(folder, name, tag, inductance, mesh, peak_gb):
+PROBE_DIGEST = "0" * 64
+
+
+def write_result(folder, name, tag, inductance, mesh, peak_gb, digest=PROBE_DIGEST):
     omega = 2 * np.pi * 28e9
     z = np.array([[0.5 + 1j * omega * inductance]])
     run_em.write_touchstone(folder / f"{name}{tag}.s1p", [28e9], s_of(z)[None], ["a"])
     (folder / f"{name}{tag}.json").write_text(
-        f'{{"mesh_um": {mesh}, "tetrahedra": 1000, "seconds": 1, "peak_gb": {peak_gb}}}')
+        f'{{"mesh_um": {mesh}, "tetrahedra": 1000, "seconds": 1, "peak_gb": {peak_gb}, "digest": "{digest}"}}')
+
+
+@pytest.fixture(autouse=True)
+def probe_drawing(monkeypatch):
+    monkeypatch.setattr(flow, "drawn_digest", lambda name, ports: PROBE_DIGEST)
 
 
 def test_disagreeing_meshes_stop_when_the_finer_mesh_would_not_fit(tmp_path, monkeypatch):
@@ -233,6 +241,14 @@ def test_agreeing_meshes_need_no_finer_run(tmp_path, monkeypatch):
     write_result(tmp_path, "probe", "_check", 101e-12, flow.CHECK_UM, 12.0)
     result = flow.passive("no-python", "probe", tmp_path, rerun=False, report_only=True)
     assert result["holds"] and result["meshes"] == [flow.CHECK_UM, flow.MODEL_UM]
+
+
+def test_a_result_of_an_earlier_drawing_is_run_again(tmp_path, monkeypatch):
+    monkeypatch.setitem(flow.PASSIVES, "probe", (["a"], {"w": ("a", "ring")}))
+    write_result(tmp_path, "probe", "_at28", 100e-12, flow.MODEL_UM, 20.0, digest="1" * 64)
+    write_result(tmp_path, "probe", "_check", 101e-12, flow.CHECK_UM, 12.0)
+    with pytest.raises(flow.FlowError, match="probe"):
+        flow.passive("no-python", "probe", tmp_path, rerun=False, report_only=True)
 
 
 def test_a_result_at_another_mesh_is_not_reused(tmp_path, monkeypatch):
