@@ -23,9 +23,10 @@ Z_PERCENT, Z_DEG = 2.0, 2.0
 S_DB, S_DEG = 1.0, 10.0
 WEAK_DB = -30.0
 PASSIVITY_FLOOR = -1e-9
-SUBSTRATE_START = {"csub": 20e-15, "rsub": 300.0}
+SUBSTRATE_START = (5e-15, 10e3)     # C to the substrate, R through it to the ring
+SPREAD = 20                         # L, R and C fit within this factor of their start
 
-Half = namedtuple("Half", "name a b group")
+Section = namedtuple("Section", "name a b group")
 Coupling = namedtuple("Coupling", "name first second group")
 Capacitor = namedtuple("Capacitor", "name a b group")
 Element = namedtuple("Element", "kind name a b value")
@@ -38,16 +39,16 @@ class FitError(Exception):
 @dataclass
 class Topology:
     ports: list             # EM ports in file order, the subcircuit adds the ring
-    halves: list
+    sections: list
     couplings: list
     capacitors: list
-    substrate: list         # (terminal, group) where a substrate branch may go
-    start: dict             # per group: (L, R at DC, loss R, loss L) of a half, k, or C
+    substrate: list         # (node, group) where a substrate branch may go
+    start: dict             # per group: (L, R at DC, loss R, loss L) of a section, k, C, or substrate (C, R)
     held: tuple = ()        # groups the ports cannot see, kept at their start value
 
 
-def _halves(*rows):
-    return [Half(*row) for row in rows]
+def _sections(*rows):
+    return [Section(*row) for row in rows]
 
 
 def _couplings(*rows):
@@ -65,78 +66,110 @@ def _transformer_couplings():
 
 
 # TOPOLOGIES
-# Mirror halves share their values. Where a winding's midpoint is internal, both halves
+# Mirror sections share their values. Where a winding's midpoint is internal, both halves
 # carry one current, so the split between self and mutual inductance is not observable:
-# kpp (or kss) and kb are then held at their start values and the fit moves L and ka.
+# kpp (or kss) is then held at its start value, and so is kb, or else the k from each
+# half of the other winding is tied to one value. Windings overlap over much of their
+# length, so the winding capacitance can reach tens of fF.
 TOPOLOGIES = {
+    # The secondary lies under the outer primary turn, which runs from p and from n up
+    # the two sides, so most of the overlap is between the primary's ends and ct (cc1,
+    # cc2). The EM result shows the secondary's halves as no mirror images of each other,
+    # and their mutual inductance seen from ct is negative, so each half keeps its own
+    # values. The primary's midpoint is internal, so each secondary half couples to both
+    # primary halves with one k.
     "xfmr_in": Topology(
         ports="p n sp sn ct".split(),
-        halves=_halves(("lp1", "p", "pc", "lp"), ("lp2", "pc", "n", "lp"),
-                       ("ls1", "sp", "ct", "ls"), ("ls2", "ct", "sn", "ls")),
-        couplings=_transformer_couplings(),
-        capacitors=_capacitors(("cw1", "p", "sp", "cw"), ("cw2", "n", "sn", "cw"),
-                               ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgp"),
-                               ("cg3", "sp", RING, "cgs"), ("cg4", "sn", RING, "cgs")),
-        substrate=[("p", "sbp"), ("n", "sbp"), ("sp", "sbs"), ("sn", "sbs")],
-        start={"lp": (268e-12, 0.539, 3.368, 38.29e-12), "ls": (131.4e-12, 0.301, 1.603, 18.22e-12),
-               "kpp": 0.4114, "kss": 0.4111, "ka": 0.6683, "kb": 0.4832,
-               "cw": 5e-15, "cgp": 5e-15, "cgs": 5e-15},
-        held=("kpp", "kb"),
+        sections=_sections(("lp1", "p", "pc", "lp"), ("lp2", "pc", "n", "lp"),
+                           ("ls1", "sp", "ct", "ls1"), ("ls2", "ct", "sn", "ls2")),
+        couplings=_couplings(("kpp", "lp1", "lp2", "kpp"), ("kss", "ls1", "ls2", "kss"),
+                             ("ka1", "lp1", "ls1", "k1"), ("kb2", "lp2", "ls1", "k1"),
+                             ("ka2", "lp2", "ls2", "k2"), ("kb1", "lp1", "ls2", "k2")),
+        capacitors=_capacitors(("cc1", "p", "ct", "cc1"), ("cc2", "n", "ct", "cc2"),
+                               ("cw1", "p", "sn", "cw1"), ("cw2", "n", "sp", "cw2"),
+                               ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgn"),
+                               ("cg3", "sp", RING, "cgs"), ("cg4", "sn", RING, "cgt"),
+                               ("cg5", "ct", RING, "cgc"), ("cgm", "pc", RING, "cgm")),
+        substrate=[("p", "sbp"), ("n", "sbn"), ("sp", "sbs"), ("sn", "sbt"), ("ct", "sbc")],
+        start={"lp": (140e-12, 0.539, 2.0, 15e-12), "ls1": (420e-12, 0.301, 3.0, 30e-12),
+               "ls2": (590e-12, 0.301, 3.0, 30e-12), "kpp": 0.4114, "kss": -0.6, "k1": 0.17, "k2": 0.39,
+               "cc1": 50e-15, "cc2": 50e-15, "cw1": 4e-15, "cw2": 4e-15, "cgp": 5e-15, "cgn": 5e-15,
+               "cgs": 12e-15, "cgt": 12e-15, "cgc": 10e-15, "cgm": 10e-15,
+               "sbp": (10e-15, 10e3), "sbn": (10e-15, 10e3), "sbs": (10e-15, 10e3), "sbt": (10e-15, 10e3),
+               "sbc": (10e-15, 10e3)},
+        held=("kpp",),
     ),
+    # The secondary runs outside the primary, with sp and sn beside p and n and sct beside
+    # the crossover. The primary's quarter points there are lumped to p and n (cq1, cq2).
     "xfmr_is": Topology(
         ports="p n pct sp sn sct".split(),
-        halves=_halves(("lp1", "p", "pct", "lp"), ("lp2", "pct", "n", "lp"),
-                       ("ls1", "sp", "sct", "ls"), ("ls2", "sct", "sn", "ls")),
+        sections=_sections(("lp1", "p", "pct", "lp"), ("lp2", "pct", "n", "lp"),
+                           ("ls1", "sp", "sct", "ls"), ("ls2", "sct", "sn", "ls")),
         couplings=_transformer_couplings(),
         capacitors=_capacitors(("cw1", "p", "sp", "cw"), ("cw2", "n", "sn", "cw"),
+                               ("cq1", "p", "sct", "cq"), ("cq2", "n", "sct", "cq"),
                                ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgp"),
                                ("cg3", "sp", RING, "cgs"), ("cg4", "sn", RING, "cgs")),
         substrate=[("p", "sbp"), ("n", "sbp"), ("sp", "sbs"), ("sn", "sbs")],
         start={"lp": (588.7e-12, 0.663, 8.072, 91.76e-12), "ls": (319.4e-12, 0.624, 4.038, 45.91e-12),
                "kpp": 0.4125, "kss": 0.4115, "ka": 0.5253, "kb": 0.3399,
-               "cw": 5e-15, "cgp": 5e-15, "cgs": 5e-15},
+               "cw": 20e-15, "cq": 10e-15, "cgp": 5e-15, "cgs": 5e-15,
+               "sbp": SUBSTRATE_START, "sbs": SUBSTRATE_START},
     ),
-    # The secondary's far end is the ring, so cw2 (n to that end) sits beside cg2 and
-    # is tied to cw1 to keep the two apart.
+    # Drawn as xfmr_in, with ant for sp and the secondary's other end tied to the ring.
+    # The overlap of p's side with that end is part of cg1.
     "balun_out": Topology(
         ports="p n pct ant".split(),
-        halves=_halves(("lp1", "p", "pct", "lp"), ("lp2", "pct", "n", "lp"),
-                       ("ls1", "ant", "sc", "ls"), ("ls2", "sc", RING, "ls")),
+        sections=_sections(("lp1", "p", "pct", "lp"), ("lp2", "pct", "n", "lp"),
+                           ("ls1", "ant", "sc", "ls"), ("ls2", "sc", RING, "ls")),
         couplings=_transformer_couplings(),
-        capacitors=_capacitors(("cw1", "p", "ant", "cw"), ("cw2", "n", RING, "cw"),
+        capacitors=_capacitors(("cc1", "p", "sc", "cc1"), ("cc2", "n", "sc", "cc2"), ("cw", "n", "ant", "cw"),
                                ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgn"),
-                               ("cg3", "ant", RING, "cga")),
+                               ("cg3", "ant", RING, "cga"), ("cgm", "sc", RING, "cgm")),
         substrate=[("p", "sbp"), ("n", "sbn"), ("ant", "sba")],
         start={"lp": (388e-12, 0.4686, 5.279, 60.01e-12), "ls": (130e-12, 0.193, 1.722, 19.57e-12),
                "kpp": 0.4124, "kss": 0.412, "ka": 0.6699, "kb": 0.4844,
-               "cw": 6e-15, "cgp": 6e-15, "cgn": 6e-15, "cga": 6e-15},
+               "cc1": 40e-15, "cc2": 40e-15, "cw": 5e-15, "cgp": 6e-15, "cgn": 6e-15, "cga": 6e-15, "cgm": 6e-15,
+               "sbp": SUBSTRATE_START, "sbn": SUBSTRATE_START, "sba": SUBSTRATE_START},
         held=("kss", "kb"),
     ),
+    # One turn as two sections, so that its capacitance is spread over the ends and the
+    # middle. The turn is mirrored about its leads, so both ends share their values. The
+    # ports see the substrate through about 15 kohm.
     "lambda4": Topology(
         ports="ant rxo".split(),
-        halves=_halves(("l1", "ant", "rxo", "l")),
+        sections=_sections(("l1", "ant", "mid", "l"), ("l2", "mid", "rxo", "l")),
         couplings=[],
-        capacitors=_capacitors(("cg1", "ant", RING, "cga"), ("cg2", "rxo", RING, "cgr")),
-        substrate=[("ant", "sba"), ("rxo", "sbr")],
-        start={"l": (271.7e-12, 0.350, 3.668, 41.69e-12), "cga": 5e-15, "cgr": 5e-15},
+        capacitors=_capacitors(("cg1", "ant", RING, "cg"), ("cgm", "mid", RING, "cgm"),
+                               ("cg2", "rxo", RING, "cg")),
+        substrate=[("ant", "sb"), ("rxo", "sb")],
+        start={"l": (135.9e-12, 0.175, 1.834, 20.85e-12), "cg": 5e-15, "cgm": 15e-15, "sb": (5e-15, 15e3)},
     ),
+    # The spiral's turn-to-turn capacitance appears as cw across the whole winding.
     "ct_feed": Topology(
         ports="ct vcc".split(),
-        halves=_halves(("l1", "ct", "vcc", "l")),
+        sections=_sections(("l1", "ct", "mid", "l"), ("l2", "mid", "vcc", "l")),
         couplings=[],
-        capacitors=_capacitors(("cg1", "ct", RING, "cgc"), ("cg2", "vcc", RING, "cgv")),
+        capacitors=_capacitors(("cg1", "ct", RING, "cgc"), ("cgm", "mid", RING, "cgm"),
+                               ("cg2", "vcc", RING, "cgv"), ("cw", "ct", "vcc", "cw")),
         substrate=[("ct", "sbc"), ("vcc", "sbv")],
-        start={"l": (1e-9, 1.167, 13.66, 155.3e-12), "cgc": 10e-15, "cgv": 10e-15},
+        start={"l": (500e-12, 0.584, 6.83, 77.65e-12), "cgc": 10e-15, "cgm": 15e-15, "cgv": 10e-15, "cw": 5e-15,
+               "sbc": (10e-15, 10e3), "sbv": (10e-15, 10e3)},
     ),
-    # The two lines are the halves of one loop, so their mutual inductance is negative
-    # with both oriented towards the common end.
+    # Each side is a line of two sections, and both sides return through one shared
+    # section (lr) to the ring, which carries their mutual impedance, so no k is needed.
+    # cc and ccm couple the sides' ends and middles.
     "le_line": Topology(
         ports="e_p e_n".split(),
-        halves=_halves(("lp", "e_p", RING, "l"), ("ln", "e_n", RING, "l")),
-        couplings=_couplings(("kl", "lp", "ln", "k")),
-        capacitors=_capacitors(("cp", "e_p", RING, "c"), ("cn", "e_n", RING, "c")),
+        sections=_sections(("lp1", "e_p", "mp", "l"), ("lp2", "mp", "ret", "l"),
+                           ("ln1", "e_n", "mn", "l"), ("ln2", "mn", "ret", "l"), ("lr", "ret", RING, "lr")),
+        couplings=[],
+        capacitors=_capacitors(("cp", "e_p", RING, "c"), ("cn", "e_n", RING, "c"),
+                               ("cmp", "mp", RING, "cm"), ("cmn", "mn", RING, "cm"),
+                               ("cc", "e_p", "e_n", "cc"), ("ccm", "mp", "mn", "ccm")),
         substrate=[("e_p", "sb"), ("e_n", "sb")],
-        start={"l": (93.04e-12, 0.08415, 1.302, 14.80e-12), "k": -0.1, "c": 2e-15},
+        start={"l": (46.52e-12, 0.04208, 0.651, 7.4e-12), "lr": (5e-12, 0.005, 0.02, 1e-12),
+               "c": 2e-15, "cm": 10e-15, "cc": 1e-15, "ccm": 2e-15, "sb": SUBSTRATE_START},
     ),
 }
 
@@ -144,8 +177,8 @@ TOPOLOGIES = {
 # PARAMETERS
 def parameter_keys(topology, r_dc, substrate):
     keys = []
-    for group in dict.fromkeys(half.group for half in topology.halves):
-        members = [half.name for half in topology.halves if half.group == group]
+    for group in dict.fromkeys(section.group for section in topology.sections):
+        members = [section.name for section in topology.sections if section.group == group]
         keys.append((group, "l"))
         if any(name not in r_dc for name in members):
             keys.append((group, "r"))
@@ -161,8 +194,8 @@ def parameter_keys(topology, r_dc, substrate):
 def start_values(topology, keys):
     values = {}
     for group, kind in keys:
-        if kind in SUBSTRATE_START:
-            values[group, kind] = SUBSTRATE_START[kind]
+        if kind in ("csub", "rsub"):
+            values[group, kind] = topology.start.get(group, SUBSTRATE_START)[("csub", "rsub").index(kind)]
         elif kind in ("k", "c"):
             values[group, kind] = topology.start[group]
         else:
@@ -183,35 +216,35 @@ def rounded(values):
 
 
 def check_r_dc(topology, r_dc):
-    names = {half.name for half in topology.halves}
+    names = {section.name for section in topology.sections}
     for name, value in r_dc.items():
         if name not in names:
-            raise FitError(f"r_dc names {name!r}, which is none of the halves {sorted(names)}")
+            raise FitError(f"r_dc names {name!r}, which is none of the sections {sorted(names)}")
         if not isinstance(value, (int, float)) or not value > 0:
             raise FitError(f"r_dc of {name} is {value!r}, not a positive resistance")
     return {name: float(value) for name, value in r_dc.items()}
 
 
 # NETLIST
-def tag(half):
-    return half.name[1:]
+def tag(section):
+    return section.name[1:]
 
 
 def netlist(topology, values, r_dc, substrate):
     elements = []
-    for half in topology.halves:
-        t = tag(half)
-        resistance = r_dc.get(half.name, values.get((half.group, "r")))
-        elements += [Element("L", half.name, half.a, f"x{t}", values[half.group, "l"]),
+    for section in topology.sections:
+        t, group = tag(section), section.group
+        resistance = r_dc.get(section.name, values.get((group, "r")))
+        elements += [Element("L", section.name, section.a, f"x{t}", values[group, "l"]),
                      Element("R", f"r{t}", f"x{t}", f"y{t}", resistance),
-                     Element("R", f"ra{t}", f"y{t}", half.b, values[half.group, "ra"]),
-                     Element("L", f"la{t}", f"y{t}", half.b, values[half.group, "la"])]
+                     Element("R", f"ra{t}", f"y{t}", section.b, values[group, "ra"]),
+                     Element("L", f"la{t}", f"y{t}", section.b, values[group, "la"])]
     elements += [Element("K", c.name, c.first, c.second, values[c.group, "k"]) for c in topology.couplings]
     elements += [Element("C", c.name, c.a, c.b, values[c.group, "c"]) for c in topology.capacitors]
     if substrate:
-        for terminal, group in topology.substrate:
-            elements += [Element("C", f"csub_{terminal}", terminal, f"sub_{terminal}", values[group, "csub"]),
-                         Element("R", f"rsub_{terminal}", f"sub_{terminal}", RING, values[group, "rsub"])]
+        for node, group in topology.substrate:
+            elements += [Element("C", f"csub_{node}", node, f"sub_{node}", values[group, "csub"]),
+                         Element("R", f"rsub_{node}", f"sub_{node}", RING, values[group, "rsub"])]
     return elements
 
 
@@ -482,7 +515,7 @@ def fit(topology, em, substrate=False, start=None):
     if start is None:
         values = scaled_start(topology, values, em, tight)
     x0 = encode(values, free)
-    span = np.array([2.6 if key[1] == "k" else np.log(20) for key in free])
+    span = np.array([2.6 if key[1] == "k" else np.log(SPREAD) for key in free])
     lower, upper = x0 - span, x0 + span
     for index, key in enumerate(free):
         if key[1] == "k":
@@ -568,8 +601,8 @@ def table(rows):
 
 
 # CHECKS
-def coupled_halves(topology):
-    return [half.name for half in topology.halves]
+def coupled_sections(topology):
+    return [section.name for section in topology.sections]
 
 
 def positive_definite(elements, names):
@@ -584,8 +617,8 @@ def passivity_margin(elements, ports):
 
 def failures(topology, elements, rows):
     found = []
-    if not positive_definite(elements, coupled_halves(topology)):
-        found.append("inductance matrix of the coupled halves is not positive definite")
+    if not positive_definite(elements, coupled_sections(topology)):
+        found.append("inductance matrix of the sections is not positive definite")
     margin = passivity_margin(elements, topology.ports)
     if margin < PASSIVITY_FLOOR:
         found.append(f"not passive: an eigenvalue of I - S^H S reaches {margin:.3g} between 1 and 200 GHz")
@@ -594,11 +627,11 @@ def failures(topology, elements, rows):
 
 
 # MODEL FILE
-def half_at(values, r_dc, half, frequency=REPORT_HZ):
+def section_at(values, r_dc, section, frequency=REPORT_HZ):
     omega = 2 * np.pi * frequency
-    loss_r, loss_l = values[half.group, "ra"], values[half.group, "la"]
-    resistance = r_dc.get(half.name, values.get((half.group, "r")))
-    z = 1j * omega * values[half.group, "l"] + resistance + loss_r * 1j * omega * loss_l / (loss_r + 1j * omega * loss_l)
+    loss_r, loss_l = values[section.group, "ra"], values[section.group, "la"]
+    resistance = r_dc.get(section.name, values.get((section.group, "r")))
+    z = 1j * omega * values[section.group, "l"] + resistance + loss_r * 1j * omega * loss_l / (loss_r + 1j * omega * loss_l)
     return z.imag / omega, z.imag / z.real, resistance
 
 
@@ -613,10 +646,10 @@ def model_text(name, topology, values, r_dc, substrate, em, rows, command):
              f"* EM result {em.path}, mesh {em.mesh}",
              f"* fit error: Z {figures['z_percent']:.2f} % and {figures['z_deg']:.2f} deg from 20 to 35 GHz, "
              f"S {figures['s_db']:.2f} dB and {figures['s_deg']:.2f} deg from 1 to 60 GHz"]
-    for half in topology.halves:
-        inductance, quality, resistance = half_at(values, r_dc, half)
-        source = "EM run" if half.name in r_dc else "fit"
-        lines.append(f"* {half.name}: L {inductance * 1e12:.1f} pH and Q {quality:.1f} at 28 GHz, "
+    for section in topology.sections:
+        inductance, quality, resistance = section_at(values, r_dc, section)
+        source = "EM run" if section.name in r_dc else "fit"
+        lines.append(f"* {section.name}: L {inductance * 1e12:.1f} pH and Q {quality:.1f} at 28 GHz, "
                      f"R {resistance:.4g} ohm at DC ({source})")
     if topology.couplings:
         lines.append("* k: " + ", ".join(f"{c.name} {values[c.group, 'k']:.4f}" for c in topology.couplings))
@@ -626,8 +659,8 @@ def model_text(name, topology, values, r_dc, substrate, em, rows, command):
               f".subckt {name} " + " ".join(topology.ports + [RING]), ""]
 
     elements = netlist(topology, values, r_dc, substrate)
-    at_dc = {f"r{tag(half)}" for half in topology.halves}
-    loss = {f"ra{tag(half)}" for half in topology.halves}
+    at_dc = {f"r{tag(section)}" for section in topology.sections}
+    loss = {f"ra{tag(section)}" for section in topology.sections}
     lines.append("* WINDINGS")
     for e in elements:
         if e.kind == "L":
@@ -657,6 +690,9 @@ def finish(name, topology, values, substrate, em, out, command):
     z, s = analyse(elements, topology.ports, em.frequencies)
     rows = judge(em.frequencies, z, s, em.z, em.s, em.ports)
     print(table(rows))
+    lowest = np.min(np.linalg.eigvalsh(inductance_matrix(elements, coupled_sections(topology))))
+    print(f"inductance matrix: lowest eigenvalue {lowest * 1e12:.4g} pH")
+    print(f"I - S^H S from 1 to 200 GHz: lowest eigenvalue {passivity_margin(elements, topology.ports):.3g}")
     found = failures(topology, elements, rows)
     if found:
         for failure in found:

@@ -11,27 +11,46 @@ sys.path.insert(0, str(ROOT / "em"))
 import fit  # noqa: E402
 
 FREQUENCIES = np.unique(np.concatenate([np.linspace(1, 60, 60), np.linspace(20, 35, 16)])) * 1e9
+EM_SWEEP = np.array([1, 4, 8, 12, 16, 20, 24, 26, 28, 30, 32, 36, 45, 60]) * 1e9    # as em/run_em.py sweeps
 DIGEST = "ab" * 32
 SCALE = {"p": 1e-12, "f": 1e-15, "": 1.0}
 
 XFMR_IS = {("lp", "l"): 620e-12, ("lp", "r"): 0.70, ("lp", "ra"): 7.5, ("lp", "la"): 80e-12,
            ("ls", "l"): 300e-12, ("ls", "r"): 0.60, ("ls", "ra"): 4.5, ("ls", "la"): 50e-12,
            ("kpp", "k"): 0.38, ("kss", "k"): 0.43, ("ka", "k"): 0.56, ("kb", "k"): 0.31,
-           ("cw", "c"): 7e-15, ("cgp", "c"): 4e-15, ("cgs", "c"): 6e-15}
-LE_LINE = {("l", "l"): 100e-12, ("l", "r"): 0.09, ("l", "ra"): 1.5, ("l", "la"): 17e-12,
-           ("k", "k"): -0.15, ("c", "c"): 2.5e-15}
+           ("cw", "c"): 7e-15, ("cq", "c"): 12e-15, ("cgp", "c"): 4e-15, ("cgs", "c"): 6e-15}
+XFMR_IN = {("lp", "l"): 150e-12, ("lp", "r"): 0.54, ("lp", "ra"): 2.5, ("lp", "la"): 20e-12,
+           ("ls1", "l"): 400e-12, ("ls1", "r"): 0.30, ("ls1", "ra"): 3.5, ("ls1", "la"): 40e-12,
+           ("ls2", "l"): 560e-12, ("ls2", "r"): 0.30, ("ls2", "ra"): 3.5, ("ls2", "la"): 40e-12,
+           ("kpp", "k"): 0.4114, ("kss", "k"): -0.55, ("k1", "k"): 0.20, ("k2", "k"): 0.35,
+           ("cc1", "c"): 55e-15, ("cc2", "c"): 65e-15, ("cw1", "c"): 4e-15, ("cw2", "c"): 5e-15,
+           ("cgp", "c"): 6e-15, ("cgn", "c"): 7e-15, ("cgs", "c"): 12e-15, ("cgt", "c"): 14e-15,
+           ("cgc", "c"): 10e-15, ("cgm", "c"): 15e-15}
+BALUN_OUT = {("lp", "l"): 400e-12, ("lp", "r"): 0.47, ("lp", "ra"): 5.0, ("lp", "la"): 55e-12,
+             ("ls", "l"): 140e-12, ("ls", "r"): 0.19, ("ls", "ra"): 1.8, ("ls", "la"): 20e-12,
+             ("kpp", "k"): 0.4124, ("kss", "k"): 0.412, ("ka", "k"): 0.62, ("kb", "k"): 0.4844,
+             ("cc1", "c"): 40e-15, ("cc2", "c"): 50e-15, ("cw", "c"): 6e-15, ("cgp", "c"): 8e-15,
+             ("cgn", "c"): 7e-15, ("cga", "c"): 9e-15, ("cgm", "c"): 10e-15}
+LE_LINE = {("l", "l"): 50e-12, ("l", "r"): 0.10, ("l", "ra"): 0.8, ("l", "la"): 6e-12,
+           ("lr", "l"): 3e-12, ("lr", "r"): 0.004, ("lr", "ra"): 0.02, ("lr", "la"): 0.5e-12,
+           ("c", "c"): 2.5e-15, ("cm", "c"): 20e-15, ("cc", "c"): 1.5e-15, ("ccm", "c"): 5e-15}
+LAMBDA4 = {("l", "l"): 136e-12, ("l", "r"): 0.11, ("l", "ra"): 0.21, ("l", "la"): 14e-12,
+           ("cg", "c"): 3e-15, ("cgm", "c"): 22e-15}
+SUBSTRATE = {("sb", "csub"): 6e-15, ("sb", "rsub"): 16e3}
+CT_FEED = {("l", "l"): 420e-12, ("l", "r"): 0.23, ("l", "ra"): 1.9, ("l", "la"): 54e-12,
+           ("cgc", "c"): 7.5e-15, ("cgm", "c"): 16e-15, ("cgv", "c"): 12.7e-15, ("cw", "c"): 8.7e-15}
 
 
-def em_files(folder, name, values, ports=None, r_dc=None, swap=None):
+def em_files(folder, name, values, ports=None, r_dc=None, swap=None, substrate=False, frequencies=FREQUENCIES):
     topology = fit.TOPOLOGIES[name]
     ports = ports or topology.ports
-    _, s = fit.analyse(fit.netlist(topology, values, {}, False), topology.ports, FREQUENCIES)
+    _, s = fit.analyse(fit.netlist(topology, values, {}, substrate), topology.ports, frequencies)
     if swap:
         order = list(range(len(ports)))
         order[swap[0]], order[swap[1]] = swap[1], swap[0]
         s = s[:, order][:, :, order]
     path = folder / f"{name}.s{len(ports)}p"
-    fit.write_touchstone(path, FREQUENCIES, s, ports, "written by tests/test_fit.py")
+    fit.write_touchstone(path, frequencies, s, ports, "written by tests/test_fit.py")
     sidecar = {"cell": name, "ports": ports, "digest": DIGEST, "mesh_um": 6.0, "r_dc": r_dc or {}}
     path.with_suffix(".json").write_text(json.dumps(sidecar))
     return path
@@ -84,7 +103,8 @@ def test_xfmr_is_fitted_back(tmp_path):
     for name, (group, kind) in {"lp1": ("lp", "l"), "lp2": ("lp", "l"), "ls2": ("ls", "l"), "lap1": ("lp", "la"),
                                 "las2": ("ls", "la"), "rp1": ("lp", "r"), "ras1": ("ls", "ra"),
                                 "kpp": ("kpp", "k"), "kss": ("kss", "k"), "ka1": ("ka", "k"), "kb2": ("kb", "k"),
-                                "cw1": ("cw", "c"), "cg2": ("cgp", "c"), "cg4": ("cgs", "c")}.items():
+                                "cw1": ("cw", "c"), "cq2": ("cq", "c"), "cg2": ("cgp", "c"),
+                                "cg4": ("cgs", "c")}.items():
         assert found[name] == pytest.approx(XFMR_IS[group, kind], rel=0.01), name
     assert f"* geometry digest: {DIGEST}" in text
     assert "* ports: p n pct sp sn sct" in text
@@ -94,13 +114,13 @@ def test_xfmr_is_fitted_back(tmp_path):
 
 
 def test_le_line_fitted_back_with_dc_resistance_given(tmp_path):
-    text = fitted(tmp_path, "le_line", LE_LINE, r_dc={"lp": 0.09, "ln": 0.09})
+    r_dc = {name: 0.10 for name in ("lp1", "lp2", "ln1", "ln2")}
+    text = fitted(tmp_path, "le_line", LE_LINE, r_dc=r_dc)
     found = elements(text)
-    assert found["lp"] == pytest.approx(100e-12, rel=0.01)
-    assert found["lan"] == pytest.approx(17e-12, rel=0.01)
-    assert found["kl"] == pytest.approx(-0.15, rel=0.01)
+    assert found["lp1"] == pytest.approx(50e-12, rel=0.01)
+    assert found["lan2"] == pytest.approx(6e-12, rel=0.01)
     assert found["cn"] == pytest.approx(2.5e-15, rel=0.01)
-    assert found["rp"] == 0.09
+    assert found["rp1"] == 0.10
     assert "(EM run)" in text and ".subckt le_line e_p e_n ring" in text
 
 
@@ -108,9 +128,76 @@ def test_le_line_fitted_back_from_three_times_its_start(tmp_path):
     # a drawing far from the start values, as a first EM run of a passive can be
     values = {key: value * 3 if key[1] in ("l", "la") else value for key, value in LE_LINE.items()}
     found = elements(fitted(tmp_path, "le_line", values))
-    assert found["lp"] == pytest.approx(300e-12, rel=0.01)
-    assert found["kl"] == pytest.approx(-0.15, rel=0.01)
-    assert found["cn"] == pytest.approx(2.5e-15, rel=0.01)
+    assert found["lp1"] == pytest.approx(150e-12, rel=0.01)
+    assert found["ln2"] == pytest.approx(150e-12, rel=0.01)
+    assert found["cmn"] == pytest.approx(20e-15, rel=0.01)
+
+
+# SECTIONS, RETURNS AND CAPACITANCE
+def test_middle_node_capacitance_recovered(tmp_path):
+    text = fitted(tmp_path, "lambda4", LAMBDA4)
+    found = elements(text)
+    assert found["cgm"] == pytest.approx(22e-15, rel=0.02)
+    assert found["cg1"] == found["cg2"] == pytest.approx(3e-15, rel=0.02)
+    assert found["l1"] == found["l2"] == pytest.approx(136e-12, rel=0.01)
+    assert "l1 ant x1 " in text and "ra1 y1 mid " in text and "l2 mid x2 " in text
+    assert "SUBSTRATE" not in text
+
+
+def test_substrate_branches_recovered(tmp_path):
+    text = fitted(tmp_path, "lambda4", {**LAMBDA4, **SUBSTRATE}, substrate=True)
+    found = elements(text)
+    for terminal in ("ant", "rxo"):
+        assert found[f"csub_{terminal}"] == pytest.approx(6e-15, rel=0.03), terminal
+        assert found[f"rsub_{terminal}"] == pytest.approx(16e3, rel=0.03), terminal
+    assert f"rsub_ant sub_ant {fit.RING} " in text
+    assert found["cgm"] == pytest.approx(22e-15, rel=0.02)
+
+
+def test_winding_capacitance_across_the_choke_recovered(tmp_path):
+    found = elements(fitted(tmp_path, "ct_feed", CT_FEED))
+    assert found["cw"] == pytest.approx(8.7e-15, rel=0.02)
+    assert found["cgm"] == pytest.approx(16e-15, rel=0.02)
+    assert found["cg1"] == pytest.approx(7.5e-15, rel=0.02)
+    assert found["cg2"] == pytest.approx(12.7e-15, rel=0.02)
+    assert found["l2"] == pytest.approx(420e-12, rel=0.01)
+
+
+def test_shared_return_carries_the_mutual_impedance(tmp_path):
+    found = elements(fitted(tmp_path, "le_line", LE_LINE))
+    assert found["lr"] == pytest.approx(3e-12, rel=0.01)
+    assert found["rr"] == pytest.approx(0.004, rel=0.02)
+    assert found["cc"] == pytest.approx(1.5e-15, rel=0.01)
+    assert found["ccm"] == pytest.approx(5e-15, rel=0.01)
+
+
+def test_large_interwinding_capacitance_recovered(tmp_path):
+    # stacked windings overlap along their length
+    values = {**XFMR_IS, ("cw", "c"): 45e-15, ("cq", "c"): 30e-15}
+    found = elements(fitted(tmp_path, "xfmr_is", values))
+    assert found["cw1"] == found["cw2"] == pytest.approx(45e-15, rel=0.01)
+    assert found["cq1"] == pytest.approx(30e-15, rel=0.01)
+    assert found["lp1"] == pytest.approx(620e-12, rel=0.01)
+
+
+def test_unequal_secondary_halves_recovered(tmp_path):
+    found = elements(fitted(tmp_path, "xfmr_in", XFMR_IN, frequencies=EM_SWEEP))
+    assert found["ls1"] == pytest.approx(400e-12, rel=0.01)
+    assert found["ls2"] == pytest.approx(560e-12, rel=0.01)
+    assert found["kss"] == pytest.approx(-0.55, rel=0.01)
+    assert found["kb2"] == found["ka1"] == pytest.approx(0.20, rel=0.01)
+    assert found["cc2"] == pytest.approx(65e-15, rel=0.01)
+    assert found["cw1"] == pytest.approx(4e-15, rel=0.02)
+
+
+def test_balun_overlap_at_the_secondary_midpoint_recovered(tmp_path):
+    text = fitted(tmp_path, "balun_out", BALUN_OUT, frequencies=EM_SWEEP)
+    found = elements(text)
+    assert found["cc1"] == pytest.approx(40e-15, rel=0.01)
+    assert found["cc2"] == pytest.approx(50e-15, rel=0.01)
+    assert found["cw"] == pytest.approx(6e-15, rel=0.02)
+    assert found["ka1"] == pytest.approx(0.62, rel=0.01)
+    assert "cc1 p sc " in text and "ls2 sc xs2 " in text and f"las2 ys2 {fit.RING} " in text
 
 
 def test_non_positive_definite_coupling_refused(tmp_path):
@@ -119,12 +206,21 @@ def test_non_positive_definite_coupling_refused(tmp_path):
     values.update({("lp", "l"): 388e-12, ("ls", "l"): 130e-12, ("kpp", "k"): 0.35, ("kss", "k"): 0.35,
                    ("ka", "k"): 0.80, ("kb", "k"): 0.60})
     network = fit.netlist(topology, values, {}, False)
-    assert np.min(np.linalg.eigvalsh(fit.inductance_matrix(network, fit.coupled_halves(topology)))) < 0
+    assert np.min(np.linalg.eigvalsh(fit.inductance_matrix(network, fit.coupled_sections(topology)))) < 0
 
     em = fit.load_em(em_files(tmp_path, "xfmr_is", values), "xfmr_is", topology)
     out = tmp_path / "xfmr_is.spice"
     found = fit.finish("xfmr_is", topology, values, False, em, out, "test")
     assert any("positive definite" in failure for failure in found)
+    assert not out.exists()
+
+
+def test_gain_in_a_fitted_network_refused(tmp_path):
+    topology = fit.TOPOLOGIES["le_line"]
+    em = fit.load_em(em_files(tmp_path, "le_line", LE_LINE), "le_line", topology)
+    out = tmp_path / "le_line.spice"
+    found = fit.finish("le_line", topology, {**LE_LINE, ("l", "r"): -0.3}, False, em, out, "test")
+    assert any(failure.startswith("not passive") for failure in found)
     assert not out.exists()
 
 
