@@ -2,15 +2,16 @@
 .lib "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib" cap_typ
 .lib "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib" res_typ
 .include "$ROOT/passives/balun_out.spice"
-.include "$ROOT/passives/ct_feed.spice"
-.include "$ROOT/passives/le_line.spice"
+.include "$ROOT/passives/fitted/ct_feed.spice"
+.include "$ROOT/passives/fitted/le_line.spice"
 
 * OUTPUT NETWORK
-* As in unapa28_core, with every return, the supply's decoupling and the antenna load on
-* ret instead of ground. Only lret joins ret to ground, so a model whose return reaches
-* its terminals adds exactly 2 j w lret to the common-mode impedance of a driven pair.
+* The models that unapa28_core includes, connected as there, with every return, the
+* supply's decoupling and the antenna load on ret instead of ground. Only lret joins ret
+* to ground, so where every model's return reaches its terminals, lret adds exactly
+* 2 j w lret to the common-mode impedance of a driven pair.
 xbal c_p c_n ct ant ret balun_out
-xct ct vcc ct_feed
+xct ct vcc ret ct_feed
 xcct ct ret cap_cmim w=6.4u l=6.4u m=1
 xrct2 ct vcc ret rppd w=1u l=0.5u b=0 m=1
 xle e_p e_n ret le_line

@@ -1,9 +1,10 @@
+* Passives fitted to their EM models, and the hand-set ones not yet fitted
 .include "../passives/xfmr_in.spice"
 .include "../passives/xfmr_is.spice"
 .include "../passives/balun_out.spice"
-.include "../passives/lambda4.spice"
-.include "../passives/le_line.spice"
-.include "../passives/ct_feed.spice"
+.include "../passives/fitted/lambda4.spice"
+.include "../passives/fitted/le_line.spice"
+.include "../passives/fitted/ct_feed.spice"
 
 * ANALOG CORE
 * The two centre-tap supplies are pins of their own so that the kick bench can feed
@@ -33,14 +34,14 @@ xout b2_p b2_n e2_p e2_n c2_p c2_n vb_out vcas isense gnd pa_output
 xle e2_p e2_n gnd le_line
 xbal c2_p c2_n ct_out ant gnd balun_out
 xsw ant rxo sw_on gnd trx_switch
-xl4 ant rxo lambda4
+xl4 ant rxo gnd lambda4
 
 * second-harmonic trap
 * Even harmonics are common mode at the collectors and flow in the balun centre tap. The
 * tap is fed through a choke and returned through 63 fF, which series-resonates with the
 * halves' common-mode inductance, so the collectors see 14 to 22 ohm of common mode from
 * 48.5 to 59 GHz. 200 ohm across the choke damps its parallel resonance near 13 GHz.
-xct ct_out vcc_out ct_feed
+xct ct_out vcc_out gnd ct_feed
 xcct ct_out gnd cap_cmim w=6.4u l=6.4u m=1
 xrct2 ct_out vcc_out gnd rppd w=1u l=0.5u b=0 m=1
 

@@ -18,8 +18,9 @@ cg1 p {ret} 10f
 cg2 n {ret} 10f
 .ends balun_out
 """
-CHOKE = """.subckt ct_feed ct vcc
+CHOKE = """.subckt ct_feed ct vcc {ret}
 l1 ct vcc 1n
+cg ct {ret} 10f
 .ends ct_feed
 """
 LINE = """.subckt le_line e_p e_n {ret}
@@ -33,10 +34,10 @@ cn e_n {ret} 5f
 
 def models(root, ret):
     passives = root / "passives"
-    passives.mkdir(parents=True)
+    (passives / "fitted").mkdir(parents=True)
     (passives / "balun_out.spice").write_text(BALUN.format(ret=ret))
-    (passives / "ct_feed.spice").write_text(CHOKE)
-    (passives / "le_line.spice").write_text(LINE.format(ret=ret))
+    (passives / "fitted" / "ct_feed.spice").write_text(CHOKE.format(ret=ret))
+    (passives / "fitted" / "le_line.spice").write_text(LINE.format(ret=ret))
 
 
 def sweep(folder, pair, delta):
