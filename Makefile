@@ -85,6 +85,12 @@ overdrive: all
 ruggedness: all
 	$(PYTHON) benches/ruggedness.py
 
+# amam and the power bench's figures with le_line 30 pH above and below its fitted value, at tt and ss_hot
+le-margin: all
+	$(PYTHON) benches/le_margin.py
+
+.PHONY: le-margin
+
 # Whether the output network's modelled returns reach the collectors and emitters
 returns:
 	$(PYTHON) benches/returns.py --table runs/returns.txt

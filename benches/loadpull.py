@@ -2,11 +2,15 @@
 
 The output network is replaced by a load port at the output collectors. At each load the
 two stages take a stepped 28 GHz drive, and the fundamental gives Pout, PAE and AM-AM.
-At each corner, first the load that balun_out, trx_switch and lambda4 present from 24 to
-30 GHz is found, then le_line is tried at several values on the presented loads. The
-whole load plane is mapped at each corner with the smallest le_line that meets the AM-AM
-aim on the presented loads at every corner. Results, failed points too, go to
-runs/loadpull.csv and doc/plots/loadpull.png.
+pa_output, pa_bias and trx_switch are simulated from their extraction, as in the benches,
+and le_line is its fitted EM model made longer or shorter. At each corner, first the load
+that balun_out, trx_switch and lambda4 present from 24 to 30 GHz is found, then le_line
+is tried at several lengths on the presented loads. The whole load plane is mapped at
+each corner with the smallest le_line that meets the AM-AM aim on the presented loads at
+every corner. Results, failed points too, go to runs/loadpull.csv and
+doc/plots/loadpull.png.
+
+Usage: python3 benches/loadpull.py [--cells RUN_FOLDER/cells.spice]
 """
 
 import concurrent.futures
@@ -21,16 +25,22 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ruggedness  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+FITTED = ROOT / "passives/fitted/le_line.spice"
+LAMBDA4 = ROOT / "passives/fitted/lambda4.spice"
+NETLISTS = ROOT / "build/loadpull/cells"
+DRAWN = ("pa_output", "pa_bias", "trx_switch")
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F0 = 28e9
 Z_REF = 250.0  # differential, the load plane's reference
 CORNERS = ("tt", "ss_hot")
-LE_PH = (100, 130, 160, 190, 220)
+LE_STEPS_PH = (-30, -15, 0, 15, 30)  # about the fitted value
 BAND_GHZ = (24.0, 27.0, 30.0)
 RINGS = ((0.0, 1), (0.3, 6), (0.6, 10))
 # The presented load should lie inside the 0.4 dB AM-AM contour, as in 'High-linearity
@@ -42,6 +52,10 @@ WORKERS = int(os.environ.get("LOADPULL_WORKERS", "2"))
 # drive steps: available power in dBm, 0.8 ns each, measured over the last 0.4 ns
 LEVELS = (-45, -34, -30, -27, -24, -21, -18, -15, -12, -8, -4)
 STEP, WINDOW, EDGE = 0.8e-9, 0.4e-9, 20e-12
+
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+SUFFIXES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
 
 
 def corner_settings(name):
@@ -82,29 +96,130 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+# LE_LINE MODEL
+
+def spice_value(word):
+    match = SPICE_NUMBER.match(word)
+    if not match:
+        raise measure.MeasureError(f"{word!r} is no SPICE value")
+    return float(match[1]) * SUFFIXES[(match[2] or "").lower()]
+
+
+def line_model(text):
+    """Ports and elements (kind, name, a, b, value) of the le_line subcircuit."""
+    found = re.search(r"(?ims)^\.subckt\s+le_line\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not found:
+        raise measure.MeasureError("the model holds no le_line subcircuit")
+    ports = found[1].split(";")[0].split()
+    if len(ports) != 3:
+        raise measure.MeasureError(f"le_line has {len(ports)} ports, expected two sides and the return")
+    elements = []
+    for line in found[2].splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind not in "rlc" or len(words) < 4:
+            raise measure.MeasureError(f"le_line holds {line.strip()!r}, which is no R, L or C")
+        value = spice_value(words[3])
+        if not value > 0:
+            raise measure.MeasureError(f"{words[0]} of le_line is {words[3]}")
+        elements.append((kind, words[0].lower(), words[1].lower(), words[2].lower(), value))
+    if not any(kind == "l" for kind, *_ in elements):
+        raise measure.MeasureError("le_line holds no inductor")
+    return [port.lower() for port in ports], elements
+
+
+def port_impedance(ports, elements, driven, scale=1.0, frequency=F0):
+    """Impedance into one port with the other side open and the return grounded."""
+    grounds = {ports[2], "0", "gnd"}
+    nodes = sorted({node for _, _, a, b, _ in elements for node in (a, b)} - grounds)
+    if driven not in nodes:
+        raise measure.MeasureError(f"le_line connects nothing to {driven}")
+    index = {node: number for number, node in enumerate(nodes)}
+    omega = 2 * math.pi * frequency
+    matrix = np.zeros((len(nodes), len(nodes)), complex)
+    for kind, _, a, b, value in elements:
+        value *= scale
+        admittance = {"r": 1 / value, "l": 1 / (1j * omega * value), "c": 1j * omega * value}[kind]
+        for node, other in ((a, b), (b, a)):
+            if node in index:
+                matrix[index[node], index[node]] += admittance
+                if other in index:
+                    matrix[index[node], index[other]] -= admittance
+    if np.linalg.cond(matrix) > 1e12:
+        raise measure.MeasureError("le_line has a node with no path to its return")
+    current = np.zeros(len(nodes), complex)
+    current[index[driven]] = 1
+    return complex(np.linalg.solve(matrix, current)[index[driven]])
+
+
+def model_inductance_ph(ports, elements, scale=1.0):
+    sides = [port_impedance(ports, elements, port, scale).imag / (2 * math.pi * F0) * 1e12 for port in ports[:2]]
+    if min(sides) <= 0:
+        raise measure.MeasureError("le_line is not inductive at 28 GHz")
+    if abs(sides[0] - sides[1]) > 0.02 * max(sides):
+        raise measure.MeasureError(f"le_line's sides differ, {sides[0]:.4g} and {sides[1]:.4g} pH")
+    return sum(sides) / 2
+
+
 def line_inductance_ph(text):
-    """Inductance of one side of le_line at 28 GHz: the main inductor and its loss branch."""
-    values = {}
-    for name in ("lp", "rap", "lap"):
-        match = re.search(rf"(?m)^{name} \S+ \S+ ([\d.]+(?:e[+-]?\d+)?)(p?)(?:[ \t]|$)", text)
-        if not match:
-            raise measure.MeasureError(f"passives/le_line.spice has no {name}")
-        values[name] = float(match[1]) * (1e-12 if match[2] else 1)
-    branch = 1 / (1 / values["rap"] + 1 / (2j * math.pi * F0 * values["lap"]))
-    return 1e12 * (values["lp"] + branch.imag / (2 * math.pi * F0))
+    """Inductance of one side of le_line at 28 GHz, the other side open and the return grounded."""
+    return model_inductance_ph(*line_model(text))
 
 
-def le_line(le_ph):
-    """passives/le_line.spice with every inductor and resistor scaled to le_ph at 28 GHz,
-    as a longer or shorter line of the same width; and its present inductance."""
-    text = (ROOT / "passives/le_line.spice").read_text()
-    present = line_inductance_ph(text)
-    scale = le_ph / present
+def scaled_text(text, scale):
+    """le_line's subcircuit with every R, L and C multiplied by scale, as a longer or shorter line."""
+    found = re.search(r"(?ims)^\.subckt\s+le_line\b.*?^\.ends[^\n]*", text)
+    if not found:
+        raise measure.MeasureError("the model holds no le_line subcircuit")
 
     def scaled(match):
-        return f"{match[1]}{float(match[2]) * scale:.4g}{match[3]}{match[4] or ''}"
+        return f"{match[1]}{float(match[2]) * scale:.6g}{match[3] or ''}{match[4] or ''}"
 
-    return re.sub(r"(?m)^([lr]\w+ \S+ \S+ )([\d.]+(?:e[+-]?\d+)?)(p?)([ \t].*)?$", scaled, text), present
+    element = re.compile(rf"(?i)^([rlc]\w*\s+\S+\s+\S+\s+){SPICE_NUMBER.pattern[1:-1]}(\s.*)?$")
+    lines = []
+    for line in found[0].split("\n"):
+        if line.startswith("+"):
+            raise measure.MeasureError("le_line's elements must each take one line to be scaled")
+        lines.append(element.sub(scaled, line))
+    return "\n".join(lines) + "\n"
+
+
+def le_line(le_ph, source=FITTED):
+    """The fitted le_line made longer or shorter to le_ph at 28 GHz: (text, fitted inductance, scale)."""
+    if not le_ph > 0:
+        raise measure.MeasureError(f"le_line cannot be {le_ph:g} pH")
+    text = Path(source).read_text()
+    ports, elements = line_model(text)
+    present = model_inductance_ph(ports, elements)
+
+    def error(scale):
+        return model_inductance_ph(ports, elements, scale) - le_ph
+
+    if le_ph == present:
+        scale = 1.0
+    else:
+        low, high = le_ph / present / 2, le_ph / present * 2
+        if not error(low) < 0 < error(high):
+            raise measure.MeasureError(f"no length of le_line gives {le_ph:g} pH at 28 GHz")
+        scale = brentq(error, low, high, xtol=1e-9)
+    made = (f"* le_line of {shown(source)} "
+            f"with every R, L and C times {scale:.6f}, {le_ph:.4g} pH a side at 28 GHz\n" + scaled_text(text, scale))
+    check_line(made, le_ph)
+    return made, present, scale
+
+
+def check_line(text, le_ph, tolerance=0.01):
+    found = line_inductance_ph(text)
+    if abs(found - le_ph) > tolerance * le_ph:
+        raise measure.MeasureError(f"le_line reads {found:.4g} pH a side at 28 GHz, not {le_ph:.4g}")
+    return found
 
 
 def load_elements(gamma):
@@ -123,11 +238,43 @@ def drive():
     return "venv env 0 pwl(" + " ".join(points) + ")\n"
 
 
-def includes(folder, le_text):
+# NETLISTS CELLS
+# The cells come from a signoff sim run folder, because the netlist of `signoff extract`
+# carries about 17% more capacitance on pa_output than the one the benches simulate.
+
+def bench_cells(path):
+    """A signoff run's cells.spice, checked to hold every cell of the deck and the drawn ones extracted."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    text = path.read_text()
+    for name in ("pa_driver", "iref_dist", *DRAWN):
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise measure.MeasureError(f"{path} holds no subcircuit {name}")
+    lacking = [name for name in DRAWN if not re.search(rf"(?m)^\* {name}, extracted\b.*\n\.subckt {name}\s", text)]
+    if lacking:
+        raise measure.MeasureError(f"{path} holds {', '.join(lacking)} from the schematic, not extracted")
+    return path
+
+
+def run_cells(folder=NETLISTS):
+    """The cells of an sp_tx deck at tt, whose netlists are those of every bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "cells.toml"
+    config.write_text((ROOT / "signoff/unapa28.toml").read_text()
+                      + '\n[[bench]]\nname = "loadpull_cells"\ndeck = "benches/sp_tx.sp"\nminutes = 5\n')
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "loadpull_cells", "--corner", "tt", "--out",
+               str((folder / "run").relative_to(ROOT))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return bench_cells(folder / "run/spec/loadpull_cells/tt/cells.spice")
+
+
+def includes(folder, le_text, cells):
     (folder / "le_line.spice").write_text(le_text)
-    cells = [ROOT / f"cells/{name}.spice" for name in ("pa_driver", "pa_output", "pa_bias", "iref_dist")]
     passives = [ROOT / f"passives/{name}.spice" for name in ("xfmr_in", "xfmr_is")] + [folder / "le_line.spice"]
-    return "".join(f'.include "{path}"\n' for path in cells + passives)
+    return "".join(f'.include "{path}"\n' for path in [cells] + passives)
 
 
 def run_point(task):
@@ -138,7 +285,8 @@ def run_point(task):
         spiceinit(folder)
         rload, lload, cload = load_elements(gamma)
         body = (ROOT / "benches/loadpull.sp").read_text().split("\n", 1)[1]
-        deck = ("* load-pull point\n" + header(corner) + includes(folder, le_line(le_ph)[0]) + body + drive()
+        le_text = le_line(le_ph)[0]
+        deck = ("* load-pull point\n" + header(corner) + includes(folder, le_text, task["cells"]) + body + drive()
                 + f".param rload={rload:.6g} lload={lload:.6g} cload={cload:.6g}\n"
                 + ".control\nsave v(env) v(lp) v(lx) i(vcc) v(vcc)\n"
                 + f"tran 0.5p {len(LEVELS) * STEP * 1e9:.3f}n 0 1p\nset wr_singlescale\n"
@@ -180,13 +328,21 @@ def summary(rows, amam_limit_dbm):
             "amam_db": measure.gain_deviation_db(fine, fine_gain, amam_limit_dbm)}
 
 
-def presented_load(corner):
+def network_body(text):
+    """The presented-load deck after its title; it must tie the fitted lambda4's return to ground."""
+    lines = text.split("\n")[1:]
+    if lines.count("xl4 ant rxo 0 lambda4") != 1:
+        raise measure.MeasureError("the presented-load deck must instance lambda4 once, as xl4 ant rxo 0")
+    return "\n".join(lines)
+
+
+def presented_load(corner, cells):
     """Reflection of the output network at the collectors from 24 to 30 GHz, and its loss at 28 GHz."""
     with tempfile.TemporaryDirectory(prefix="loadpull") as name:
         folder = Path(name)
         spiceinit(folder)
-        parts = [ROOT / f"passives/{n}.spice" for n in ("balun_out", "lambda4")] + [ROOT / "cells/trx_switch.spice"]
-        body = (ROOT / "benches/loadpull_zl.sp").read_text().split("\n", 1)[1]
+        parts = [ROOT / "passives/balun_out.spice", LAMBDA4, cells]
+        body = network_body((ROOT / "benches/loadpull_zl.sp").read_text())
         deck = ("* presented load\n" + header(corner) + "".join(f'.include "{p}"\n' for p in parts)
                 + f".param zref={Z_REF}\n" + body + ".end\n")
         (folder / "zl.sp").write_text(deck)
@@ -218,7 +374,7 @@ def sweep(tasks):
                 results.append(dict(task, **summary(outcome, task["limit_dbm"]), note="ok"))
             except measure.MeasureError as error:
                 results.append(dict(task, note=f"failed: {error}"))
-            print(f"  {task['corner']}, le {task['le_ph']} pH, gamma {task['gamma']:.2f}: "
+            print(f"  {task['corner']}, le {task['le_ph']:.1f} pH, gamma {task['gamma']:.2f}: "
                   f"{results[-1].get('amam_db', float('nan')):.2f} dB AM-AM, {results[-1].get('psat_dbm', float('nan')):.1f} dBm", flush=True)
     return results
 
@@ -253,7 +409,7 @@ def plot(path, mapped, presented, le_ph):
                                        colors="purple", linewidths=0.8)
         row_axes[1].clabel(lines, fontsize=7, fmt="%.1f")
         row_axes[0].legend(loc="lower left", fontsize=7)
-    figure.suptitle(f"Two stages at 28 GHz, le_line {le_ph:g} pH, reference {Z_REF:g} ohm differential", fontsize=9)
+    figure.suptitle(f"Two stages at 28 GHz, le_line {le_ph:.1f} pH, reference {Z_REF:g} ohm differential", fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -261,35 +417,65 @@ def plot(path, mapped, presented, le_ph):
     Image.open(path).convert("RGB").quantize(colors=64, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
 
 
-def main():
+def choose(tried, lengths, aim_db=AMAM_AIM_DB):
+    """The lengths that meet the aim on every presented load of each corner, and the smallest
+    that meets it at every corner (None if none does)."""
+    meets = {}
+    for corner in CORNERS:
+        meets[corner] = []
+        for le_ph in lengths:
+            rows = [row for row in tried if row["le_ph"] == le_ph and row["corner"] == corner]
+            if rows and all(row["note"] == "ok" and row["amam_db"] <= aim_db for row in rows):
+                meets[corner].append(le_ph)
+    every = [le_ph for le_ph in sorted(lengths) if all(le_ph in meets[corner] for corner in CORNERS)]
+    return meets, every[0] if every else None
+
+
+def main(argv):
+    if argv[1:2] not in ([], ["--cells"]) or len(argv) not in (1, 3):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    try:
+        cells = bench_cells(argv[2]) if argv[1:] else run_cells()
+        fitted = line_inductance_ph(FITTED.read_text())
+        state = ruggedness.circuit()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    lengths = [fitted + step for step in LE_STEPS_PH]
+    print(f"{FITTED.relative_to(ROOT)}: {fitted:.4g} pH a side at 28 GHz; cells of {shown(cells)}")
+
     presented, tasks = {}, []
     for corner in CORNERS:
-        f, gamma_l, loss_db = presented_load(corner)
+        f, gamma_l, loss_db = presented_load(corner, cells)
         limit = AMAM_OUT_DBM + loss_db
         presented[corner] = (f, gamma_l, loss_db, limit)
         print(f"{corner}: output network loss at 28 GHz {loss_db:.2f} dB, AM-AM taken up to {limit:.2f} dBm at the collectors")
         band = [gamma_l[int(np.argmin(abs(f - g * 1e9)))] for g in BAND_GHZ]
-        tasks += [dict(corner=corner, limit_dbm=limit, le_ph=le, gamma=g, f_ghz=fg) for le in LE_PH for g, fg in zip(band, BAND_GHZ)]
+        tasks += [dict(corner=corner, limit_dbm=limit, le_ph=le, gamma=g, f_ghz=fg, cells=cells)
+                  for le in lengths for g, fg in zip(band, BAND_GHZ)]
 
     tried = sweep(tasks)
-    meets = {corner: [le for le in LE_PH if all(row["note"] == "ok" and row["amam_db"] <= AMAM_AIM_DB
-                                                for row in tried if row["le_ph"] == le and row["corner"] == corner)]
-             for corner in CORNERS}
+    meets, chosen = choose(tried, lengths)
+    tried_ph = ", ".join(f"{le:.1f}" for le in lengths)
     for corner in CORNERS:
         print(f"{corner}: smallest le_line with AM-AM at most {AMAM_AIM_DB} dB on the presented loads: "
-              + (f"{meets[corner][0]} pH" if meets[corner] else f"none of {LE_PH} pH"))
-    every = [le for le in LE_PH if all(le in meets[corner] for corner in CORNERS)]
-    chosen = every[0] if every else LE_PH[-1]
-    current = le_line(LE_PH[0])[1]
-    print(f"mapped at {chosen} pH (passives/le_line.spice has {current:.4g} pH)")
+              + (f"{meets[corner][0]:.1f} pH" if meets[corner] else f"none of {tried_ph} pH"))
+    if chosen is None:
+        print(f"no length meets the aim at every corner, so the map is made at the fitted {fitted:.1f} pH")
+        chosen = fitted
+    print(f"mapped at {chosen:.1f} pH (the fitted le_line has {fitted:.1f} pH)")
 
-    mapped = sweep([dict(corner=corner, limit_dbm=presented[corner][3], le_ph=chosen, gamma=g, f_ghz="")
+    mapped = sweep([dict(corner=corner, limit_dbm=presented[corner][3], le_ph=chosen, gamma=g, f_ghz="", cells=cells)
                     for corner in CORNERS for g in grid()])
 
     out = ROOT / "runs/loadpull.csv"
     out.parent.mkdir(exist_ok=True)
     fields = ["corner", "kind", "le_ph", "f_ghz", "gamma_re", "gamma_im", "psat_dbm", "pae_peak_pct", "gain_small_db", "amam_db", "note"]
     with out.open("w", newline="") as stream:
+        stream.write(f"# written by make loadpull (python3 benches/loadpull.py, {', '.join(CORNERS)}, pa_output, pa_bias "
+                     f"and trx_switch extracted as in {shown(cells)}, le_line from {FITTED.relative_to(ROOT)} at {fitted:.1f} pH scaled in "
+                     f"length); {state}\n")
         writer = csv.writer(stream)
         writer.writerow(fields)
         for corner in CORNERS:
@@ -299,7 +485,7 @@ def main():
                                  f"loss at 28 GHz {loss_db:.2f} dB"])
         for kind, rows in (("le_sweep", tried), ("map", mapped)):
             for row in rows:
-                writer.writerow([row["corner"], kind, row["le_ph"], row["f_ghz"], f"{row['gamma'].real:.4f}", f"{row['gamma'].imag:.4f}"]
+                writer.writerow([row["corner"], kind, f"{row['le_ph']:.1f}", row["f_ghz"], f"{row['gamma'].real:.4f}", f"{row['gamma'].imag:.4f}"]
                                 + [f"{row[key]:.3f}" if key in row else "" for key in fields[6:10]] + [row["note"]])
     plot(ROOT / "doc/plots/loadpull.png", mapped, presented, chosen)
     failed = sum(row["note"] != "ok" for row in tried + mapped)
@@ -308,4 +494,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
