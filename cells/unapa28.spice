@@ -29,8 +29,12 @@ xcb1b b1_n b1_p cap_cmim w=4.33u l=4.33u m=1
 
 * stages
 xdrv b1_p b1_n c1_p c1_n vb_drv isense gnd pa_driver
-xis c1_p c1_n vcc_drv b2_p b2_n vb_out gnd xfmr_is
-xout b2_p b2_n e2_p e2_n c2_p c2_n vb_out vcas isense gnd pa_output
+xis c1_p c1_n vcc_drv b2_p b2_n vb_rf gnd xfmr_is
+xout b2_p b2_n e2_p e2_n c2_p c2_n vb_rf vcas isense gnd pa_output
+* The output stage's bases and replicas take their bias through 10 ohm, which damps a
+* common-mode oscillation near 42 GHz through le_line's shared return. Replicas and
+* stage share it, so the drop does not move their ratio.
+xrvb vb_rf vb_out gnd rppd w=20u l=0.5u b=0 m=1
 xle e2_p e2_n gnd le_line
 xbal c2_p c2_n ct_out ant gnd balun_out
 xsw ant rxo sw_on gnd trx_switch
