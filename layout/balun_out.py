@@ -7,7 +7,7 @@ from draw import Block, box, stacked
 # PRIMARY, TopMetal2, two turns
 WIDTH = 10            # as in the lumped model's TopMetal2 line
 SPACE = 6             # TopMetal2 lines wider than 5 um need 5 um beside them
-OUTER = 85            # centre line of the outer turn, half its size across the flats
+OUTER = 73            # centre line of the outer turn, half its size across the flats
 PCT_WIDTH = 10        # carries both collectors' DC
 LEAD_GAP = 15         # half the gap between the p and n leads, 10 um from the pct lead
 
@@ -34,9 +34,9 @@ block.windings(metal2, metal1, cuts)
 block.via(-gap - SECONDARY_WIDTH / 2, half - RING_WIDTH / 2, "Metal1", "TopMetal1", *STACK)
 
 # RING AND PORTS
-# The ring is cut on the right side. The antenna current returns along the top side,
-# from the tied end to the ant port.
-block.ring(-half, -half, half, half, RING_WIDTH, cut="right")
+# The ring stays closed. The EM ports take the ring as their reference, and a cut
+# anywhere would put the ring's long way round between two of them.
+block.ring(-half, -half, half, half, RING_WIDTH, cut=None)
 edge = half - RING_WIDTH
 block.ports("TopMetal2", LEAD_GAP, WIDTH, -half, -edge, "p", "n")
 block.port("TopMetal2", -PCT_WIDTH / 2, -half, PCT_WIDTH / 2, -edge, "pct")

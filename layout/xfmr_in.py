@@ -1,18 +1,20 @@
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, box, stacked
+from draw import FAR, Block, box, pair, turn
 
-# PRIMARY, TopMetal2, two turns
-WIDTH = 14            # wide turns hold the primary to about twice the secondary's L
-SPACE = 6             # TopMetal2 lines wider than 5 um need 5 um beside them
-OUTER = 78            # centre line of the outer turn, half its size across the flats
-LEAD_GAP = 13         # half the gap between the p and n leads, which the ct lead shares
-
-# SECONDARY, TopMetal1, one turn under the outer primary turn
-SECONDARY_WIDTH = 10
-SECONDARY_SPACE = 4.6 # from the crossover to the sp and sn leads, clear of the octagon corner
+# WINDINGS
+# One TopMetal2 turn over one TopMetal1 turn of the same size. Along the overlap both
+# windings carry about the same voltage, so the winding capacitance carries little of
+# the differential current.
+RADIUS = 104          # centre line, half the size across the flats, sets 476 pH
+WIDTH = 10            # primary, TopMetal2
+SECONDARY_WIDTH = 10  # TopMetal1
+LEAD_GAP = 12         # half the gap between the p and n leads, which the ct lead shares
+SECONDARY_GAP = 12    # half the gap between sp and sn at the top
 CT_WIDTH = 6
 
 # RING
@@ -20,21 +22,26 @@ CLEARANCE = 25
 RING_WIDTH = 10
 
 block = Block("xfmr_in")
+half = RADIUS + max(WIDTH, SECONDARY_WIDTH) / 2 + CLEARANCE + RING_WIDTH
 
-# WINDINGS AND LEADS
+# PRIMARY, open at the bottom
+metal2 = turn(RADIUS, WIDTH) - box(-LEAD_GAP, -FAR, LEAD_GAP, 0)
+metal2 += pair(LEAD_GAP, WIDTH, -half, -RADIUS)
+
+# SECONDARY, open at the top, centre tap at the bottom
 # sp is the secondary end whose current circulates the same way as the current into p.
-half = OUTER + max(WIDTH, SECONDARY_WIDTH) / 2 + CLEARANCE + RING_WIDTH
-metal2, metal1, cuts, gap = stacked(OUTER, WIDTH, SPACE, LEAD_GAP, SECONDARY_WIDTH,
-                                     SECONDARY_SPACE, half)
-metal1 += box(-CT_WIDTH / 2, -half, CT_WIDTH / 2, -OUTER)
-block.windings(metal2, metal1, cuts)
+metal1 = turn(RADIUS, SECONDARY_WIDTH) - box(-SECONDARY_GAP, 0, SECONDARY_GAP, FAR)
+metal1 += pair(SECONDARY_GAP, SECONDARY_WIDTH, RADIUS, half)
+metal1 += box(-CT_WIDTH / 2, -half, CT_WIDTH / 2, -RADIUS)
+block.windings(metal2, metal1, pya.Region())
 
 # RING AND PORTS
-# The ring is cut on the axis, between sp and sn.
-block.ring(-half, -half, half, half, RING_WIDTH, cut="top")
+# The ring stays closed. The EM ports take the ring as their reference, and a cut
+# anywhere would put the ring's long way round between two of them.
+block.ring(-half, -half, half, half, RING_WIDTH, cut=None)
 edge = half - RING_WIDTH
 block.ports("TopMetal2", LEAD_GAP, WIDTH, -half, -edge, "p", "n")
 block.port("TopMetal1", -CT_WIDTH / 2, -half, CT_WIDTH / 2, -edge, "ct")
-block.ports("TopMetal1", gap, SECONDARY_WIDTH, edge, half, "sn", "sp")
+block.ports("TopMetal1", SECONDARY_GAP, SECONDARY_WIDTH, edge, half, "sn", "sp")
 
 block.save()
