@@ -25,6 +25,7 @@ WEAK_DB = -30.0
 PASSIVITY_FLOOR = -1e-9
 SUBSTRATE_START = (5e-15, 10e3)     # C to the substrate, R through it to the ring
 SPREAD = 20                         # L, R and C fit within this factor of their start
+COUPLING_FLOOR = 0.02               # lowest eigenvalue of the k matrix a fit may reach
 
 Section = namedtuple("Section", "name a b group")
 Coupling = namedtuple("Coupling", "name first second group")
@@ -65,39 +66,78 @@ def _transformer_couplings():
                       ("kb1", "lp1", "ls2", "kb"), ("kb2", "lp2", "ls1", "kb"))
 
 
+def _mirror_couplings(names, mirror):
+    """Every pair of sections coupled, each sharing its k with its mirror pair."""
+    mirror = {**mirror, **{b: a for a, b in mirror.items()}}
+    groups, found = {}, []
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            image = frozenset((mirror[first], mirror[second]))
+            group = groups.get(image) or f"k{first[1:]}{second[1:]}"
+            groups[frozenset((first, second))] = group
+            found.append(Coupling(f"k{len(found) + 1}", first, second, group))
+    return found
+
+
 # TOPOLOGIES
-# Mirror sections share their values. Where a winding's midpoint is internal, both halves
-# carry one current, so the split between self and mutual inductance is not observable:
-# kpp (or kss) is then held at its start value, and so is kb, or else the k from each
-# half of the other winding is tied to one value. Windings overlap over much of their
-# length, so the winding capacitance can reach tens of fF.
+# Mirror sections share their values. Windings overlap over much of their length, so the
+# winding capacitance can reach tens of fF.
 TOPOLOGIES = {
-    # The secondary lies under the outer primary turn, which runs from p and from n up
-    # the two sides, so most of the overlap is between the primary's ends and ct (cc1,
-    # cc2). The EM result shows the secondary's halves as no mirror images of each other,
-    # and their mutual inductance seen from ct is negative, so each half keeps its own
-    # values. The primary's midpoint is internal, so each secondary half couples to both
-    # primary halves with one k.
+    # One TopMetal2 turn over one TopMetal1 turn of the same size, each cut into quarters:
+    # p and n at the bottom, the primary's midpoint pc at the top, sp and sn at the top and
+    # the secondary's midpoint sc at the bottom, where the ct lead (lc) joins it. The
+    # p half lies over the sn half. The right half is named as the mirror image of the
+    # left, so every section runs from its mirror partner's node (lp4 from n, ls1 from sb)
+    # and mirror couplings share one k. Coupling groups name the quarters they join, b for
+    # bottom and t for top, primary first, with o where they sit on opposite sides. They
+    # start from the partial inductances of the drawn quarters, but the fitted values are
+    # effective ones. Apart from the stacked k (kxbb, kxtt) they are barely observable one
+    # by one, and they also stand in for the ring's own inductance, which the single ring
+    # node lacks. The windings hold about 130 fF between them, most of it at the quarter
+    # points (cxm).
     "xfmr_in": Topology(
         ports="p n sp sn ct".split(),
-        sections=_sections(("lp1", "p", "pc", "lp"), ("lp2", "pc", "n", "lp"),
-                           ("ls1", "sp", "ct", "ls1"), ("ls2", "ct", "sn", "ls2")),
-        couplings=_couplings(("kpp", "lp1", "lp2", "kpp"), ("kss", "ls1", "ls2", "kss"),
-                             ("ka1", "lp1", "ls1", "k1"), ("kb2", "lp2", "ls1", "k1"),
-                             ("ka2", "lp2", "ls2", "k2"), ("kb1", "lp1", "ls2", "k2")),
-        capacitors=_capacitors(("cc1", "p", "ct", "cc1"), ("cc2", "n", "ct", "cc2"),
-                               ("cw1", "p", "sn", "cw1"), ("cw2", "n", "sp", "cw2"),
-                               ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgn"),
-                               ("cg3", "sp", RING, "cgs"), ("cg4", "sn", RING, "cgt"),
-                               ("cg5", "ct", RING, "cgc"), ("cgm", "pc", RING, "cgm")),
-        substrate=[("p", "sbp"), ("n", "sbn"), ("sp", "sbs"), ("sn", "sbt"), ("ct", "sbc")],
-        start={"lp": (140e-12, 0.539, 2.0, 15e-12), "ls1": (420e-12, 0.301, 3.0, 30e-12),
-               "ls2": (590e-12, 0.301, 3.0, 30e-12), "kpp": 0.4114, "kss": -0.6, "k1": 0.17, "k2": 0.39,
-               "cc1": 50e-15, "cc2": 50e-15, "cw1": 4e-15, "cw2": 4e-15, "cgp": 5e-15, "cgn": 5e-15,
-               "cgs": 12e-15, "cgt": 12e-15, "cgc": 10e-15, "cgm": 10e-15,
-               "sbp": (10e-15, 10e3), "sbn": (10e-15, 10e3), "sbs": (10e-15, 10e3), "sbt": (10e-15, 10e3),
-               "sbc": (10e-15, 10e3)},
-        held=("kpp",),
+        sections=_sections(("lp1", "p", "pa", "lpb"), ("lp2", "pa", "pc", "lpt"),
+                           ("lp3", "pb", "pc", "lpt"), ("lp4", "n", "pb", "lpb"),
+                           ("ls1", "sb", "sp", "lst"), ("ls2", "sc", "sb", "lsb"),
+                           ("ls3", "sc", "sa", "lsb"), ("ls4", "sa", "sn", "lst"), ("lc", "ct", "sc", "lc")),
+        couplings=_couplings(("kp1", "lp1", "lp2", "kpbt"), ("kp2", "lp4", "lp3", "kpbt"),
+                             ("kp3", "lp2", "lp3", "kptt"), ("kp4", "lp1", "lp4", "kpbb"),
+                             ("kp5", "lp1", "lp3", "kpbto"), ("kp6", "lp4", "lp2", "kpbto"),
+                             ("ks1", "ls3", "ls4", "ksbt"), ("ks2", "ls2", "ls1", "ksbt"),
+                             ("ks3", "ls4", "ls1", "kstt"), ("ks4", "ls3", "ls2", "ksbb"),
+                             ("ks5", "ls3", "ls1", "ksbto"), ("ks6", "ls2", "ls4", "ksbto"),
+                             ("kx1", "lp1", "ls3", "kxbb"), ("kx2", "lp4", "ls2", "kxbb"),
+                             ("kx3", "lp2", "ls4", "kxtt"), ("kx4", "lp3", "ls1", "kxtt"),
+                             ("kx5", "lp1", "ls4", "kxbt"), ("kx6", "lp4", "ls1", "kxbt"),
+                             ("kx7", "lp2", "ls3", "kxtb"), ("kx8", "lp3", "ls2", "kxtb"),
+                             ("kx9", "lp1", "ls2", "kxbbo"), ("kx10", "lp4", "ls3", "kxbbo"),
+                             ("kx11", "lp2", "ls1", "kxtto"), ("kx12", "lp3", "ls4", "kxtto"),
+                             ("kx13", "lp1", "ls1", "kxbto"), ("kx14", "lp4", "ls4", "kxbto"),
+                             ("kx15", "lp2", "ls2", "kxtbo"), ("kx16", "lp3", "ls3", "kxtbo"),
+                             ("kc1", "lc", "lp1", "kcp"), ("kc2", "lc", "lp4", "kcp"),
+                             ("kc3", "lc", "ls3", "kcs"), ("kc4", "lc", "ls2", "kcs")),
+        capacitors=_capacitors(("cx1", "p", "sc", "cxb"), ("cx2", "n", "sc", "cxb"),
+                               ("cx3", "pa", "sa", "cxm"), ("cx4", "pb", "sb", "cxm"),
+                               ("cx5", "pc", "sn", "cxt"), ("cx6", "pc", "sp", "cxt"),
+                               ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgp"),
+                               ("cg3", "pa", RING, "cgpm"), ("cg4", "pb", RING, "cgpm"), ("cg5", "pc", RING, "cgpc"),
+                               ("cg6", "sp", RING, "cgs"), ("cg7", "sn", RING, "cgs"),
+                               ("cg8", "sa", RING, "cgsm"), ("cg9", "sb", RING, "cgsm"),
+                               ("cg10", "sc", RING, "cgsc"), ("cg11", "ct", RING, "cgc"),
+                               ("cl1", "p", "n", "cpn"), ("cl2", "sp", "sn", "csn")),
+        substrate=[("p", "sbp"), ("n", "sbp"), ("sp", "sbs"), ("sn", "sbs"), ("ct", "sbc")],
+        start={"lpb": (132e-12, 0.1, 1.5, 15e-12), "lpt": (121e-12, 0.1, 1.5, 15e-12),
+               "lsb": (122e-12, 0.12, 1.5, 15e-12), "lst": (133e-12, 0.12, 1.5, 15e-12),
+               "lc": (20e-12, 0.03, 0.3, 3e-12),
+               "kpbt": 0.082, "kptt": -0.062, "kpbb": 0.069, "kpbto": 0.09,
+               "ksbt": 0.081, "kstt": 0.069, "ksbb": -0.061, "ksbto": 0.089,
+               "kxbb": 0.712, "kxtt": 0.712, "kxbt": 0.1, "kxtb": 0.059,
+               "kxbbo": 0.001, "kxtto": 0.001, "kxbto": 0.097, "kxtbo": 0.086, "kcp": 0.186, "kcs": 0.075,
+               "cxb": 16e-15, "cxm": 33e-15, "cxt": 16e-15,
+               "cgp": 2e-15, "cgpm": 3e-15, "cgpc": 2e-15, "cgs": 4e-15, "cgsm": 9e-15, "cgsc": 5e-15,
+               "cgc": 2e-15, "cpn": 1e-15, "csn": 1e-15,
+               "sbp": (10e-15, 10e3), "sbs": (10e-15, 10e3), "sbc": (10e-15, 10e3)},
     ),
     # The secondary runs outside the primary, with sp and sn beside p and n and sct beside
     # the crossover. The primary's quarter points there are lumped to p and n (cq1, cq2).
@@ -116,22 +156,48 @@ TOPOLOGIES = {
                "cw": 20e-15, "cq": 10e-15, "cgp": 5e-15, "cgs": 5e-15,
                "sbp": SUBSTRATE_START, "sbs": SUBSTRATE_START},
     ),
-    # Drawn as xfmr_in, with ant for sp and the secondary's other end tied to the ring.
-    # The overlap of p's side with that end is part of cg1.
+    # Two TopMetal2 turns over one TopMetal1 turn under the outer one. Each primary half is
+    # an outer quarter from p (lo1), an outer quarter up to the crossover (lo2) and the
+    # inner half down to pm, where the pct lead (lt) joins. The secondary's quarters run
+    # from sb at the bottom, up to ant on the right and to its end tied to the ring on the
+    # left. Sections are named as mirror images, as in xfmr_in, and every pair of them is
+    # coupled with the k of its mirror pair, starting from the partial inductances of the
+    # drawing. The crossover strips lie on different layers, so the top quarters keep
+    # their own values. The substrate branches at the secondary's middle nodes carry the
+    # real part of the transfer impedances, without which Z(p,pct) and Z(n,ant) miss.
     "balun_out": Topology(
         ports="p n pct ant".split(),
-        sections=_sections(("lp1", "p", "pct", "lp"), ("lp2", "pct", "n", "lp"),
-                           ("ls1", "ant", "sc", "ls"), ("ls2", "sc", RING, "ls")),
-        couplings=_transformer_couplings(),
-        capacitors=_capacitors(("cc1", "p", "sc", "cc1"), ("cc2", "n", "sc", "cc2"), ("cw", "n", "ant", "cw"),
-                               ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgn"),
-                               ("cg3", "ant", RING, "cga"), ("cgm", "sc", RING, "cgm")),
-        substrate=[("p", "sbp"), ("n", "sbn"), ("ant", "sba")],
-        start={"lp": (388e-12, 0.4686, 5.279, 60.01e-12), "ls": (130e-12, 0.193, 1.722, 19.57e-12),
-               "kpp": 0.4124, "kss": 0.412, "ka": 0.6699, "kb": 0.4844,
-               "cc1": 40e-15, "cc2": 40e-15, "cw": 5e-15, "cgp": 6e-15, "cgn": 6e-15, "cga": 6e-15, "cgm": 6e-15,
-               "sbp": SUBSTRATE_START, "sbn": SUBSTRATE_START, "sba": SUBSTRATE_START},
-        held=("kss", "kb"),
+        sections=_sections(("lo1", "p", "pl", "lob"), ("lo2", "pl", "pt1", "lot1"), ("li1", "pt1", "pm", "li"),
+                           ("li2", "pt2", "pm", "li"), ("lo3", "pr", "pt2", "lot2"), ("lo4", "n", "pr", "lob"),
+                           ("lt", "pct", "pm", "lt"), ("ls1", "sb", "sl", "lsb"), ("ls2", "sl", RING, "lst"),
+                           ("ls3", "sb", "sr", "lsb"), ("ls4", "sr", "ant", "lst")),
+        couplings=_mirror_couplings("lo1 lo2 li1 li2 lo3 lo4 lt ls1 ls2 ls3 ls4".split(),
+                                    {"lo1": "lo4", "lo2": "lo3", "li1": "li2", "lt": "lt", "ls1": "ls3", "ls2": "ls4"}),
+        capacitors=_capacitors(("cx1", "p", "sb", "cxb"), ("cx2", "n", "sb", "cxb"),
+                               ("cx3", "pl", "sl", "cxm"), ("cx4", "pr", "sr", "cxm"),
+                               ("cx5", "pt1", RING, "cxt1"), ("cx6", "pt2", "ant", "cxt2"),
+                               ("cy1", "pt1", "pr", "cyt"), ("cy2", "pt2", "pl", "cyt"),
+                               ("cy3", "pm", "p", "cyb"), ("cy4", "pm", "n", "cyb"),
+                               ("cg1", "p", RING, "cgp"), ("cg2", "n", RING, "cgp"),
+                               ("cg3", "pl", RING, "cgpm"), ("cg4", "pr", RING, "cgpm"),
+                               ("cg5", "pt1", RING, "cgpt1"), ("cg6", "pt2", RING, "cgpt2"),
+                               ("cg7", "pm", RING, "cgpc"), ("cg8", "pct", RING, "cgt"), ("cg9", "sb", RING, "cgs"),
+                               ("cg10", "sl", RING, "cgsm"), ("cg11", "sr", RING, "cgsm"), ("cg12", "ant", RING, "cga")),
+        substrate=[("p", "sbp"), ("n", "sbp"), ("pct", "sbt"), ("ant", "sba"), ("sl", "sbm"), ("sr", "sbm"),
+                   ("sb", "sbb")],
+        start={"lob": (90e-12, 0.08, 1.5, 10e-12), "lot1": (86e-12, 0.08, 1.5, 10e-12),
+               "lot2": (86e-12, 0.08, 1.5, 10e-12), "li": (112e-12, 0.1, 1.5, 12e-12), "lt": (28e-12, 0.03, 0.3, 3e-12),
+               "lsb": (71e-12, 0.08, 1.0, 8e-12), "lst": (78e-12, 0.08, 1.0, 8e-12),
+               "ko1o2": 0.072, "ko1i1": -0.084, "ko1i2": -0.373, "ko1o3": 0.083, "ko1o4": 0.115, "ko1t": 0.264,
+               "ko1s1": 0.669, "ko1s2": 0.144, "ko1s3": 0.028, "ko1s4": 0.111, "ko2i1": -0.009, "ko2i2": -0.307,
+               "ko2o3": -0.203, "ko2t": 0.047, "ko2s1": 0.04, "ko2s2": 0.567, "ko2s3": 0.091, "ko2s4": -0.012,
+               "ki1i2": 0.06, "ki1t": -0.126, "ki1s1": -0.025, "ki1s2": -0.111, "ki1s3": -0.394, "ki1s4": -0.355,
+               "kts1": 0.124, "kts2": 0.085, "ks1s2": 0.12, "ks1s3": -0.071, "ks1s4": 0.099, "ks2s4": 0.131,
+               "cxb": 12e-15, "cxm": 25e-15, "cxt1": 12e-15, "cxt2": 12e-15, "cyt": 3e-15, "cyb": 2e-15,
+               "cgp": 2e-15, "cgpm": 2e-15, "cgpt1": 2e-15, "cgpt2": 2e-15, "cgpc": 2e-15, "cgt": 2e-15,
+               "cgs": 5e-15, "cgsm": 8e-15, "cga": 4e-15,
+               "sbp": (10e-15, 10e3), "sbt": (10e-15, 10e3), "sba": (10e-15, 10e3), "sbm": (10e-15, 5e3),
+               "sbb": (5e-15, 5e3)},
     ),
     # One turn as two sections, so that its capacitance is spread over the ends and the
     # middle. The turn is mirrored about its leads, so both ends share their values. The
@@ -504,10 +570,16 @@ def fit(topology, em, substrate=False, start=None):
     wide, tight = band(em.frequencies, WIDE_HZ), band(em.frequencies, TIGHT_HZ)
     frequencies = em.frequencies
 
+    # A free fit can trade the k of sections the ports barely see against each other until
+    # the inductance matrix is no longer positive definite. A residual that grows once the
+    # k matrix's lowest eigenvalue falls below COUPLING_FLOOR keeps it out.
     def error(x):
         trial = {**values, **decode(x, free)}
         z, s = analyse(netlist(topology, trial, em.r_dc, substrate), topology.ports, frequencies)
-        return residuals(z, s, em, wide, tight)
+        found = residuals(z, s, em, wide, tight)
+        if topology.couplings:
+            found = np.append(found, 1e3 * max(0.0, COUPLING_FLOOR - coupling_margin(topology, trial)))
+        return found
 
     # A drawing can sit far from today's values. Scale every inductance together to the
     # EM result first, then fit inside a factor of 20 of that start, because a free fit
@@ -603,6 +675,16 @@ def table(rows):
 # CHECKS
 def coupled_sections(topology):
     return [section.name for section in topology.sections]
+
+
+def coupling_margin(topology, values):
+    """Lowest eigenvalue of the sections' k matrix, positive exactly when the inductance matrix is."""
+    position = {name: index for index, name in enumerate(coupled_sections(topology))}
+    matrix = np.eye(len(position))
+    for c in topology.couplings:
+        first, second = position[c.first], position[c.second]
+        matrix[first, second] = matrix[second, first] = values[c.group, "k"]
+    return float(np.min(np.linalg.eigvalsh(matrix)))
 
 
 def positive_definite(elements, names):

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 import sys
@@ -19,18 +20,19 @@ XFMR_IS = {("lp", "l"): 620e-12, ("lp", "r"): 0.70, ("lp", "ra"): 7.5, ("lp", "l
            ("ls", "l"): 300e-12, ("ls", "r"): 0.60, ("ls", "ra"): 4.5, ("ls", "la"): 50e-12,
            ("kpp", "k"): 0.38, ("kss", "k"): 0.43, ("ka", "k"): 0.56, ("kb", "k"): 0.31,
            ("cw", "c"): 7e-15, ("cq", "c"): 12e-15, ("cgp", "c"): 4e-15, ("cgs", "c"): 6e-15}
-XFMR_IN = {("lp", "l"): 150e-12, ("lp", "r"): 0.54, ("lp", "ra"): 2.5, ("lp", "la"): 20e-12,
-           ("ls1", "l"): 400e-12, ("ls1", "r"): 0.30, ("ls1", "ra"): 3.5, ("ls1", "la"): 40e-12,
-           ("ls2", "l"): 560e-12, ("ls2", "r"): 0.30, ("ls2", "ra"): 3.5, ("ls2", "la"): 40e-12,
-           ("kpp", "k"): 0.4114, ("kss", "k"): -0.55, ("k1", "k"): 0.20, ("k2", "k"): 0.35,
-           ("cc1", "c"): 55e-15, ("cc2", "c"): 65e-15, ("cw1", "c"): 4e-15, ("cw2", "c"): 5e-15,
-           ("cgp", "c"): 6e-15, ("cgn", "c"): 7e-15, ("cgs", "c"): 12e-15, ("cgt", "c"): 14e-15,
-           ("cgc", "c"): 10e-15, ("cgm", "c"): 15e-15}
-BALUN_OUT = {("lp", "l"): 400e-12, ("lp", "r"): 0.47, ("lp", "ra"): 5.0, ("lp", "la"): 55e-12,
-             ("ls", "l"): 140e-12, ("ls", "r"): 0.19, ("ls", "ra"): 1.8, ("ls", "la"): 20e-12,
-             ("kpp", "k"): 0.4124, ("kss", "k"): 0.412, ("ka", "k"): 0.62, ("kb", "k"): 0.4844,
-             ("cc1", "c"): 40e-15, ("cc2", "c"): 50e-15, ("cw", "c"): 6e-15, ("cgp", "c"): 8e-15,
-             ("cgn", "c"): 7e-15, ("cga", "c"): 9e-15, ("cgm", "c"): 10e-15}
+XFMR_IN = {("lpb", "l"): 150e-12, ("lpb", "r"): 0.12, ("lpb", "ra"): 2.0, ("lpb", "la"): 15e-12,
+           ("lpt", "l"): 110e-12, ("lpt", "r"): 0.10, ("lpt", "ra"): 1.5, ("lpt", "la"): 15e-12,
+           ("lsb", "l"): 115e-12, ("lsb", "r"): 0.12, ("lsb", "ra"): 1.5, ("lsb", "la"): 12e-12,
+           ("lst", "l"): 140e-12, ("lst", "r"): 0.15, ("lst", "ra"): 1.5, ("lst", "la"): 15e-12,
+           ("lc", "l"): 25e-12, ("lc", "r"): 0.03, ("lc", "ra"): 0.3, ("lc", "la"): 3e-12,
+           ("kxbb", "k"): 0.68, ("kxtt", "k"): 0.72,
+           ("cxb", "c"): 12e-15, ("cxm", "c"): 45e-15, ("cxt", "c"): 9e-15, ("cgp", "c"): 3e-15,
+           ("cgpm", "c"): 4e-15, ("cgpc", "c"): 2e-15, ("cgs", "c"): 5e-15, ("cgsm", "c"): 8e-15,
+           ("cgsc", "c"): 5e-15, ("cgc", "c"): 3e-15, ("cpn", "c"): 1e-15, ("csn", "c"): 2e-15}
+BALUN_OUT = {("lob", "l"): 95e-12, ("lot1", "l"): 80e-12, ("lot2", "l"): 90e-12, ("lot2", "r"): 0.1,
+             ("ko1s1", "k"): 0.64, ("ko2s2", "k"): 0.55, ("cxm", "c"): 30e-15, ("cxt1", "c"): 8e-15,
+             ("cxt2", "c"): 14e-15, ("sbm", "csub"): 12e-15, ("sbm", "rsub"): 4e3, ("sbb", "csub"): 6e-15,
+             ("sbb", "rsub"): 6e3}
 LE_LINE = {("l", "l"): 50e-12, ("l", "r"): 0.10, ("l", "ra"): 0.8, ("l", "la"): 6e-12,
            ("lr", "l"): 3e-12, ("lr", "r"): 0.004, ("lr", "ra"): 0.02, ("lr", "la"): 0.5e-12,
            ("c", "c"): 2.5e-15, ("cm", "c"): 20e-15, ("cc", "c"): 1.5e-15, ("ccm", "c"): 5e-15}
@@ -67,6 +69,21 @@ def fitted(tmp_path, name, values, **options):
     touchstone = em_files(tmp_path, name, values, **options)
     out = tmp_path / f"{name}.spice"
     assert fit.main(["fit.py", name, "--touchstone", str(touchstone), "--out", str(out)]) == 0
+    return out.read_text()
+
+
+def fitted_near(tmp_path, name, values, fitted, substrate=False):
+    """Model text of a fit from 5% off the known values, with every group but those fitted held."""
+    topology = fit.TOPOLOGIES[name]
+    keys = fit.parameter_keys(topology, {}, substrate)
+    topology = dataclasses.replace(topology, held=tuple({group for group, _ in keys} - set(fitted)))
+    values = {**fit.start_values(topology, keys), **values}
+    touchstone = em_files(tmp_path, name, values, substrate=substrate, frequencies=EM_SWEEP)
+    em = fit.load_em(touchstone, name, topology)
+    start = {key: value * 1.05 if key[0] in fitted and key[1] in ("l", "c", "csub") else value
+             for key, value in values.items()}
+    out = tmp_path / f"{name}.spice"
+    assert fit.finish(name, topology, fit.fit(topology, em, substrate, start), substrate, em, out, "test") == []
     return out.read_text()
 
 
@@ -180,24 +197,72 @@ def test_large_interwinding_capacitance_recovered(tmp_path):
     assert found["lp1"] == pytest.approx(620e-12, rel=0.01)
 
 
-def test_unequal_secondary_halves_recovered(tmp_path):
-    found = elements(fitted(tmp_path, "xfmr_in", XFMR_IN, frequencies=EM_SWEEP))
-    assert found["ls1"] == pytest.approx(400e-12, rel=0.01)
-    assert found["ls2"] == pytest.approx(560e-12, rel=0.01)
-    assert found["kss"] == pytest.approx(-0.55, rel=0.01)
-    assert found["kb2"] == found["ka1"] == pytest.approx(0.20, rel=0.01)
-    assert found["cc2"] == pytest.approx(65e-15, rel=0.01)
-    assert found["cw1"] == pytest.approx(4e-15, rel=0.02)
-
-
-def test_balun_overlap_at_the_secondary_midpoint_recovered(tmp_path):
-    text = fitted(tmp_path, "balun_out", BALUN_OUT, frequencies=EM_SWEEP)
+def test_quartered_stacked_turns_recovered(tmp_path):
+    # The k between quarters that do not overlap are barely observable at the ports, so
+    # they are held here and the stacked k are fitted. The fit starts 5% off, because from
+    # the table's start it takes about a minute.
+    topology = fit.TOPOLOGIES["xfmr_in"]
+    groups = [section.group for section in topology.sections] + [c.group for c in topology.capacitors]
+    text = fitted_near(tmp_path, "xfmr_in", XFMR_IN, groups + ["kxbb", "kxtt"])
     found = elements(text)
-    assert found["cc1"] == pytest.approx(40e-15, rel=0.01)
-    assert found["cc2"] == pytest.approx(50e-15, rel=0.01)
-    assert found["cw"] == pytest.approx(6e-15, rel=0.02)
-    assert found["ka1"] == pytest.approx(0.62, rel=0.01)
-    assert "cc1 p sc " in text and "ls2 sc xs2 " in text and f"las2 ys2 {fit.RING} " in text
+    for name, (group, kind) in {"lp1": ("lpb", "l"), "lp3": ("lpt", "l"), "ls2": ("lsb", "l"), "ls4": ("lst", "l"),
+                                "lc": ("lc", "l"), "kx1": ("kxbb", "k"), "kx4": ("kxtt", "k"),
+                                "cx2": ("cxb", "c"), "cx3": ("cxm", "c"), "cx6": ("cxt", "c"),
+                                "cg4": ("cgpm", "c"), "cg8": ("cgsm", "c"), "cg10": ("cgsc", "c")}.items():
+        assert found[name] == pytest.approx(XFMR_IN[group, kind], rel=0.01), name
+    assert found["lp1"] == found["lp4"] and found["cx3"] == found["cx4"]
+    assert "lp4 n xp4 " in text and "ls1 sb xs1 " in text and "lc ct xc " in text and "cx5 pc sn " in text
+
+
+def test_coupling_floor_holds_a_fit_off_singular_inductance(tmp_path):
+    # two windings coupled closer than the floor allows: the fit stops at k = 1 - floor
+    topology = fit.Topology(ports=["a", "b"],
+                            sections=[fit.Section("l1", "a", fit.RING, "l"), fit.Section("l2", "b", fit.RING, "l")],
+                            couplings=[fit.Coupling("k1", "l1", "l2", "k")], capacitors=[], substrate=[],
+                            start={"l": (200e-12, 0.2, 2.0, 20e-12), "k": 0.9})
+    values = {("l", "l"): 200e-12, ("l", "r"): 0.2, ("l", "ra"): 2.0, ("l", "la"): 20e-12, ("k", "k"): 0.995}
+    assert fit.coupling_margin(topology, values) == pytest.approx(0.005)
+    _, s = fit.analyse(fit.netlist(topology, values, {}, False), topology.ports, FREQUENCIES)
+    path = tmp_path / "pair.s2p"
+    fit.write_touchstone(path, FREQUENCIES, s, topology.ports, "written by tests/test_fit.py")
+    path.with_suffix(".json").write_text(json.dumps({"cell": "pair", "ports": topology.ports, "digest": DIGEST,
+                                                     "mesh_um": 6.0}))
+    found = fit.fit(topology, fit.load_em(path, "pair", topology))
+    assert found["k", "k"] == pytest.approx(1 - fit.COUPLING_FLOOR, rel=0.005)
+    assert fit.coupling_margin(topology, found) > 0
+
+
+def test_coupling_margin_agrees_with_the_inductance_matrix():
+    topology = fit.TOPOLOGIES["xfmr_is"]
+    close = {**XFMR_IS, ("ka", "k"): 0.80, ("kb", "k"): 0.60, ("kpp", "k"): 0.35, ("kss", "k"): 0.35}
+    for values in (XFMR_IS, close):
+        definite = fit.positive_definite(fit.netlist(topology, values, {}, False), fit.coupled_sections(topology))
+        assert (fit.coupling_margin(topology, values) > 0) == definite
+    assert fit.coupling_margin(topology, XFMR_IS) > 0 > fit.coupling_margin(topology, close)
+
+
+def test_balun_substrate_at_the_secondary_quarter_points_recovered(tmp_path):
+    fitted = ("lob", "lot1", "lot2", "ko1s1", "ko2s2", "cxm", "cxt1", "cxt2", "sbm", "sbb")
+    text = fitted_near(tmp_path, "balun_out", BALUN_OUT, fitted, substrate=True)
+    found = elements(text)
+    for name, (group, kind) in {"lo4": ("lob", "l"), "lo2": ("lot1", "l"), "lo3": ("lot2", "l"),
+                                "k7": ("ko1s1", "k"), "k17": ("ko2s2", "k"), "cx4": ("cxm", "c"),
+                                "cx5": ("cxt1", "c"), "cx6": ("cxt2", "c")}.items():
+        assert found[name] == pytest.approx(BALUN_OUT[group, kind], rel=0.01), name
+    for node, group in (("sl", "sbm"), ("sr", "sbm"), ("sb", "sbb")):
+        assert found[f"csub_{node}"] == pytest.approx(BALUN_OUT[group, "csub"], rel=0.02), node
+        assert found[f"rsub_{node}"] == pytest.approx(BALUN_OUT[group, "rsub"], rel=0.02), node
+    assert "k7 lo1 ls1 " in text and "k17 lo2 ls2 " in text and "cx6 pt2 ant " in text
+    assert f"las2 ys2 {fit.RING} " in text
+
+
+def test_mirror_pairs_share_one_k():
+    couplings = fit._mirror_couplings(["la", "lb", "lc", "ld"], {"la": "lb", "lc": "lc", "ld": "ld"})
+    group = {frozenset((c.first, c.second)): c.group for c in couplings}
+    assert len(couplings) == 6 and len(set(group.values())) == 4
+    assert group[frozenset(("la", "lc"))] == group[frozenset(("lb", "lc"))]
+    assert group[frozenset(("la", "ld"))] == group[frozenset(("lb", "ld"))]
+    assert group[frozenset(("la", "lb"))] != group[frozenset(("lc", "ld"))]
 
 
 def test_non_positive_definite_coupling_refused(tmp_path):
