@@ -1,5 +1,5 @@
-* Passives fitted to their EM models, and the hand-set ones not yet fitted
-.include "../passives/xfmr_in.spice"
+* Passives fitted to their EM models, and the hand-set xfmr_is and balun_out
+.include "../passives/fitted/xfmr_in.spice"
 .include "../passives/xfmr_is.spice"
 .include "../passives/balun_out.spice"
 .include "../passives/fitted/lambda4.spice"
@@ -19,13 +19,13 @@ xin rfin_p rfin_n b1_p b1_n ct_drv gnd xfmr_in
 xrct ct_drv vb_drv gnd rppd w=10u l=0.5u b=0 m=1
 
 * input match
-* The 246 ohm across the driver bases lowers the input's Q, so that with the retuned
-* xfmr_in and 57 fF across the bases the input return loss is 10 dB or more over the
+* 1.07 kohm across the driver bases lowers the input's Q, so that with the drawn
+* xfmr_in and 20 fF across the bases the input return loss is 10 dB or more over the
 * band. The MIM is split into two with their plates swapped, so that both bases see
 * the same bottom-plate load.
-xrb1 b1_p b1_n gnd rppd w=2u l=1.63u b=0 m=1
-xcb1a b1_p b1_n cap_cmim w=4.33u l=4.33u m=1
-xcb1b b1_n b1_p cap_cmim w=4.33u l=4.33u m=1
+xrb1 b1_p b1_n gnd rppd w=2u l=8u b=0 m=1
+xcb1a b1_p b1_n cap_cmim w=2.5u l=2.5u m=1
+xcb1b b1_n b1_p cap_cmim w=2.5u l=2.5u m=1
 
 * stages
 xdrv b1_p b1_n c1_p c1_n vb_drv isense gnd pa_driver

@@ -7,10 +7,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import FAR, Block, box, pair, turn
 
 # WINDINGS
-# One TopMetal2 turn over one TopMetal1 turn of the same size. Along the overlap both
-# windings carry about the same voltage, so the winding capacitance carries little of
-# the differential current.
-RADIUS = 104          # centre line, half the size across the flats, sets 476 pH
+# One TopMetal2 turn over one TopMetal1 turn of the same size. ct sits under p and n
+# and sp and sn under the primary's middle, so a third to a half of the primary's
+# voltage lies across the overlap, and its capacitance sets the winding's resonance
+# near 40 GHz.
+RADIUS = 104          # centre line, half the size across the flats, 465 pH at 8 GHz
 WIDTH = 10            # primary, TopMetal2
 SECONDARY_WIDTH = 10  # TopMetal1
 LEAD_GAP = 12         # half the gap between the p and n leads, which the ct lead shares

@@ -77,7 +77,9 @@ def test_cells_take_the_variant_and_the_project_passives(tmp_path):
     made = le_margin.cells_text(tmp_path / "le_line_long.spice").split("\n")
     assert f'.include "{tmp_path / "le_line_long.spice"}"' in made
     assert le_margin.LINE_INCLUDE not in made
-    assert f'.include "{le_margin.ROOT}/passives/xfmr_in.spice"' in made
+    others = [line for line in le_margin.CELLS.read_text().split("\n")
+              if line.startswith('.include "../passives/') and line != le_margin.LINE_INCLUDE]
+    assert others and all(line.replace('"../', f'"{le_margin.ROOT}/') in made for line in others)
     assert not [line for line in made if line.startswith('.include "../')]
     kept = [line for line in le_margin.CELLS.read_text().split("\n") if not line.startswith(".include")]
     assert [line for line in made if not line.startswith(".include")] == kept
