@@ -262,8 +262,23 @@ Run time after the input match
    runs/cpu_time.csv and runs/cpu_time_d0e444c.csv). The single-threaded bench runs
    grew from 9,661 to 10,702 s, mostly in trip (+15%), power (+12%) and kick (+13%).
    Those decks changed only by the three input-match devices (one rppd and two MIMs)
-   and, in trip, rshunt. Not fixed yet: the cause is not isolated, and the row stays in
-   signoff/pending (ci_cpu_time).
+   and, in trip, rshunt. To separate the decks from the machine, the idle, kick and
+   trip benches at tt of both commits ran side by side on one machine, one thread each
+   (``signoff sim ... -j 1``, six runs at once, user CPU seconds of ``time``):
+
+   =======  =========  =========  ======
+   Bench    d0e444c    12e303b    Ratio
+   =======  =========  =========  ======
+   idle     100.5      100.6      1.00
+   kick     461.5      431.1      0.93
+   trip     364.4      381.6      1.05
+   =======  =========  =========  ======
+
+   So most of the 1.11 was the machine's state between the two CI runs, not the decks.
+   idle, whose deck did not change, read 76 and 99 s in those two runs, and seq_flow,
+   a logic flow whose inputs did not change either, 204 and 245 s. trip costs 5% more
+   with the input network and rshunt. The row stays in signoff/pending until a
+   clean-clone run of both commits, made side by side, gives the ratio.
 
 Trip error budget
    With nominal devices (``make trip-nominal``, runs/trip_nominal.txt) every flip now
@@ -485,8 +500,25 @@ Load-pull on the extracted core
    presented loads is 0.12 dB at tt and 0.32 to 0.36 dB at ss_hot, with Psat of 13.8 to
    14.1 dBm and 11.7 to 12.0 dBm at the collectors. From 130 pH up the line nears its
    resonance with the emitter capacitance, and at tt the AM-AM jumps to 4.3 dB and Psat
-   drops to 10.1 dBm. runs/loadpull.csv and doc/plots/loadpull.png are still those of
-   the schematic.
+   drops to 10.1 dBm.
+
+   ``make loadpull`` now takes its cells from a short ``signoff sim`` run, so pa_output,
+   pa_bias and trx_switch are the extracted netlists that the benches simulate, and
+   le_line is the fitted model made longer or shorter (every R, L and C scaled by one
+   length ratio), at 30 and 15 pH either side of its 96.2 pH. On the presented loads
+   the AM-AM meets the 0.4 dB aim from 66 to 96 pH at tt (0.12 to 0.25 dB) and from 81 pH
+   up at ss_hot (0.22 to 0.35 dB), and misses at 111 pH and above at tt. It picks
+   81.2 pH as the smallest value that meets the aim at both corners. The drawn 96 pH lies
+   in the same range and keeps more margin at ss_hot, so le_line is not redrawn
+   (runs/loadpull.csv, doc/plots/loadpull.png, commit 1414fe5 with the fitted models
+   in the work tree).
+
+   The power bench with le_line 30 pH above and below its value (``make le-margin``,
+   runs/le_line_margin.csv) holds the amam row at tt and ss_hot in all six runs, at
+   0.456 dB at worst (ss_hot, 66 pH). At 126 pH and tt the load-pull reads 1.38 dB on the
+   presented loads where the power bench reads 0.14 dB. loadpull.sp has no input match,
+   sets vcas by a divider and steps its drive with 20 ps edges, which is the likeliest
+   cause, but it has not been isolated.
 
 Benches
 -------
@@ -934,9 +966,9 @@ The six passives are drawn by one KLayout script each in layout/, on TopMetal2 a
 TopMetal1 inside a Metal1 ground ring, and each reads no violation in the kit's deck
 (``make drc``). ``make em`` models each from its own GDS with EMerge in the stack of the
 kit's parasitic technology file (em/stack.py), and ``make fit`` fits the lumped topology
-of passives/ to each result (em/fit.py). The benches still simulate the hand-set lumped
-models of passives/, with xfmr_in retuned below, because the first drawings are far
-from those values and no fit passes yet (signoff/pending). The EM runs of this section
+of passives/ to each result (em/fit.py). The core simulates xfmr_in, lambda4, ct_feed
+and le_line on their fitted models (passives/fitted/), and balun_out and xfmr_is on the
+hand-set ones (signoff/pending, passives_em_in_circuit). The EM runs of this section
 used EMerge 2.8.9 in a venv made from requirements-em.txt outside the project folder.
 
 Input match and band ripple
@@ -1021,13 +1053,12 @@ le_line's return around its ring
    loop is the whole ring and not the line. The fit with today's topology then misses
    the self impedance by 3.9% and the transfer impedance by 24%. In the circuit the
    emitters' return is the output stage's ground beside the array, not a ring around
-   the line. Fix (not committed yet): le_line becomes a line over its own ground strap,
-   shorted to it at the far end, with the strap returning to the ring beside e_p and
-   e_n, and the fitted topology keeps the coupling kl between the sides. A trial
-   drawing of that kind in a scratch folder (300 um of 20 um TopMetal2 over a 28 um
-   Metal1 strap a side, clean in the kit's deck) read 113.2 pH a side at 28 GHz, Q 14.4
-   and a coupling of 0.015, with the 8 um mesh within 0.8%, so about 255 um would give
-   96 pH. Its fit still missed the 2% on self impedance.
+   the line. Fix: le_line is a TopMetal2 line over its own Metal1 strap a side, shorted
+   to the strap at the far end, with the strap returning to the ring's bottom side
+   beside e_p and e_n. A trial of 300 um read 113.2 pH a side at 28 GHz, and a 240 um
+   run at the 8 um mesh 88.6 pH, so the drawing is 258 um long. Its EM model reads
+   96.3 pH a side at 28 GHz, Q 14.5 and a coupling of 0.02 between the sides, and the
+   8 and 6 um meshes agree within 0.8% (build/em/le_line, ``em/flow.py le_line``).
 
 First EM runs of the drawings
    The first drawings were sized by the current-sheet expression to the lumped values
@@ -1049,11 +1080,180 @@ First EM runs of the drawings
    xfmr_is resonate at about 28 GHz (Q near 1, and the sign of the reading flips
    between meshes), and xfmr_in's readings are raised by a resonance just above the
    band. The open-winding reading at 28 GHz cannot judge a transformer that close to
-   its resonance, so the next drawings are judged on the fit, and their windings are
-   shrunk to the lumped values with their resonances well above the band. The fits of
-   lambda4 and ct_feed miss the 2% on self impedance, by 2.1% and 9.9%
-   (runs/em_fit.txt), most likely because one capacitor at each end does not hold a
-   turn's distributed capacitance; a middle node is the next thing to try.
+   its resonance, so the drawings are judged at low frequency and on the fit.
+
+Fits with middle nodes
+   The first fits of lambda4 and ct_feed missed the 2% on self impedance by 2.1% and
+   9.9%. Two causes were found. One capacitor at each end could not hold a turn's
+   distributed capacitance, and the substrate branches started at 300 ohm with a range
+   of 20 times, while lambda4 needs about 16 kohm and ct_feed about 9 kohm. Fix: each
+   winding or line is two series sections (L, R at DC and the loss ladder each) with
+   capacitance at the middle node, and the substrate branches start at 10 to 15 kohm.
+   le_line's two sides return through one shared short section, which carries the
+   small transfer impedance between them. All three then pass (runs/em_fit.txt):
+
+   =========  ===================  ===================  ================
+   Passive    Self Z, 20-35 GHz    Transfer Z           S, 1-60 GHz
+   =========  ===================  ===================  ================
+   lambda4    0.22%, 0.17 deg      0.05%, 0.08 deg      0.72 dB, 5.1 deg
+   ct_feed    1.02%, 0.17 deg      1.03%, 0.31 deg      0.48 dB, 4.4 deg
+   le_line    0.40%, 0.44 deg      0.23%, 0.20 deg      0.36 dB
+   =========  ===================  ===================  ================
+
+   The core now includes the three fitted models, each with its ring on the core's
+   ground. sp_tx at tt then reads 6.31 dB of ripple, 12.68 dB of input return loss and
+   K of 47 with the redrawn pa_output (``signoff sim``, one corner), and sp_rx reads K
+   of 1.0016 for the passive RX path.
+
+Common-mode oscillation through le_line's return
+   With the fitted le_line in the core, the kick bench at tt ran for more than 29
+   minutes of CPU against 7.2 before. Its collectors carried a common-mode oscillation
+   at 42.4 GHz that grew from 1.6 to 4.4 uV at the antenna between 10 and 20 ns, with
+   300 uV at the driver collectors, and it grew at ff_cold too, not at ss_hot (first
+   20 ns of the kick deck, scratch runs). With le_line's shared return section shorted,
+   or with the hand-set le_line, whose common end is ideal ground, it decayed. So about
+   2.4 pH of common emitter inductance, which the line over its straps really has, was
+   enough to tip a lightly damped common mode of the output stage and interstage.
+   Fix: the output stage's bases, through xfmr_is's centre tap, and its replicas take
+   their bias from pa_bias through 10 ohm of rppd, as the driver's do through 20 ohm.
+   5, 10 and 20 ohm each damped it at tt and ff_cold. The replicas sit behind the same
+   resistor, so its drop does not move their ratio to the stage, which a resistor in the
+   centre tap alone would have done (the driver's replica offset of review row B4).
+   The kick deck's first 20 ns then took 64 s at tt, against 69 s with the hand-set
+   le_line and 76 s with the oscillation.
+
+Transformers at low frequency
+   At 5 GHz, below their resonances, the first balun_out and xfmr_is drawings are close
+   to the hand-set values (8 um mesh, build/em/size, each winding differential with the
+   others open):
+
+   ==========  =========================  =========================  ===============
+   Passive     Primary (EM, hand-set)     Secondary (EM, hand-set)   k (EM, hand-set)
+   ==========  =========================  =========================  ===============
+   balun_out   1006, 1096 pH              375, 367 pH                0.66, 0.82
+   xfmr_is     1506, 1663 pH              725, 902 pH                0.55, 0.61
+   ==========  =========================  =========================  ===============
+
+   So the windings are drawn to their inductances, and what the hand-set models lack is
+   the winding capacitance (5 to 6 fF there). With ant on 50 ohm, the drawn balun_out
+   presents 99 + j78 ohm between the collectors at 28 GHz, against 45 + j64 ohm for its
+   hand-set model, and its resonance sits in the band. Two smaller drawings at the
+   8 um mesh (the outer turn's half size across the flats at 74 and 60 um, against 85)
+   present 53 + j75 and 21 + j53 ohm. The inductances of the chain are too large to be
+   drawn with their resonances above the band, so balun_out and xfmr_is have to shrink
+   together with a retune of the chain on their EM models.
+
+   As a first step balun_out is drawn to present the hand-set model's load rather than
+   its open-winding inductance. Its outer turn is 73 um in half size across the flats
+   (85 before) and its ring is closed, as xfmr_in's. Loaded as above, its 6 um sweep
+   (meshes 6 and 5 um agree within 0.5%) presents:
+
+   =========  =================  =================
+   Frequency  EM                 Hand-set model
+   =========  =================  =================
+   24 GHz     29.2 + j57.8 ohm   37.7 + j59.0 ohm
+   26 GHz     35.5 + j62.6 ohm   41.3 + j61.4 ohm
+   28 GHz     42.9 + j67.6 ohm   44.8 + j63.6 ohm
+   30 GHz     51.8 + j72.5 ohm   48.2 + j65.7 ohm
+   =========  =================  =================
+
+   Its low-frequency inductances are 760 and 288 pH (k 0.61 at 8 GHz). xfmr_is keeps
+   its first drawing, and the benches keep the hand-set models of the three
+   transformers until their fits pass.
+
+xfmr_in as one stacked turn a winding
+   The hand-set xfmr_in is a 1:1 transformer (476 and 460 pH whole, k 0.83), but the
+   first drawing had two primary turns over one secondary turn. It is now one
+   TopMetal2 turn over one TopMetal1 turn of the same size, so that along the overlap
+   both windings carry about the same voltage. At 8 GHz its 6 um sweep read 480 pH and
+   489 pH and k 0.72.
+
+   - The ring was first cut on the axis between sp and sn. The EM ports take the ring
+     as their reference, so the secondary read 959 pH: the current between the sp and
+     sn references ran the long way round the ring.
+   - Cut on the left side instead, the two secondary halves read 496 and 677 pH from
+     ct, because ct's reference reached sn's the long way round and sp's the short
+     way, and no fit with mirror halves could follow it (53 times the tolerance, and
+     about 15 times with unequal halves).
+   - Fix: the ring of xfmr_in stays closed, which costs about 5% of its inductance and
+     is part of its EM model. The turn is 104 um in half size across the flats, and its
+     6 um sweep reads 465 and 472 pH at 8 GHz with k 0.71 (meshes 8 and 6 um agree
+     within 1.6%). balun_out's ring is closed for the same reason.
+
+   ct sits under p and n, and sp and sn under the primary's middle, so a third to a half
+   of the primary's voltage lies across the overlap. That puts about 130 fF between the
+   windings in the differential path and sets the open-winding resonance near 40 GHz.
+   Moving ct to the top, under the primary's middle, with sp and sn at the bottom under p
+   and n, would put the same voltage on both layers. That redraw is not made yet.
+
+Transformer fits
+   The mirror-half topology of the hand-set transformers cannot follow a drawn winding
+   near its resonance (xfmr_in missed Z(p,p) by 11%). The fitted transformers now cut
+   each winding into quarter sections, couple every pair of sections (mirror pairs share
+   one k), and carry capacitance between the windings at the ends, the quarter points
+   and the top, capacitance to the ring at every node and substrate branches. A penalty
+   keeps every coupling below 0.98, because free fits landed on an inductance matrix
+   that was not positive definite. Both pass (runs/em_fit.txt):
+
+   ==========  ===================  ===================  ================
+   Passive     Self Z, 20-35 GHz    Transfer Z           S, 1-60 GHz
+   ==========  ===================  ===================  ================
+   xfmr_in     0.40%, 0.16 deg      0.36%, 0.31 deg      0.74 dB, 2.1 deg
+   balun_out   0.43%, 0.80 deg      0.72%, 0.66 deg      0.27 dB, 1.5 deg
+   ==========  ===================  ===================  ================
+
+   Only the stacked couplings mean roughly what they say. The others settle at values
+   such as -0.33 where the geometry gives about 0, most likely standing in for the
+   ring's own inductance, because the model has one ring node while each EM port takes
+   the ring at its own place as reference. balun_out passed only once its secondary's
+   quarter points had substrate branches.
+
+Input match on the drawn xfmr_in
+   With the fitted xfmr_in in the core, the input return loss fell to 7.65 dB at tt,
+   because its inductance rises towards the winding's resonance across the band. The
+   resistor and MIM pair across the driver bases were swept on sp_tx at every corner
+   (scratch copies of the run folders): more resistance raises the return loss at the
+   binding corner, ff_cold, and less capacitance makes up for the winding's own. Fix:
+   1.07 kohm (rppd 2 by 8 um) and two 9.8 fF MIMs (2.5 by 2.5 um), against 246 ohm and
+   two 28.8 fF before. ``signoff sim`` of sp_tx and sp_rx at the four corners then reads
+   an input return loss of 11.28 dB at ff_cold to 14.10 dB at ss_cold, S21 of 21.6 to
+   28.9 dB, K of 16.7 or more, and RX loss of 0.79 to 1.46 dB.
+
+balun_out in the core
+   The fitted balun_out held the TX figures at tt (scratch runs: sp_tx ripple 6.72 dB,
+   kick ring 2.1e-5 mV, psat 13.58 dBm, amam 0.125 dB), but sp_rx read 3.49 dB of RX
+   loss at tt and 4.65 dB at ss_hot against the 3 dB row. The loss rises at the band's
+   high edge (3.5 dB at 29.5 GHz at tt), so the drawn balun's secondary, which hangs on
+   ant in RX, moves the RX path's resonance down. The core keeps the hand-set balun_out
+   until the RX path (lambda4 and the switch) is retuned on the fitted one.
+
+
+Output stage redrawn with thick-metal buses
+   Each side of pa_output is one row of 14 columns at an 8 um pitch (12 CE and
+   cascode units, with the two replicas at columns 3 and 10 from the axis) over a
+   four-by-three block of emitter MIMs. The collectors run on TopMetal2 to a 10 um
+   terminal at the top centre of each side, and the emitters on TopMetal1 and
+   TopMetal2 to a 20 um terminal at the bottom, the widths of balun_out's and le_line's
+   leads. The farthest unit is 60.5 um along the bus from its collector terminal. Its
+   emitter terminal is about 109 um away in a straight line, past the capacitor block,
+   over about 96 um of TopMetal1 width. Drawing the capacitors over the units would
+   shorten that, but would couple their Metal5 plates to the base and m buses, so it was
+   not done. The cell is 252.7 by 138.1 um (404.2 by 90.0 before), and signoff reads
+   SIGNOFF PASS for it with replica_ratio 1.002.
+
+   - The first collector bus, TopMetal1 and TopMetal2 with a 24 um terminal, extracted
+     31 fF to ground against 18.4 fF for the old Metal3 bus. Fix: a TopMetal2 strip
+     alone, one TopVia2 on each collector's via stack, a 1 um Metal1 riser and a 10 um
+     terminal, which gives 22.3 fF. The base buses fall from 15.2 to 10.7 fF and m from
+     25.7 to 19.6 fF.
+   - The TopVia2 grid of draw.vias() starts at an area's left edge, so the p and n feet
+     were not mirror images. The p side now takes the n side's cuts mirrored.
+
+   At tt (``signoff sim`` of sp_tx and power against the commit before) the in-band
+   ripple rises from 5.40 to 6.11 dB, the input match falls from 13.16 to 12.69 dB, K
+   falls from 82 to 60, amam falls from 0.183 to 0.147 dB and psat reads 13.37 against
+   13.40 dBm. On scratch sp_tx decks, taking the extra 3.9 fF off each collector gives
+   5.78 dB of ripple, and putting 4.5 fF back on each base restores the match.
 
 Drawing rules met
    - TopMetal1 Acute and TM1.a: a crossover strip's 45 degree corners stuck out past its

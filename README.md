@@ -174,11 +174,13 @@ The drawn blocks and their own rows, from `signoff run` on each block's configur
 ## Passives
 
 Each passive is drawn by one short KLayout script in layout/, on TopMetal2 and
-TopMetal1 inside a Metal1 ground ring that is cut once so that it is no shorted turn.
-Every terminal that the circuit connects, centre taps included, crosses the ring as a
-lead and is a port of the EM model. `make drc` reads no violation on any of them in the
-kit's deck. signoff holds no drawn passive as a cell, because its LVS and extraction
-take kit devices only (signoff/pending, passives_signoff_cells).
+TopMetal1 inside a Metal1 ground ring. The rings of the single windings are cut once so
+that they are no shorted turn. The transformers' rings stay closed, because the EM ports
+take the ring as their reference and a cut would put the ring's long way round between
+two of them. Every terminal that the circuit connects, centre taps included, crosses the
+ring as a lead and is a port of the EM model. `make drc` reads no violation on any of
+them in the kit's deck. signoff holds no drawn passive as a cell, because its LVS and
+extraction take kit devices only (signoff/pending, passives_signoff_cells).
 
 | Passive | Terminals | Layout |
 |---|---|---|
@@ -204,11 +206,22 @@ each result (em/fit.py), judged on self and transfer impedance within 2% and 2 d
 from 20 to 35 GHz and on transmission from 1 to 60 GHz, and writes nothing unless the
 inductance matrix is positive definite and the network passive up to 200 GHz. Each
 fitted model records a digest of its geometry, the stack and its ports, and `make test`
-fails when a drawing no longer matches its model. The first drawings are far from the
-lumped values (the transformers resonate near the band with their other windings open,
-and le_line returns its current around the ring), no fit passes yet, and the benches
-still use the lumped models (runs/em_flow.txt, runs/em_transformers.txt,
-runs/em_fit.txt, doc/design_notes.rst).
+fails when a drawing no longer matches its model.
+
+| Passive | EM at 28 GHz, 6 um mesh | Fit error, self Z from 20 to 35 GHz | In the core |
+|---|---|---|---|
+| xfmr_in | 748 and 772 pH differential, k 0.83 (465 pH at 8 GHz) | 0.40% | fitted model |
+| balun_out | 1805 and 552 pH, k 0.82 (760 and 288 pH at 8 GHz) | 0.43% | hand-set model, until the RX path is retuned on the fitted one |
+| xfmr_is | first drawing, at its open-winding resonance | no sweep | hand-set model |
+| lambda4 | 270.9 pH, Q 30 | 0.22% | fitted model |
+| ct_feed | 1310 pH read across its ends (946 pH in series), Q 20 | 1.02% | fitted model |
+| le_line | 96.3 pH a side, Q 14.5 | 0.40% | fitted model |
+
+The figures are from runs/em_passives.csv and runs/em_fit.txt. Each transformer winding
+is read differentially with the other terminals open, so the 28 GHz readings include the
+rise towards each winding's resonance (near 40 GHz for xfmr_in and 34 GHz for
+balun_out). doc/design_notes.rst (Passives drawn and modelled) has the drawings'
+history, the fits and what is still open.
 
 unapa28_seq is placed and routed from its RTL by the stock OpenROAD-flow-scripts
 (flow/run_flow.sh, the seq_flow bench), clean in the router and the kit's DRC deck and
@@ -235,7 +248,8 @@ make targets outside CI, each of which rewrites its results:
 
 | Target | What it runs | Wall time | Results |
 |---|---|---|---|
-| `make loadpull` | load-pull of the two stages at tt and ss_hot, schematic netlists | 14 minutes on two cores | runs/loadpull.csv, doc/plots/loadpull.png |
+| `make loadpull` | load-pull of the two stages at tt and ss_hot on the extracted cells, with le_line's fitted model made longer or shorter | about 32 minutes on three cores | runs/loadpull.csv, doc/plots/loadpull.png |
+| `make le-margin` | the power bench at tt and ss_hot with le_line 30 pH above and below its fitted value | about 20 minutes on three cores | runs/le_line_margin.csv |
 | `make passives` | L and Q at 28 GHz and R at DC of each lumped winding | under a second | runs/passives.txt |
 | `make trip-nominal` | trip at every corner with nominal devices | 40 seconds | runs/trip_nominal.txt |
 | `make crossed` | the shortest bench of each block, and the power bench, at five crossed corners | about 25 minutes on three cores | runs/crossed_corners.csv |
@@ -243,8 +257,9 @@ make targets outside CI, each of which rewrites its results:
 | `make touchstone` | TX and RX S-parameters of every corner, for users | about 2 minutes | build/touchstone/*.ts |
 | `make datasheet COMMIT=...` | the datasheet's curves and characteristics table from a full run in build/signoff/unapa28 | a minute | doc/plots/ds_*.png, doc/datasheet.rst |
 | `make seq-tb`, `make seq-flow` | the sequencer's testbench, and its flow, alone | seconds, 3 minutes | build/seq_tb/, build/flow/ |
-| `make em` | EM models of the six passives at two meshes, and the Wheeler check | 10 to 20 minutes a single-winding passive on a shared machine, 1 to 3 minutes a transformer mesh at 28 GHz | build/em/, runs/em_flow.txt, runs/em_passives.csv |
-| `make fit` | lumped models fitted to the EM results | seconds a passive | passives/fitted/ |
+| `make em` | EM models of the six passives at two meshes, and the Wheeler check | 10 to 17 minutes a passive on a shared machine, 25 to 40 for xfmr_is | build/em/, runs/em_flow.txt, runs/em_passives.csv |
+| `make fit` | lumped models fitted to the EM results | seconds to a minute a passive | passives/fitted/, runs/em_fit.txt |
+| `make returns` | the output network's common-mode impedance with its returns on one strap | a second | runs/returns.txt |
 | `make ruggedness` | device peaks at +2 dBm into a 3:1 load at four phases, ff_cold | about 23 minutes on four cores | runs/ruggedness.csv |
 
 After a full run, `python3 doc/results_table.py build/signoff/unapa28 COMMIT` rewrites
