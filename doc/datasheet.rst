@@ -329,25 +329,26 @@ not run, because the flow's ``make lvs`` fails as installed.
    pa_bias, |pa_bias|
    unapa28_seq, |unapa28_seq|
 
-The six passives are drawn on TopMetal2 and TopMetal1 inside cut Metal1 ground rings,
-clean in the kit's DRC deck (``make drc``), and modelled from their GDS with EMerge
-(``make em``). The figures below are at 28 GHz, each winding with every other terminal
-open, from the EM runs recorded in runs/em_flow.txt, runs/em_passives.csv and
-runs/em_transformers.txt. The benches do not use them yet, and simulate the lumped
-models of passives/ (runs/passives.txt).
+The six passives are drawn on TopMetal2 and TopMetal1 inside Metal1 ground rings, clean
+in the kit's DRC deck (``make drc``), modelled from their GDS with EMerge (``make em``)
+and fitted with lumped models (``make fit``). The EM figures are at 28 GHz, each winding
+read differentially with every other terminal open (runs/em_passives.csv), and the fit
+error is the worst self impedance from 20 to 35 GHz (runs/em_fit.txt).
 
 .. csv-table::
-   :header: Passive, "EM at 28 GHz, 6 um mesh", Meshes (8 and 6 um)
+   :header: Passive, "EM at 28 GHz, 6 um mesh", Fit error, In the netlist
 
-   lambda4, "270.9 pH, Q 30", agree
-   ct_feed, "1310 pH, Q 20", agree
-   le_line, "277.6 pH a side, k 0.036", agree
-   xfmr_in, "2179 pH primary, 911 pH secondary, k 0.33", "L 2.4% apart at 6 and 5 um"
-   balun_out, "at its open-winding resonance", disagree
-   xfmr_is, "at its open-winding resonance", disagree
+   xfmr_in, "748 and 772 pH, k 0.83", 0.40%, fitted model
+   balun_out, "1805 and 552 pH, k 0.82", 0.43%, hand-set model
+   xfmr_is, "first drawing, at its open-winding resonance", no sweep, hand-set model
+   lambda4, "270.9 pH, Q 30", 0.22%, fitted model
+   ct_feed, "1310 pH, Q 20", 1.02%, fitted model
+   le_line, "96.3 pH a side, Q 14.5", 0.40%, fitted model
 
-No fitted model passes its judgement yet (runs/em_fit.txt), and the drawings are not
-yet at the lumped values (doc/design_notes.rst, First EM runs of the drawings).
+The transformers' readings include the rise towards each winding's resonance, near
+40 GHz for xfmr_in and 34 GHz for balun_out. balun_out's fitted model raises the RX loss
+above its row, so the netlist keeps the hand-set model until the RX path is retuned on
+it, and xfmr_is is not yet redrawn (doc/design_notes.rst).
 
 .. csv-table::
    :header: Passive, Layout
@@ -390,9 +391,8 @@ The same run caught the four planted faults: le_line bypassed (on the transistor
 AM-AM and on the model's), the neutralising capacitors wired to the same side, and the
 sequencer sampling one clock early. The following were not run or are open:
 
-- the transformers, balun, quarter-wave inductor, choke and le_line are simulated as
-  lumped models; their drawings and EM models (Layout) are not yet at the lumped values,
-  and no fitted model has passed its judgement (runs/em_fit.txt);
+- balun_out and xfmr_is are simulated as hand-set lumped models; the other four
+  passives run on models fitted to their EM results (Layout);
 - the band's ripple is 5.1 to 6.3 dB against the project's rows of 2 dB at tt and 3 dB
   at every corner (signoff/pending);
 - at ff, 85 C and 2.625 V, a corner that the specification does not hold, 2 of 20

@@ -1122,6 +1122,18 @@ Common-mode oscillation through le_line's return
    The kick deck's first 20 ns then took 64 s at tt, against 69 s with the hand-set
    le_line and 76 s with the oscillation.
 
+Returns that reach the collectors
+   ngspice makes any node named gnd ground, inside a subcircuit too, so a model whose
+   return port is named gnd hides its return's impedance. benches/returns.sp connects
+   balun_out, ct_feed, the trap and le_line as in the core, with every return, the
+   supply's decoupling and the antenna load on one node that a strap joins to ground,
+   drives the collectors and then the emitters in common mode with 1 A each, and
+   compares the change for 20 pH more strap with 2 j w 20 pH. On the core's models the
+   emitters read 3.6% off and the collectors 115% off (``make returns``,
+   runs/returns.txt), because the hand-set balun_out names its return gnd. With the
+   fitted balun_out in its place (``benches/returns.py --root`` on a scratch copy of
+   passives/), both read within 1e-8.
+
 Transformers at low frequency
    At 5 GHz, below their resonances, the first balun_out and xfmr_is drawings are close
    to the hand-set values (8 um mesh, build/em/size, each winding differential with the

@@ -217,10 +217,14 @@ pass on a faulty circuit. The results of those runs are in the README.
        30 pH from an AM-AM cliff, and the array's emitter wiring adds 10 to 30 pH.
      - major
      - Fits are judged on self and transfer Z within 2% and 2 degrees from 20 to 35 GHz.
-       le_line's EM run with the array's emitter wiring, its load-pull on the EM model
-       and the run at 30 pH either side are not built yet.
-     - em/fit.py and tests/test_fit.py; signoff/pending (le_line_em_loadpull,
-       pa_output_redraw).
+       le_line is redrawn over its own straps (96.3 pH a side) and fitted within 0.40%.
+       The load-pull on its fitted model and the extracted cells meets the AM-AM aim
+       from 81 to 96 pH at tt and ss_hot, and the power bench holds amam with le_line
+       30 pH either side at both corners (0.456 dB at worst). Its EM run does not hold
+       the array's emitter bus yet.
+     - make loadpull, make le-margin (runs/loadpull.csv, runs/le_line_margin.csv);
+       tests/test_fit.py, tests/test_le_margin.py; signoff/pending
+       (le_line_em_loadpull, pa_output_redraw).
    * - E3
      - Pairwise couplings below 1 do not make the windings passive: 388, 388, 130 and
        130 pH with kpp = kss = 0.35, ka = 0.80 and kb = 0.60 have a negative eigenvalue,
@@ -234,7 +238,8 @@ pass on a faulty circuit. The results of those runs are in the README.
      - The second-harmonic trap's return crosses ground metal that no model holds, and
        100 um of strap moves the trap from 59 to 48.5 GHz.
      - major
-     - Not built yet. The trap and balun_out are unchanged on the lumped models.
+     - Not built yet. balun_out is redrawn and fitted, but the core keeps its hand-set
+       model, and the trap is unchanged.
      - signoff/pending (output_network_em); power at ff_cold (rule_vcb_out).
    * - E5
      - Nothing tied a fitted model to its drawing, so a redrawn passive would keep
@@ -247,11 +252,11 @@ pass on a faulty circuit. The results of those runs are in the README.
      - S21 peaked at 22.2 to 23.5 GHz, the ripple in the band was 4.2 to 6.9 dB and the
        input return loss 3 to 4 dB.
      - blocking
-     - xfmr_in was retuned with a 246 ohm load and a 57 fF pair across the driver bases,
-       which meets the input match at every corner. Three attempts at a flat band met
-       the ripple rows only by taking amam at ss_hot over 0.5 dB, so the ripple rows
-       stay pending (design notes, Input match and band ripple). The retune on the EM
-       models is not done.
+     - The input is matched on the fitted xfmr_in with 1.07 kohm and a 20 fF pair across
+       the driver bases (11.3 dB or more at every corner). Three attempts at a flat band
+       met the ripple rows only by taking amam at ss_hot over 0.5 dB, so the ripple rows
+       stay pending (design notes, Input match and band ripple). The retune of the
+       interstage and balun on their EM models is not done.
      - sp_tx at every corner (input_match, ripple_tt, ripple); signoff/pending
        (unapa28:spec:ripple_tt, unapa28:spec:ripple, passives_em_in_circuit).
    * - M2
@@ -259,9 +264,12 @@ pass on a faulty circuit. The results of those runs are in the README.
        strap modelled through a port named gnd is ideal.
      - major
      - Every drawn ring is labelled ring and every fitted model names its return ring.
-       The deck that shows a return's impedance reaching the collectors is not built.
-     - tests/test_fit.py (no topology uses gnd); signoff/pending
-       (return_reaches_collectors).
+       benches/returns.sp puts every return of the output network on one strap and
+       checks that 20 pH more of it adds exactly 2 j w 20 pH at the driven collectors
+       and emitters. With the hand-set balun_out, whose return is named gnd, it misses
+       at both.
+     - make returns (runs/returns.txt); tests/test_returns.py, tests/test_fit.py;
+       signoff/pending (return_reaches_collectors).
    * - M3
      - Into a 3:1 load at 90 degrees at ff_cold the cascode's settled collector-base
        peak was 3.66 V against 3.8 V.
