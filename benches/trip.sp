@@ -43,9 +43,10 @@ vwin win 0 0
 bwin 0 xcore.i_drv i = {lo_centre-half} + {2*half}*(uramp(v(win))-uramp(v(win)-1))
 + + {(hi_centre-lo_centre-2*half)/0.2}*(uramp(v(win)-1)-uramp(v(win)-1.2)) + {2*half}*(uramp(v(win)-1.2)-uramp(v(win)-2.2))
 
-* rshunt puts 10 fS from every node to ground (25 fA at 2.5 V), without which the sweep's
-* first operating point fails at ss_hot with the mismatch of seed 9.
-.options method=gear rshunt=1e14
+* rshunt puts 1 pS from every node to ground (2.5 pA at 2.5 V), without which the sweep's
+* first operating point fails with some mismatch draws (ff_cold, sample 1, after 10 fS
+* had served for ss_hot, seed 9).
+.options method=gear rshunt=1e12
 .control
 
 * The comparators see only isense against their taps, so each flips at one value of
