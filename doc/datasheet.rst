@@ -200,10 +200,10 @@ Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 1
 The ITRS figure of merit (Psat + gain + 10 log PAE(%) + 20 log f(GHz)) is reported and
 not judged. Input and output return loss are read from the TX Touchstone file of the
 same run. The input is matched to 10 dB or better over the band at every corner (row
-input_match), by xfmr_in with 246 ohm and 57 fF across the driver bases. The output
+input_match), by xfmr_in with 1.07 kohm and 20 fF across the driver bases. The output
 return loss is low because the output balun is sized for the load line of the output
 stage, not for a conjugate match, and a system that needs a matched output must place
-an isolator after it. The gain falls by 5.1 to 6.3 dB across the band, against the
+an isolator after it. The gain falls by 5.4 to 7.5 dB across the band, against the
 project's ripple rows of 2 dB at tt and 3 dB at every corner, which are open.
 
 Typical curves
@@ -393,7 +393,7 @@ sequencer sampling one clock early. The following were not run or are open:
 
 - balun_out and xfmr_is are simulated as hand-set lumped models; the other four
   passives run on models fitted to their EM results (Layout);
-- the band's ripple is 5.1 to 6.3 dB against the project's rows of 2 dB at tt and 3 dB
+- the band's ripple is 5.4 to 7.5 dB against the project's rows of 2 dB at tt and 3 dB
   at every corner (signoff/pending);
 - at ff, 85 C and 2.625 V, a corner that the specification does not hold, 2 of 20
   seeds put the trip error at 10.7 and 11.6% (signoff/pending);

@@ -33,25 +33,25 @@ rfin_n  |         |--|  CE, Cn |--|         |--|cascode, Cn|--|           |  |
 ```
 
 The transformers, the balun, the quarter-wave inductor, the centre-tap choke (ct_feed)
-and the emitter-degeneration line (le_line) are simulated as lumped models with Q = 15
-at 28 GHz and, at DC, the resistance of the TopMetal2 line that each winding stands for.
-They stay outside the drawn core. xfmr_in, with a 246 ohm load and 57 fF across the
-driver bases, matches the input to 10.6 dB or better over the band at every corner
-(project row input_match). The gain still falls by 5.1 to 6.3 dB from the band's low
-edge to its high edge, and the project rows that hold its ripple are pending
-(doc/design_notes.rst).
-Each passive is also drawn and modelled electromagnetically (see Passives below), and
-the benches move to the fitted models once the drawings reach these values. The
-degeneration line is sized so that the output stage's AM-AM contour covers the load that
-the output match presents from 24 to 30 GHz, after 'High-linearity wideband power
-amplifier for millimetre-wave 5G base stations', section 2. On the schematic, the
-load-pull at tt and ss_hot (doc/plots/loadpull.png, runs/loadpull.csv) put the 0.4 dB
-contour over that load from 100 pH on at tt and from 190 pH on at ss_hot. The extracted
-output stage adds about 150 fF from each emitter side to ground, which would resonate
-with such a line inside the band. le_line is therefore 96 pH, which gives the same
-emitter reactance across the band with its parallel resonance near 42 GHz, and a
-load-pull on the extracted core picks 100 pH at both corners (doc/design_notes.rst).
-The load-pull plot and table are still those of the schematic.
+and the emitter-degeneration line (le_line) stay outside the drawn core. Each is drawn
+and modelled electromagnetically (see Passives below), and xfmr_in, lambda4, ct_feed and
+le_line are simulated on lumped models fitted to their EM results. balun_out and xfmr_is
+are still simulated as hand-set lumped models with Q = 15 at 28 GHz and, at DC, the
+resistance of the TopMetal2 line that each winding stands for. xfmr_in, with 1.07 kohm
+and 20 fF across the driver bases, matches the input to 11.3 dB or better over the band
+at every corner (project row input_match). The gain still falls by 5.4 to 7.5 dB from
+the band's low edge to its high edge, and the project rows that hold its ripple are
+pending (doc/design_notes.rst).
+
+The degeneration line is sized so that the output stage's AM-AM contour covers the load
+that the output match presents from 24 to 30 GHz, after 'High-linearity wideband power
+amplifier for millimetre-wave 5G base stations', section 2. The extracted output stage
+adds about 150 fF from each emitter side to ground, which would resonate with a longer
+line inside the band. le_line is therefore 96 pH a side, drawn as a line over its own
+ground strap. The load-pull on the extracted cells with le_line's fitted model
+(doc/plots/loadpull.png, runs/loadpull.csv) meets the 0.4 dB aim on the presented loads
+from 66 to 96 pH at tt and from 81 pH up at ss_hot, and the power bench holds the amam
+row with le_line 30 pH above and below its value at both corners (runs/le_line_margin.csv).
 
 ![Load-pull at 28 GHz, tt and ss_hot](doc/plots/loadpull.png)
 
