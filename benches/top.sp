@@ -51,10 +51,11 @@ xip rfin_p rfin_n ant rxo iref tx_en rx_en test_en st_start
 + st_word6 st_word5 st_word4 st_word3 st_word2 st_word1 st_word0 vcc vddd 0 unapa28
 
 * Trapezoidal integration adds no loss at 28 GHz, but it shifts every resonance up by a
-* fraction that grows with the square of the step. trtol=0.15 holds the RF window's step
-* near 1 ps, which puts the gain within 0.1 dB of the AC analysis at tt. It holds for the
+* fraction that grows with the square of the step. trtol=1 puts the gain within 0.3 dB
+* of the AC analysis at tt and ss_cold. trtol=0.15 came within 0.1 dB, but with the
+* fitted xfmr_in's couplings its step collapsed at ss_cold near 300 ns. It holds for the
 * whole run, because ngspice takes no new options on resume.
-.options method=trap trtol=0.15 klu
+.options method=trap trtol=1 klu
 .control
 * SELF-TEST
 * SPICE's default reltol serves the whole run and halves its time. The run

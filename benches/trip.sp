@@ -43,10 +43,10 @@ vwin win 0 0
 bwin 0 xcore.i_drv i = {lo_centre-half} + {2*half}*(uramp(v(win))-uramp(v(win)-1))
 + + {(hi_centre-lo_centre-2*half)/0.2}*(uramp(v(win)-1)-uramp(v(win)-1.2)) + {2*half}*(uramp(v(win)-1.2)-uramp(v(win)-2.2))
 
-* rshunt puts 1 pS from every node to ground (2.5 pA at 2.5 V), without which the sweep's
-* first operating point fails with some mismatch draws (ff_cold, sample 1, after 10 fS
-* had served for ss_hot, seed 9).
-.options method=gear rshunt=1e12
+* rshunt puts 10 pS from every node to ground (25 pA at 2.5 V), without which the sweep's
+* first operating point fails with some mismatch draws. 10 fS served ss_hot sample 9
+* but not ff_cold sample 1, and 1 pS failed at tt sample 9.
+.options method=gear rshunt=1e11
 .control
 
 * The comparators see only isense against their taps, so each flips at one value of

@@ -256,6 +256,32 @@ Trip operating point at ss_hot with seed 9
    every node to ground. The 20 samples at ss_hot then read 1.86 to 8.39% (sample 13),
    against 7.53% at worst over the 80 samples of the landed run.
 
+Trip operating point at ff_cold with sample 1
+   With the fitted passives and the 10 ohm bias resistor in the core, the seeded draws
+   fell differently again, and in a clean-clone run the trip deck's first operating
+   point at ff_cold, sample 1, failed (gmin and source stepping) and its transient
+   operating point ran past the bench's 7 minutes. With rshunt=1e12 that sample read
+   3.10%, but in the next clean-clone run tt sample 9 failed its operating point the
+   same way. Fix: rshunt=1e11, 10 pS from every node to ground, with which both samples
+   find their operating point (3.10% and 2.17%, scratch copies of the run folders).
+   Such shunts move the samples by less than 1e-4 points (ss_hot sample 9 and tt
+   sample 13 at 1e12 against 1e14).
+
+The top bench on the fitted le_line
+   The same run's top bench stopped on "no such vector l.xip.xcore.xle.lp#branch",
+   because it reads the output stage's current in le_line's inductor and the fitted
+   model names its sections lp1, lp2, ln1 and ln2. Fix: the deck reads lp1, the section
+   at e_p. No test caught it, because only the top bench reads an element inside a
+   passive.
+
+Top bench step at ss_cold
+   In the same run the top bench at ss_cold stopped at 300 ns with "timestep too small"
+   in the driver's bias cell. The deck ran trapezoidal integration with trtol=0.15 to
+   hold the gain within 0.1 dB of the AC analysis, and with the fitted xfmr_in's 32
+   couplings that step collapsed. Fix: trtol=1, with which ss_cold and tt run through
+   and read 26.56 and 27.04 dB, against 26.88 and 27.29 dB in AC (gear integration read
+   25.87 dB at ss_cold, scratch copies of the run folders).
+
 Run time after the input match
    The full .ci/run on 12e303b took 13,604 core-seconds, against 12,263 for the landed
    commit d0e444c run the same way on the same machine 50 minutes later (1.11 times,
