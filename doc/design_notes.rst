@@ -1138,11 +1138,12 @@ Common-mode oscillation through le_line's return
    300 uV at the driver collectors, and it grew at ff_cold too, not at ss_hot (first
    20 ns of the kick deck, scratch runs). With le_line's shared return section shorted,
    or with the hand-set le_line, whose common end is ideal ground, it decayed. So about
-   2.4 pH of common emitter inductance, which the line over its straps really has, was
+   2.4 pH of common emitter inductance, which the fitted model of the strapped line holds, was
    enough to tip a lightly damped common mode of the output stage and interstage.
    Fix: the output stage's bases, through xfmr_is's centre tap, and its replicas take
    their bias from pa_bias through 10 ohm of rppd, as the driver's do through 20 ohm.
-   5, 10 and 20 ohm each damped it at tt and ff_cold. The replicas sit behind the same
+   In the centre-tap feed alone, 5 to 20 ohm damped it at tt, and 5 and 10 ohm at
+   ff_cold. The shared 10 ohm damps it at tt and ff_cold. The replicas sit behind the same
    resistor, so its drop does not move their ratio to the stage, which a resistor in the
    centre tap alone would have done (the driver's replica offset of review row B4).
    The kick deck's first 20 ns then took 64 s at tt, against 69 s with the hand-set
