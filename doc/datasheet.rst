@@ -166,34 +166,34 @@ which netlist made each figure:
    :header: Parameter, Min, Typ, Max, Unit, Netlist
    :widths: 44, 9, 9, 9, 8, 11
 
-   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 19.2, 22.9, 26.7, dB, extracted
-   "Small-signal gain at 28 GHz", 21.1, 24.7, 28.6, dB, extracted
-   "Input return loss in the band, lowest", 10.6, 13.2, 13.2, dB, extracted
-   "Output return loss in the band, lowest", 2.5, 3.2, 3.3, dB, extracted
-   "Rollett K, 1 to 60 GHz, TX, lowest", 55.60, 82.32, 109.49, , extracted
-   "Rollett K, 1 to 60 GHz, RX, lowest", 1.005, 1.005, 1.006, , extracted
-   "RX loss, antenna to receive port, highest in the band", 1.30, 1.59, 2.00, dB, extracted
-   "Saturated output power at 28 GHz", 12.20, 13.40, 14.20, dBm, extracted
-   "Gain at 28 GHz, -50 dBm drive", 21.0, 24.6, 28.5, dB, extracted
-   "Gain deviation up to 3 dBm output", 0.10, 0.18, 0.35, dB, extracted
-   "Peak power-added efficiency", 14.2, 17.1, 17.9, %, extracted
-   "ITRS figure of merit", 73.6, 79.3, 84.2, , extracted
-   "Output 1 dB compression point", 6.4, 8.1, 10.1, dBm, model
-   "Model against transistors, gain at 3 dBm output", 0.003, 0.007, 0.008, dB, model
-   "AM-PM at 3 dBm output", -0.77, -0.28, 0.06, deg, model
-   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -32.8, -28.7, -25.2, dB, model
-   "ACLR, same signal, worse side", -38.2, -34.8, -31.6, dB, model
-   "Quiescent DC power, TX, no drive", , 83.4, , mW, extracted
+   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 21.6, 25.2, 28.9, dB, extracted
+   "Small-signal gain at 28 GHz", 23.6, 27.3, 31.1, dB, extracted
+   "Input return loss in the band, lowest", 11.3, 13.7, 14.1, dB, extracted
+   "Output return loss in the band, lowest", 1.9, 2.5, 2.7, dB, extracted
+   "Rollett K, 1 to 60 GHz, TX, lowest", 16.74, 30.07, 44.94, , extracted
+   "Rollett K, 1 to 60 GHz, RX, lowest", 1.001, 1.002, 1.002, , extracted
+   "RX loss, antenna to receive port, highest in the band", 0.79, 1.06, 1.46, dB, extracted
+   "Saturated output power at 28 GHz", 12.48, 13.59, 14.31, dBm, extracted
+   "Gain at 28 GHz, -50 dBm drive", 23.5, 27.2, 31.0, dB, extracted
+   "Gain deviation up to 3 dBm output", 0.07, 0.13, 0.29, dB, extracted
+   "Peak power-added efficiency", 15.3, 17.5, 18.0, %, extracted
+   "ITRS figure of merit", 76.8, 82.2, 86.8, , extracted
+   "Output 1 dB compression point", 6.9, 9.5, 11.3, dBm, model
+   "Model against transistors, gain at 3 dBm output", 0.000, 0.001, 0.006, dB, model
+   "AM-PM at 3 dBm output", -0.80, -0.20, 0.08, deg, model
+   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -36.7, -31.4, -26.0, dB, model
+   "ACLR, same signal, worse side", -40.8, -37.2, -32.4, dB, model
+   "Quiescent DC power, TX, no drive", , 83.3, , mW, extracted
    "Supply current in RX", , 10.39, , mA, extracted
-   "28 GHz gain of the whole IP after the pins set TX", 21.0, 24.7, 28.5, dB, extracted
+   "28 GHz gain of the whole IP after the pins set TX", 23.2, 27.0, 30.8, dB, extracted
    "TX turn-on, tx_en to stage currents within 1%", 26, 39, 39, ns, extracted
-   "Self-test, st_start to done", 1.16, 1.26, 1.50, us, extracted
+   "Self-test, st_start to done", 1.17, 1.27, 1.50, us, extracted
    "Self-test clock", 42, 52, 59, MHz, schematic
    "Self-test oscillator start", 24, 27, 35, ns, schematic
-   "Window-comparator trip error, 20 seeds", 6.1, 8.2, 8.4, %, extracted
+   "Window-comparator trip error, 20 seeds", 5.8, 7.7, 8.0, %, extracted
    "Bias loop phase margin", 77, 78, 82, deg, extracted
 
-Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 12e303b (trip is the worst of its 20 seeded samples at each corner).
+Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 6e08d7c (trip is the worst of its 20 seeded samples at each corner).
 
 .. end of characteristics table
 
@@ -385,11 +385,12 @@ it, and xfmr_is is not yet redrawn (doc/design_notes.rst).
 Verification
 ============
 
-Every figure above comes from one run of ``signoff run signoff/unapa28.toml`` (named
-under the table), at the four corners with 20 fixed mismatch seeds for the trip error.
-The same run caught the four planted faults: le_line bypassed (on the transistors'
-AM-AM and on the model's), the neutralising capacitors wired to the same side, and the
-sequencer sampling one clock early. The following were not run or are open:
+Every figure above comes from one run of ``signoff run signoff/unapa28.toml --only
+spec`` (commit named under the table), at the four corners with 20 fixed mismatch seeds
+for the trip error. Its faults check was not run on that commit. The four planted faults
+(le_line bypassed, on the transistors' AM-AM and on the model's, the neutralising
+capacitors wired to the same side, and the sequencer sampling one clock early) were last
+caught on the landed commit d0e444c. The following were not run or are open:
 
 - balun_out and xfmr_is are simulated as hand-set lumped models; the other four
   passives run on models fitted to their EM results (Layout);
