@@ -282,6 +282,18 @@ Top bench step at ss_cold
    and read 26.56 and 27.04 dB, against 26.88 and 27.29 dB in AC (gear integration read
    25.87 dB at ss_cold, scratch copies of the run folders).
 
+Power bench's last step with le_line bypassed
+   The next clean-clone run (6883410) met every row it could, but its faults check failed:
+   with le_line bypassed, the power bench at ss_hot stopped with "timestep too small" at
+   pa_output's unit x79, so amam had no value there and the fault was not read as caught.
+   The run had reached 15.9999981 ns in 0.5 ps steps, 1.9 fs short of its 16 ns end,
+   and ngspice found no solution for the 1.9 fs step that was left (step cut to
+   6e-25 s). ``.options minbreak=1e-14`` did not end the run there, and a run of the good
+   circuit with trtol=1 had not ended after 1.5 times the plain run's time and was
+   stopped. Fix: the deck stops at 16.002 ns.
+   On scratch copies of the run folders the faulted deck then runs through at ss_hot and
+   reads amam 0.845 dB against the 0.5 dB row (0.294 dB on the good circuit).
+
 Run time after the input match
    The full .ci/run on 12e303b took 13,604 core-seconds, against 12,263 for the landed
    commit d0e444c run the same way on the same machine 50 minutes later (1.11 times,
