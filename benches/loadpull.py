@@ -33,6 +33,7 @@ import ruggedness  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FITTED = ROOT / "passives/fitted/le_line.spice"
+BALUN_OUT = ROOT / "passives/fitted/balun_out.spice"
 LAMBDA4 = ROOT / "passives/fitted/lambda4.spice"
 NETLISTS = ROOT / "build/loadpull/cells"
 DRAWN = ("pa_output", "pa_bias", "trx_switch")
@@ -341,7 +342,7 @@ def presented_load(corner, cells):
     with tempfile.TemporaryDirectory(prefix="loadpull") as name:
         folder = Path(name)
         spiceinit(folder)
-        parts = [ROOT / "passives/balun_out.spice", LAMBDA4, cells]
+        parts = [BALUN_OUT, LAMBDA4, cells]
         body = network_body((ROOT / "benches/loadpull_zl.sp").read_text())
         deck = ("* presented load\n" + header(corner) + "".join(f'.include "{p}"\n' for p in parts)
                 + f".param zref={Z_REF}\n" + body + ".end\n")

@@ -1,7 +1,7 @@
 * unapa28 output network: the modelled returns seen from the collectors and emitters
 .lib "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib" cap_typ
 .lib "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib" res_typ
-.include "$ROOT/passives/balun_out.spice"
+.include "$ROOT/passives/fitted/balun_out.spice"
 .include "$ROOT/passives/fitted/ct_feed.spice"
 .include "$ROOT/passives/fitted/le_line.spice"
 

@@ -65,8 +65,10 @@ option reltol=1e-3
 save v(st_word6) v(st_word5) v(st_word4) v(st_word3) v(st_word2) v(st_word1) v(st_word0)
 save v(ant) v(src_p) v(src_n) v(tx_en)
 * The output stage's current is read in le_line's first section on the e_p side, because
-* its drawn devices are renumbered in the extraction.
-save @q.xip.xcore.xdrv.xqp1.qnpn13g2[ic] l.xip.xcore.xle.lp1#branch
+* its drawn devices are renumbered in the extraction. It is saved as the inductor's
+* current, @l...[i]: with the fitted balun_out in the core, the save of the same current
+* as its branch vector, l...lp1#branch, was dropped at ss_cold, ss_hot and ff_cold.
+save @q.xip.xcore.xdrv.xqp1.qnpn13g2[ic] @l.xip.xcore.xle.lp1[i]
 stop when v(st_word6) > 0.8
 tran 1n 8u
 let t_done = time[length(time)-1]
@@ -105,7 +107,7 @@ alter @vrfp[sin] = [ 0 $&rf_amp 28g $&t_rf ]
 alter @vrfn[sin] = [ 0 $&rf_amp_n 28g $&t_rf ]
 stop when time > $&t_rf
 resume
-wrdata top_on.txt v(tx_en) @q.xip.xcore.xdrv.xqp1.qnpn13g2[ic] l.xip.xcore.xle.lp1#branch
+wrdata top_on.txt v(tx_en) @q.xip.xcore.xdrv.xqp1.qnpn13g2[ic] @l.xip.xcore.xle.lp1[i]
 delete all
 stop when time > $&t_stop
 resume

@@ -1,7 +1,7 @@
-* Passives fitted to their EM models, and the hand-set xfmr_is and balun_out
+* Passives fitted to their EM models, and the hand-set xfmr_is
 .include "../passives/fitted/xfmr_in.spice"
 .include "../passives/xfmr_is.spice"
-.include "../passives/balun_out.spice"
+.include "../passives/fitted/balun_out.spice"
 .include "../passives/fitted/lambda4.spice"
 .include "../passives/fitted/le_line.spice"
 .include "../passives/fitted/ct_feed.spice"
@@ -43,8 +43,9 @@ xl4 ant rxo gnd lambda4
 * second-harmonic trap
 * Even harmonics are common mode at the collectors and flow in the balun centre tap. The
 * tap is fed through a choke and returned through 63 fF, which series-resonates with the
-* halves' common-mode inductance, so the collectors see 14 to 22 ohm of common mode from
-* 48.5 to 59 GHz. 200 ohm across the choke damps its parallel resonance near 13 GHz.
+* halves' common-mode inductance, so the collectors see 9 to 13 ohm of common mode from
+* 48.5 to 59 GHz on the fitted balun_out. 200 ohm across the choke damps its parallel
+* resonance near 13 GHz.
 xct ct_out vcc_out gnd ct_feed
 xcct ct_out gnd cap_cmim w=6.4u l=6.4u m=1
 xrct2 ct_out vcc_out gnd rppd w=1u l=0.5u b=0 m=1

@@ -339,16 +339,15 @@ error is the worst self impedance from 20 to 35 GHz (runs/em_fit.txt).
    :header: Passive, "EM at 28 GHz, 6 um mesh", Fit error, In the netlist
 
    xfmr_in, "748 and 772 pH, k 0.83", 0.40%, fitted model
-   balun_out, "1805 and 552 pH, k 0.82", 0.43%, hand-set model
+   balun_out, "794.5 and 294.9 pH, k 0.68", 0.30%, fitted model
    xfmr_is, "first drawing, at its open-winding resonance", no sweep, hand-set model
    lambda4, "270.9 pH, Q 30", 0.22%, fitted model
    ct_feed, "1310 pH, Q 20", 1.02%, fitted model
    le_line, "96.3 pH a side, Q 14.5", 0.40%, fitted model
 
 The transformers' readings include the rise towards each winding's resonance, near
-40 GHz for xfmr_in and 34 GHz for balun_out. balun_out's fitted model raises the RX loss
-above its row, so the netlist keeps the hand-set model until the RX path is retuned on
-it, and xfmr_is is not yet redrawn (doc/design_notes.rst).
+40 GHz for xfmr_in. balun_out is drawn at 60 um in half size so that its winding
+self-resonates above the band, and xfmr_is is not yet redrawn (doc/design_notes.rst).
 
 .. csv-table::
    :header: Passive, Layout
@@ -392,8 +391,8 @@ for the trip error. Its faults check was not run on that commit. The four plante
 capacitors wired to the same side, and the sequencer sampling one clock early) were last
 caught on the landed commit d0e444c. The following were not run or are open:
 
-- balun_out and xfmr_is are simulated as hand-set lumped models; the other four
-  passives run on models fitted to their EM results (Layout);
+- xfmr_is is simulated as a hand-set lumped model; the other five passives run on
+  models fitted to their EM results (Layout);
 - the band's ripple is 5.4 to 7.5 dB against the project's rows of 2 dB at tt and 3 dB
   at every corner (signoff/pending);
 - at ff, 85 C and 2.625 V, a corner that the specification does not hold, 2 of 20

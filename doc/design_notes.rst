@@ -273,6 +273,12 @@ The top bench on the fitted le_line
    model names its sections lp1, lp2, ln1 and ln2. Fix: the deck reads lp1, the section
    at e_p. No test caught it, because only the top bench reads an element inside a
    passive.
+   With the fitted balun_out in the core, ``signoff sim`` of top read "no such vector
+   l.xip.xcore.xle.lp1#branch" at ss_cold, ss_hot and ff_cold, though tt ran: the
+   vector list of the transient held every other saved vector, but not that one. Fix:
+   the deck saves the same current as @l.xip.xcore.xle.lp1[i], which runs at ss_hot and
+   tt and reads the same turn-on time at tt (38.86 ns; scratch copies of the run
+   folders). Why ngspice dropped the branch vector was not found.
 
 Top bench step at ss_cold
    In the same run the top bench at ss_cold stopped at 300 ns with "timestep too small"
@@ -1171,7 +1177,8 @@ Returns that reach the collectors
    emitters read 3.6% off and the collectors 115% off (``make returns``,
    runs/returns.txt), because the hand-set balun_out names its return gnd. With the
    fitted balun_out in its place (``benches/returns.py --root`` on a scratch copy of
-   passives/), both read within 1e-8.
+   passives/), both read within 1e-8. Since the core includes the fitted balun_out,
+   ``make returns`` reads both within 1e-8 on the core's own models.
 
 Transformers at low frequency
    At 5 GHz, below their resonances, the first balun_out and xfmr_is drawings are close
@@ -1277,6 +1284,75 @@ balun_out in the core
    high edge (3.5 dB at 29.5 GHz at tt), so the drawn balun's secondary, which hangs on
    ant in RX, moves the RX path's resonance down. The core keeps the hand-set balun_out
    until the RX path (lambda4 and the switch) is retuned on the fitted one.
+
+   Why the RX path cannot be retuned round it (scratch copies of the sp_rx run folders,
+   tt unless named):
+
+   - With lambda4 and the switch moved off ant, ant sees the balun and the off output
+     stage alone. The fitted balun reads 491 ohm at 24.25 GHz (its parallel resonance),
+     13 - j49 ohm at 28 GHz, 9 - j29 ohm at 29.5 GHz and a series resonance near 34 GHz.
+     The hand-set model reads 68 - j148 and 37 - j96 ohm there and is still -j31 ohm at
+     35 GHz.
+   - With the collectors also taken off the primary, the fitted balun self-resonates
+     near 33 GHz (239 + j246 ohm at 32 GHz), where the hand-set model reads a plain
+     inductance. So the drawn winding's own capacitance, not the output stage, sets the
+     low shunt at the band's high edge.
+   - At 29.5 GHz 27.5% of the power into ant is dissipated with the fitted balun, against
+     20.1% with the hand-set one.
+   - Less of the switch cell's ant MIM (8.8 um square) lowers the loss but does not
+     meet the row: 3.5 um reads 2.37 dB at tt, and 4.5 um reads 3.44 dB at ss_hot.
+
+   So balun_out must be redrawn with its self-resonance well above the band, smaller or
+   with less overlap between the windings, and the TX match retuned on it.
+
+balun_out redrawn at 60 um
+   Sizes were compared on the core itself without fitting each one: the sp_tx and sp_rx
+   decks were run with balun_out taken out and ports at the collectors and at ct_out
+   (a 6-port of the rest of the core at each corner, 20 to 32 GHz), and each drawing's
+   EM result was put back in its place with scikit-rf (scratch scripts). On the 73 um
+   drawing this reads 3.61 dB of RX loss at tt where the fitted model in ngspice reads
+   3.49 dB. Each size was run at the 8 um mesh at 10 frequencies from 16 to 38 GHz; the
+   73 um drawing at 8 um reads the same as its 6 um sweep within 0.12 dB of ripple.
+
+   ==========  ==============  ==============  ===================
+   Half size   RX loss, tt     Ripple, tt      Ripple, ff_cold
+   ==========  ==============  ==============  ===================
+   73 um       3.75 dB         6.46 dB         not read
+   66 um       1.22 dB         3.38 dB         4.57 dB
+   60 um       1.19 dB         1.68 dB         3.40 dB
+   56 um       1.46 dB         1.37 dB         3.38 dB
+   ==========  ==============  ==============  ===================
+
+   A smaller primary moves the collectors' tank up, which both flattens the TX response
+   and takes the winding's self-resonance (near 37 GHz at 66 um) out of the RX band.
+   Below 57 um the leads meet the inner turn's corners in edges under 1 um, so 56 um
+   needs LEAD_GAP 14. balun_out is drawn at 60 um, keeping its leads: at 28 GHz its 6 um
+   sweep reads 794.5 and 294.9 pH with k 0.68 and Q 21 and 17 (meshes 6 and 8 um agree
+   within 0.53%), and its fit passes at 0.30% (runs/em_flow.txt, runs/em_fit.txt). The
+   core now includes the fitted balun_out.
+
+   - The same comparison put 40 to 60 fF less at ant (the switch cell's ant MIM) at
+     2.8 dB of ripple at ff_cold. With that MIM at 7 um instead of 8.8 um, ``signoff
+     sim`` read 0.87 dB of ripple at tt and 3.23 dB at ff_cold, but power read vcas_hold
+     at 20.1 mV at tt and 23.9 mV at ss_cold against 20 mV, amam at 0.284 dB at tt
+     (0.129 dB before) and rule_vcb_out at 3.95 V at ff_cold against 3.8 V. A 16 mA
+     feed in cas_bias took vcas_hold at ss_cold only to 18.8 mV. The MIM stays at
+     8.8 um: there power read vcas_hold at 12.2 mV at tt and 11.0 mV at ss_cold and
+     amam at 0.18 dB at tt (scratch copies of the run folders).
+   - With the 60 um balun and the ant MIM at 8.8 um, ``signoff sim`` at the four corners
+     reads an in-band ripple of 1.82 dB at tt, 1.13 dB at ss_hot, 2.51 dB at ss_cold
+     and 3.74 dB at ff_cold, input return loss of 11.22 dB or more, S21 of 21.35 dB or
+     more and RX loss of 1.09 to 1.24 dB. power reads psat of 12.16 to 14.09 dBm, amam
+     of 0.121 to 0.357 dB (ss_hot), vcas_hold of 11.4 to 12.3 mV and rule_vcb_out at
+     3.77 V at ff_cold (3.33 V with the hand-set balun_out, 3.8 V row). kick reads no
+     growing ring at tt and ff_cold. ripple_tt is met; ripple stays pending at 3.74 dB
+     at ff_cold, where S21 still peaks near 23 GHz, below the band, ahead of the output
+     stage. This is the fourth attempt at the ripple rows; the 7 um MIM above was its
+     first variant.
+   - em/fit.py gives slightly different fits of one EM result with 4 and with 2 BLAS
+     threads (fit error 0.32% against 0.30%). The committed model is the one that
+     ``make fit`` wrote; ``signoff sim`` of sp_tx on both read the same ripple within
+     0.001 dB.
 
 
 Output stage redrawn with thick-metal buses

@@ -238,8 +238,9 @@ pass on a faulty circuit. The results of those runs are in the README.
      - The second-harmonic trap's return crosses ground metal that no model holds, and
        100 um of strap moves the trap from 59 to 48.5 GHz.
      - major
-     - Not built yet. balun_out is redrawn and fitted, but the core keeps its hand-set
-       model, and the trap is unchanged.
+     - Not built yet. The core runs the fitted balun_out (60 um) with the trap
+       unchanged, and the cascode's collector-base peak at ff_cold is 3.77 V against
+       3.8 V, so the trap's return path decides this row's margin.
      - signoff/pending (output_network_em); power at ff_cold (rule_vcb_out).
    * - E5
      - Nothing tied a fitted model to its drawing, so a redrawn passive would keep
@@ -253,12 +254,13 @@ pass on a faulty circuit. The results of those runs are in the README.
        input return loss 3 to 4 dB.
      - blocking
      - The input is matched on the fitted xfmr_in with 1.07 kohm and a 20 fF pair across
-       the driver bases (11.3 dB or more at every corner). Three attempts at a flat band
-       met the ripple rows only by taking amam at ss_hot over 0.5 dB, so the ripple rows
-       stay pending (design notes, Input match and band ripple). The retune of the
-       interstage and balun on their EM models is not done.
+       the driver bases (11.3 dB or more at every corner). balun_out is redrawn at 60 um
+       and runs on its fitted model, which meets ripple_tt (1.82 dB) and leaves
+       3.74 dB at ff_cold against the 3 dB row, from the peak near 23 GHz ahead of the
+       output stage. The interstage's retune on a redrawn xfmr_is is not done (design
+       notes, Input match and band ripple, balun_out redrawn at 60 um).
      - sp_tx at every corner (input_match, ripple_tt, ripple); signoff/pending
-       (unapa28:spec:ripple_tt, unapa28:spec:ripple, passives_em_in_circuit).
+       (unapa28:spec:ripple, passives_em_in_circuit).
    * - M2
      - ngspice makes any node called gnd node 0, inside a subcircuit too, so a ring or
        strap modelled through a port named gnd is ideal.
@@ -266,10 +268,9 @@ pass on a faulty circuit. The results of those runs are in the README.
      - Every drawn ring is labelled ring and every fitted model names its return ring.
        benches/returns.sp puts every return of the output network on one strap and
        checks that 20 pH more of it adds exactly 2 j w 20 pH at the driven collectors
-       and emitters. With the hand-set balun_out, whose return is named gnd, it misses
-       at both.
-     - make returns (runs/returns.txt); tests/test_returns.py, tests/test_fit.py;
-       signoff/pending (return_reaches_collectors).
+       and emitters. On the core's fitted models both read within 1e-8; the hand-set
+       balun_out, whose return was named gnd, missed at both.
+     - make returns (runs/returns.txt); tests/test_returns.py, tests/test_fit.py.
    * - M3
      - Into a 3:1 load at 90 degrees at ff_cold the cascode's settled collector-base
        peak was 3.66 V against 3.8 V.

@@ -7,7 +7,8 @@ from draw import Block, box, stacked
 # PRIMARY, TopMetal2, two turns
 WIDTH = 10            # as in the lumped model's TopMetal2 line
 SPACE = 6             # TopMetal2 lines wider than 5 um need 5 um beside them
-OUTER = 73            # centre line of the outer turn, half its size across the flats
+OUTER = 60            # centre line of the outer turn, half its size across the flats; at 73
+                      # the winding self-resonated near 33 GHz and shunted ant in RX
 PCT_WIDTH = 10        # carries both collectors' DC
 LEAD_GAP = 15         # half the gap between the p and n leads, 10 um from the pct lead
 

@@ -35,7 +35,7 @@ cn e_n {ret} 5f
 def models(root, ret):
     passives = root / "passives"
     (passives / "fitted").mkdir(parents=True)
-    (passives / "balun_out.spice").write_text(BALUN.format(ret=ret))
+    (passives / "fitted" / "balun_out.spice").write_text(BALUN.format(ret=ret))
     (passives / "fitted" / "ct_feed.spice").write_text(CHOKE.format(ret=ret))
     (passives / "fitted" / "le_line.spice").write_text(LINE.format(ret=ret))
 

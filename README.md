@@ -34,9 +34,9 @@ rfin_n  |         |--|  CE, Cn |--|         |--|cascode, Cn|--|           |  |
 
 The transformers, the balun, the quarter-wave inductor, the centre-tap choke (ct_feed)
 and the emitter-degeneration line (le_line) stay outside the drawn core. Each is drawn
-and modelled electromagnetically (see Passives below), and xfmr_in, lambda4, ct_feed and
-le_line are simulated on lumped models fitted to their EM results. balun_out and xfmr_is
-are still simulated as hand-set lumped models with Q = 15 at 28 GHz and, at DC, the
+and modelled electromagnetically (see Passives below), and xfmr_in, balun_out, lambda4,
+ct_feed and le_line are simulated on lumped models fitted to their EM results. xfmr_is
+is still simulated as a hand-set lumped model with Q = 15 at 28 GHz and, at DC, the
 resistance of the TopMetal2 line that each winding stands for. xfmr_in, with 1.07 kohm
 and 20 fF across the driver bases, matches the input to 11.3 dB or better over the band
 at every corner (project row input_match). The gain still falls by 5.4 to 7.5 dB from
@@ -211,7 +211,7 @@ fails when a drawing no longer matches its model.
 | Passive | EM at 28 GHz, 6 um mesh | Fit error, self Z from 20 to 35 GHz | In the core |
 |---|---|---|---|
 | xfmr_in | 748 and 772 pH differential, k 0.83 (465 pH at 8 GHz) | 0.40% | fitted model |
-| balun_out | 1805 and 552 pH, k 0.82 (760 and 288 pH at 8 GHz) | 0.43% | hand-set model, until the RX path is retuned on the fitted one |
+| balun_out | 794.5 and 294.9 pH, k 0.68 | 0.30% | fitted model |
 | xfmr_is | first drawing, at its open-winding resonance | no sweep | hand-set model |
 | lambda4 | 270.9 pH, Q 30 | 0.22% | fitted model |
 | ct_feed | 1310 pH read across its ends (946 pH in series), Q 20 | 1.02% | fitted model |
@@ -219,8 +219,9 @@ fails when a drawing no longer matches its model.
 
 The figures are from runs/em_passives.csv and runs/em_fit.txt. Each transformer winding
 is read differentially with the other terminals open, so the 28 GHz readings include the
-rise towards each winding's resonance (near 40 GHz for xfmr_in and 34 GHz for
-balun_out). doc/design_notes.rst (Passives drawn and modelled) has the drawings'
+rise towards each winding's resonance (near 40 GHz for xfmr_in). balun_out is drawn
+at 60 um in half size, against 73 um before, so that its winding self-resonates above
+the band. doc/design_notes.rst (Passives drawn and modelled) has the drawings'
 history, the fits and what is still open.
 
 unapa28_seq is placed and routed from its RTL by the stock OpenROAD-flow-scripts
