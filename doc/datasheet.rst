@@ -101,27 +101,32 @@ device limits were checked in simulation, not breakdown figures.
    vcc, 2.625, V, "every bench at ff_cold"
    vddd, 1.32, V, "sg13_lv MOS rule"
    "Logic inputs (tx_en, rx_en, test_en, st_start)", vddd, V, "sg13_lv MOS rule"
-   "RF input power, available, CW at 28 GHz", +5, dBm, "make overdrive, every corner"
-   "Load VSWR at ant, +2 dBm available", 3:1, , "make ruggedness, ff_cold, four phases"
+   "RF input power, available, CW at 28 GHz", +2, dBm, "make overdrive, every corner"
+   "Load VSWR at ant, +2 dBm available", 1:1, , "make ruggedness, ff_cold: 3:1 is not held at 0 and 90 degrees"
    Operating temperature, -40 to 85, C, "corners of the specification"
 
 The input power rating comes from ``make overdrive`` (benches/overdrive.py, results in
 runs/overdrive.csv), which steps the drive from +2 to +11 dBm in 3 dB steps at every
-corner and reads the device peaks at the end of each 1.5 ns level. At +5 dBm the largest
-peaks are 3.61 V collector to base in the driver and 3.29 V in the cascode (both
-ff_cold). At +8 dBm the driver's collector-base peak reaches 3.86 V at ss_cold, 4.07 V
-at tt and 4.40 V at ff_cold. The driver sets the rating, because the output stage
-saturates and its swing hardly grows while the driver's keeps growing. The levels are
+corner and reads the device peaks at the end of each 1.5 ns level. With balun_out drawn
+at 60 um, the largest peaks at +2 dBm are 3.77 V collector to base in the cascode and
+3.57 V in the driver (both ff_cold). At +5 dBm the driver reaches 3.86 V at tt and the
+cascode 4.01 V at ff_cold, so the rating is +2 dBm (+5 dBm before the redraw). The
+driver sets it at tt, ss_hot and ss_cold, because the output stage saturates and its
+swing hardly grows while the driver's keeps growing, and the cascode joins it at
+ff_cold. The levels are
 shorter than the thermal settling of the power bench's hold (a time constant of 1.7 to
 2.4 ns), so these are the peaks of a drive that has just arrived.
 
 The load VSWR rating comes from ``make ruggedness`` (benches/ruggedness.py, results in
 runs/ruggedness.csv), which holds the top drive of the power bench, +2 dBm available at
 28 GHz, into 50 ohm and into a 3:1 load at 0, 90, 180 and 270 degrees at ff_cold, the
-corner of the highest swing, and reads the settled peaks. The cascode's
-collector-base peak is 3.23 V into 50 ohm and 3.64 V at 90 degrees (30 + j40 ohm),
-against the 3.8 V BVcbo minimum, and the driver's is 3.142 V at most. Phases between the
-four were not run.
+corner of the highest swing, and reads the settled peaks. With balun_out drawn at
+60 um, the cascode's collector-base peak is 3.77 V into 50 ohm, 4.25 V at 0 degrees
+(150 ohm) and 4.13 V at 90 degrees (30 + j40 ohm), against the 3.8 V BVcbo minimum, and
+3.68 and 3.05 V at 180 and 270 degrees; the driver's is 3.67 V at most. So no load VSWR
+above a matched load is rated (3:1 was rated before the redraw, at 3.64 V), and the row
+stays in signoff/pending. Phases between the four, and loads between 1:1 and 3:1, were
+not run.
 
 Recommended operating conditions
 ================================
@@ -166,34 +171,34 @@ which netlist made each figure:
    :header: Parameter, Min, Typ, Max, Unit, Netlist
    :widths: 44, 9, 9, 9, 8, 11
 
-   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 21.6, 25.2, 28.9, dB, extracted
-   "Small-signal gain at 28 GHz", 23.6, 27.3, 31.1, dB, extracted
-   "Input return loss in the band, lowest", 11.3, 13.7, 14.1, dB, extracted
-   "Output return loss in the band, lowest", 1.9, 2.5, 2.7, dB, extracted
-   "Rollett K, 1 to 60 GHz, TX, lowest", 16.74, 30.07, 44.94, , extracted
-   "Rollett K, 1 to 60 GHz, RX, lowest", 1.001, 1.002, 1.002, , extracted
-   "RX loss, antenna to receive port, highest in the band", 0.79, 1.06, 1.46, dB, extracted
-   "Saturated output power at 28 GHz", 12.48, 13.59, 14.31, dBm, extracted
-   "Gain at 28 GHz, -50 dBm drive", 23.5, 27.2, 31.0, dB, extracted
-   "Gain deviation up to 3 dBm output", 0.07, 0.13, 0.29, dB, extracted
-   "Peak power-added efficiency", 15.3, 17.5, 18.0, %, extracted
-   "ITRS figure of merit", 76.8, 82.2, 86.8, , extracted
-   "Output 1 dB compression point", 6.9, 9.5, 11.3, dBm, model
-   "Model against transistors, gain at 3 dBm output", 0.000, 0.001, 0.006, dB, model
-   "AM-PM at 3 dBm output", -0.80, -0.20, 0.08, deg, model
-   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -36.7, -31.4, -26.0, dB, model
-   "ACLR, same signal, worse side", -40.8, -37.2, -32.4, dB, model
+   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 21.4, 24.4, 27.4, dB, extracted
+   "Small-signal gain at 28 GHz", 22.2, 25.2, 28.3, dB, extracted
+   "Input return loss in the band, lowest", 11.2, 13.7, 14.1, dB, extracted
+   "Output return loss in the band, lowest", 1.3, 1.6, 2.1, dB, extracted
+   "Rollett K, 1 to 60 GHz, TX, lowest", 9.92, 21.19, 38.88, , extracted
+   "Rollett K, 1 to 60 GHz, RX, lowest", 1.003, 1.003, 1.003, , extracted
+   "RX loss, antenna to receive port, highest in the band", 1.09, 1.19, 1.24, dB, extracted
+   "Saturated output power at 28 GHz", 12.16, 13.29, 14.09, dBm, extracted
+   "Gain at 28 GHz, -50 dBm drive", 22.2, 25.1, 28.3, dB, extracted
+   "Gain deviation up to 3 dBm output", 0.12, 0.18, 0.36, dB, extracted
+   "Peak power-added efficiency", 13.5, 15.8, 16.1, %, extracted
+   "ITRS figure of merit", 74.6, 79.3, 83.4, , extracted
+   "Output 1 dB compression point", 6.2, 8.3, 10.2, dBm, model
+   "Model against transistors, gain at 3 dBm output", 0.003, 0.014, 0.015, dB, model
+   "AM-PM at 3 dBm output", -0.58, 0.04, 0.40, deg, model
+   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -30.8, -29.1, -25.2, dB, model
+   "ACLR, same signal, worse side", -36.0, -35.2, -31.6, dB, model
    "Quiescent DC power, TX, no drive", , 83.3, , mW, extracted
    "Supply current in RX", , 10.39, , mA, extracted
-   "28 GHz gain of the whole IP after the pins set TX", 23.2, 27.0, 30.8, dB, extracted
-   "TX turn-on, tx_en to stage currents within 1%", 26, 39, 39, ns, extracted
+   "28 GHz gain of the whole IP after the pins set TX", 22.2, 25.1, 28.2, dB, extracted
+   "TX turn-on, tx_en to stage currents within 1%", 39, 39, 40, ns, extracted
    "Self-test, st_start to done", 1.17, 1.27, 1.50, us, extracted
    "Self-test clock", 42, 52, 59, MHz, schematic
    "Self-test oscillator start", 24, 27, 35, ns, schematic
    "Window-comparator trip error, 20 seeds", 5.8, 7.7, 8.0, %, extracted
    "Bias loop phase margin", 77, 78, 82, deg, extracted
 
-Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 6e08d7c (trip is the worst of its 20 seeded samples at each corner).
+Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 92e09e4 (trip is the worst of its 20 seeded samples at each corner).
 
 .. end of characteristics table
 
@@ -203,8 +208,9 @@ same run. The input is matched to 10 dB or better over the band at every corner 
 input_match), by xfmr_in with 1.07 kohm and 20 fF across the driver bases. The output
 return loss is low because the output balun is sized for the load line of the output
 stage, not for a conjugate match, and a system that needs a matched output must place
-an isolator after it. The gain falls by 5.4 to 7.5 dB across the band, against the
-project's ripple rows of 2 dB at tt and 3 dB at every corner, which are open.
+an isolator after it. The in-band S21 ripple is 1.82 dB at tt (project row ripple_tt,
+2 dB) and 1.13 to 3.74 dB over the corners, against the project's row of 3 dB at every
+corner, which is open at ff_cold.
 
 Typical curves
 ==============
@@ -384,17 +390,19 @@ self-resonates above the band, and xfmr_is is not yet redrawn (doc/design_notes.
 Verification
 ============
 
-Every figure above comes from one run of ``signoff run signoff/unapa28.toml --only
-spec`` (commit named under the table), at the four corners with 20 fixed mismatch seeds
-for the trip error. Its faults check was not run on that commit. The four planted faults
-(le_line bypassed, on the transistors' AM-AM and on the model's, the neutralising
-capacitors wired to the same side, and the sequencer sampling one clock early) were last
-caught on the landed commit d0e444c. The following were not run or are open:
+Every figure above comes from one run of ``bash .ci/run`` on a clean clone (commit
+named under the table), at the four corners with 20 fixed mismatch seeds for the trip
+error. The same run caught the four planted faults (le_line bypassed, on the
+transistors' AM-AM and on the model's, the neutralising capacitors wired to the same
+side, and the sequencer sampling one clock early). The following were not run or are
+open:
 
 - xfmr_is is simulated as a hand-set lumped model; the other five passives run on
   models fitted to their EM results (Layout);
-- the band's ripple is 5.4 to 7.5 dB against the project's rows of 2 dB at tt and 3 dB
-  at every corner (signoff/pending);
+- the band's ripple is 3.74 dB at ff_cold against the project's row of 3 dB at every
+  corner (signoff/pending);
+- into a 3:1 load at 0 and 90 degrees at ff_cold the cascode's collector-base peak
+  exceeds 3.8 V, so no load VSWR above matched is rated (signoff/pending);
 - at ff, 85 C and 2.625 V, a corner that the specification does not hold, 2 of 20
   seeds put the trip error at 10.7 and 11.6% (signoff/pending);
 - on enable edges at ff_cold, logic nodes rise up to 19 mV above the 1.32 V logic

@@ -1349,6 +1349,15 @@ balun_out redrawn at 60 um
      at ff_cold, where S21 still peaks near 23 GHz, below the band, ahead of the output
      stage. This is the fourth attempt at the ripple rows; the 7 um MIM above was its
      first variant.
+   - Design failure, not fixed: ``make ruggedness`` on the 60 um balun reads the
+     cascode's settled collector-base peak at 4.25 V into 3:1 at 0 degrees and 4.13 V at
+     90 degrees at ff_cold, against 3.8 V (3.64 V at worst before), and 3.77 V into
+     50 ohm. The smaller balun lets the collectors swing further at the top drive. The
+     datasheet rates no load VSWR above matched until le_line and the output match are
+     load-pulled again on the fitted balun_out (signoff/pending, ruggedness_vswr).
+     ``make overdrive`` likewise puts the driver's collector-base peak at 3.86 V at
+     +5 dBm at tt and the cascode's at 4.01 V at ff_cold, so the datasheet's input power
+     rating falls from +5 to +2 dBm (runs/overdrive.csv).
    - em/fit.py gives slightly different fits of one EM result with 4 and with 2 BLAS
      threads (fit error 0.32% against 0.30%). The committed model is the one that
      ``make fit`` wrote; ``signoff sim`` of sp_tx on both read the same ripple within

@@ -276,7 +276,10 @@ pass on a faulty circuit. The results of those runs are in the README.
        peak was 3.66 V against 3.8 V.
      - major
      - ``make ruggedness`` drives +2 dBm into 50 ohm and into 3:1 at 0, 90, 180 and 270
-       degrees at ff_cold. On the present circuit the cascode's settled collector-base
-       peak is 3.64 V at 90 degrees and 3.23 V into 50 ohm, and the datasheet rates the
-       load VSWR at 3:1 for those four phases. Phases between them were not run.
-     - runs/ruggedness.csv; tests/test_ruggedness.py.
+       degrees at ff_cold. With balun_out at 60 um the cascode's settled collector-base
+       peak is 3.77 V into 50 ohm, 4.25 V at 0 degrees and 4.13 V at 90 degrees, so the
+       datasheet rates no load VSWR above matched (3:1 with the hand-set balun_out, at
+       3.64 V). Not fixed: le_line and the output match are to be load-pulled again on
+       the fitted balun_out. Phases between the four were not run.
+     - runs/ruggedness.csv; tests/test_ruggedness.py; signoff/pending
+       (ruggedness_vswr).
