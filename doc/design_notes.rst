@@ -1358,6 +1358,11 @@ balun_out redrawn at 60 um
      ``make overdrive`` likewise puts the driver's collector-base peak at 3.86 V at
      +5 dBm at tt and the cascode's at 4.01 V at ff_cold, so the datasheet's input power
      rating falls from +5 to +2 dBm (runs/overdrive.csv).
+   - ``make le-margin`` on the fitted balun_out (runs/le_line_margin.csv) holds amam at
+     tt from 30 pH below to 30 pH above le_line's 96.2 pH (0.380 dB at worst), but at
+     ss_hot le_line 30 pH short reads 0.519 dB against the 0.5 dB row (0.357 dB at its
+     value). The margin that the load-pull on the hand-set balun_out gave is gone, so le_line
+     is to be load-pulled again on the fitted one (signoff/pending, le_line_em_loadpull).
    - em/fit.py gives slightly different fits of one EM result with 4 and with 2 BLAS
      threads (fit error 0.32% against 0.30%). The committed model is the one that
      ``make fit`` wrote; ``signoff sim`` of sp_tx on both read the same ripple within

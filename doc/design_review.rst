@@ -218,10 +218,11 @@ pass on a faulty circuit. The results of those runs are in the README.
      - major
      - Fits are judged on self and transfer Z within 2% and 2 degrees from 20 to 35 GHz.
        le_line is redrawn over its own straps (96.3 pH a side) and fitted within 0.40%.
-       The load-pull on its fitted model and the extracted cells meets the AM-AM aim
-       from 81 to 96 pH at tt and ss_hot, and the power bench holds amam with le_line
-       30 pH either side at both corners (0.456 dB at worst). Its EM run does not hold
-       the array's emitter bus yet.
+       The load-pull on its fitted model and the extracted cells met the AM-AM aim
+       from 81 to 96 pH at tt and ss_hot with the hand-set balun_out. On the fitted
+       balun_out, the power bench holds amam with le_line 30 pH either side at tt, but at
+       ss_hot 30 pH short reads 0.519 dB against 0.5 dB; the load-pull is not rerun yet.
+       Its EM run does not hold the array's emitter bus yet.
      - make loadpull, make le-margin (runs/loadpull.csv, runs/le_line_margin.csv);
        tests/test_fit.py, tests/test_le_margin.py; signoff/pending
        (le_line_em_loadpull, pa_output_redraw).
