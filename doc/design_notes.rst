@@ -300,6 +300,13 @@ Power bench's last step with le_line bypassed
    On scratch copies of the run folders the faulted deck then runs through at ss_hot and
    reads amam 0.845 dB against the 0.5 dB row (0.294 dB on the good circuit).
 
+Bench time-outs after the loaded run
+   The clean-clone run of 92e09e4 shared the machine with make ruggedness and make
+   overdrive, and its longest runs (runs/cpu_time.csv) put power at 1,739 s, kick at
+   1,089 s, idle at 172 s, sp_rx at 41 s and sp_tx at 30 s, so the time-outs of power
+   (50 minutes), kick (45), idle (10) and sp_rx (2) were under four times the longest
+   run. Fix: 120, 75, 12 and 3 minutes, and 3 for sp_tx.
+
 Run time after the input match
    The full .ci/run on 12e303b took 13,604 core-seconds, against 12,263 for the landed
    commit d0e444c run the same way on the same machine 50 minutes later (1.11 times,
