@@ -38,9 +38,15 @@ xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
 + vcc vcc_drv vcc_out vddd 0 unapa28_core
 
 * INPUT, A 1 MV STEP ON ONE SIDE
-vkp srcp 0 pwl(0 0 0.5n 0 0.52n 1m)
-rsrcp srcp rfin_p 50
-rsrcn rfin_n 0 50
+* A 100 ohm source whose centre-tapped winding returns the common mode through its tap
+* lead, so that the input's common mode sees a reactance rather than 25 ohm.
+vkp srcp rfin_p pwl(0 0 0.5n 0 0.52n 1m)
+rsrc srcp rfin_n 100
+lsrcp srcp tap 2n
+lsrcn tap rfin_n 2n
+ksrc lsrcp lsrcn 0.99
+ltap tap tapr 0.2n
+rtap tapr 0 1
 
 * LOADS
 rant ant 0 50
@@ -50,9 +56,9 @@ rlna rxo 0 50
 .options klu
 .control
 save $mos_nets
-save v(ant) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
+save v(ant) v(xcore.b1_p) v(xcore.b1_n) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
 tran 1p 200n 0 4p
 set wr_singlescale
-wrdata kick.dat v(ant) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
+wrdata kick.dat v(ant) v(xcore.b1_p) v(xcore.b1_n) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)
 wrdata kick_mos.dat $mos_nets
 .endc

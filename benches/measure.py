@@ -114,6 +114,46 @@ def stability(network, f_lo, f_hi):
     return float(np.min(k)), float(np.max(np.abs(delta)))
 
 
+def subnetwork(network, ports):
+    """The network of the given ports, the others on their references.
+
+    Network.subnetwork of scikit-rf 2.3 leaves port_modes a list, which its Touchstone 2
+    writer cannot take, so the network is built anew.
+    """
+    import skrf
+
+    return skrf.Network(frequency=network.frequency, s=network.s[:, ports][:, :, ports],
+                        z0=np.asarray(network.z0)[:, ports])
+
+
+def mixed_mode(network, positive, negative):
+    """Mixed-mode S-parameters of a network whose ports positive and negative are the two
+    sides of one differential port, every port on the same real reference z0.
+
+    The ports come out as differential, common, then the others in their order, with
+    references 2 z0, z0 / 2 and z0. The differential wave is (a_p - a_n) / sqrt 2 and the
+    common one (a_p + a_n) / sqrt 2, so the transform is orthogonal.
+    """
+    import skrf
+
+    z0 = np.asarray(network.z0)
+    if not (np.allclose(z0, z0.flat[0]) and np.isreal(z0.flat[0]) and z0.flat[0].real > 0):
+        raise MeasureError("mixed-mode needs every port on one real reference")
+    ports = network.nports
+    if positive == negative or not (0 <= positive < ports and 0 <= negative < ports):
+        raise MeasureError(f"ports {positive} and {negative} are not two ports of a {ports}-port")
+    others = [port for port in range(ports) if port not in (positive, negative)]
+    transform = np.zeros((ports, ports))
+    transform[0, positive], transform[0, negative] = 1 / math.sqrt(2), -1 / math.sqrt(2)
+    transform[1, positive], transform[1, negative] = 1 / math.sqrt(2), 1 / math.sqrt(2)
+    for row, port in enumerate(others, 2):
+        transform[row, port] = 1
+    s = transform @ network.s @ transform.T
+    reference = z0.flat[0].real
+    return skrf.Network(frequency=network.frequency, s=s,
+                        z0=[2 * reference, reference / 2] + [reference] * len(others))
+
+
 # LARGE SIGNAL
 
 def fundamental(t, v, f0, t_start, t_stop):

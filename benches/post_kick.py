@@ -23,9 +23,10 @@ FLOOR = 10e-6
 
 
 def monitored(waves):
+    b1_p, b1_n = waves["v(xcore.b1_p)"], waves["v(xcore.b1_n)"]
     c1_p, c1_n = waves["v(xcore.c1_p)"], waves["v(xcore.c1_n)"]
     c2_p, c2_n = waves["v(xcore.c2_p)"], waves["v(xcore.c2_n)"]
-    return {"ant": waves["v(ant)"], "drv_dm": c1_p - c1_n, "drv_cm": (c1_p + c1_n) / 2,
+    return {"ant": waves["v(ant)"], "in_cm": (b1_p + b1_n) / 2, "drv_dm": c1_p - c1_n, "drv_cm": (c1_p + c1_n) / 2,
             "out_dm": c2_p - c2_n, "out_cm": (c2_p + c2_n) / 2}
 
 

@@ -17,15 +17,11 @@ SPAN = (1e9, 60e9)
 F0 = 28e9
 
 # port impedances in the order of the deck's portnum
-PORTS = {"tx": (100.0, 50.0), "rx": (100.0, 50.0, 50.0)}
+PORTS = {"tx": (50.0, 50.0, 50.0), "rx": (100.0, 50.0, 50.0)}
 
 
-def network(data_path, z0):
-    """The wrdata columns (one scale, then real and imaginary of S_i_j row by row) as a Touchstone 2 file and its network.
-
-    ngspice's own Touchstone writer takes a single reference impedance, and the input port
-    is 100 ohm, so the file is written here with each port's reference.
-    """
+def read_network(data_path, z0):
+    """The wrdata columns (one scale, then real and imaginary of S_i_j row by row) as a network."""
     import skrf
 
     ports = len(z0)
@@ -34,10 +30,23 @@ def network(data_path, z0):
     if np.any(np.diff(frequency) <= 0):
         raise measure.MeasureError(f"{data_path}: frequencies are not increasing")
     s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, ports, ports)
-    written = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=list(z0))
-    stem = Path(data_path).with_suffix("")
-    written.write_touchstone(stem.name, dir=stem.parent, version="2.0", skrf_comment=False)
-    return measure.read_touchstone(stem.with_suffix(".ts"))
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=list(z0))
+
+
+def written(net, path):
+    """net as a Touchstone 2 file at path (.ts), read back.
+
+    ngspice's own Touchstone writer takes a single reference impedance, and the
+    differential port is 100 ohm, so the file is written here with each port's reference.
+    """
+    path = Path(path)
+    net.write_touchstone(path.stem, dir=path.parent, version="2.0", skrf_comment=False)
+    return measure.read_touchstone(path.with_suffix(".ts"))
+
+
+def network(data_path, z0):
+    """The wrdata file as a network, also written beside it as a Touchstone 2 file."""
+    return written(read_network(data_path, z0), Path(data_path).with_suffix(".ts"))
 
 
 def mos_vmax(folder, bench):
@@ -47,12 +56,18 @@ def mos_vmax(folder, bench):
 
 
 def reduce_tx(folder):
-    net = network(folder / "sp_tx.dat", PORTS["tx"])
+    """rfin_p, rfin_n and ant are 50 ohm ports. In mixed mode the input's differential
+    port (100 ohm) to ant gives the amplifier's figures, and its common-mode port (25 ohm)
+    to ant, with the differential port on its reference, the common mode's stability."""
+    mixed = measure.mixed_mode(read_network(folder / "sp_tx.dat", PORTS["tx"]), 0, 1)
+    net = written(measure.subnetwork(mixed, [0, 2]), folder / "sp_tx.ts")
+    common = measure.subnetwork(mixed, [1, 2])
     k_min, delta_max = measure.stability(net, *SPAN)
+    k_cm_min, delta_cm_max = measure.stability(common, *SPAN)
     s21_28 = 20 * np.log10(abs(net.s[np.argmin(abs(net.f - F0)), 1, 0]))
     return {"s21_min_db": measure.s21_min_db(net, *BAND), "s21_28_db": s21_28, "s21_ripple_db": measure.s21_ripple_db(net, *BAND),
             "rl_in_min_db": measure.return_loss_min_db(net, 0, *BAND), "k_min": k_min, "delta_max": delta_max,
-            "mos_vmax_v": mos_vmax(folder, "sp_tx")}
+            "k_cm_min": k_cm_min, "delta_cm_max": delta_cm_max, "mos_vmax_v": mos_vmax(folder, "sp_tx")}
 
 
 def reduce_rx(folder):

@@ -24,11 +24,11 @@ xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
 + vcc vcc vcc vddd 0 unapa28_core
 
 * PORTS AND LOADS
-* The input port floats, so the two 10 kohm resistors only give the input its DC level.
-vrfin rfin_p rfin_n dc 0 ac 1 portnum 1 z0 100
-rcmp rfin_p 0 10k
-rcmn rfin_n 0 10k
-vant ant 0 dc 0 ac 1 portnum 2 z0 50
+* Each input pin is a 50 ohm port of its own, so that post_sp.py reads the input's
+* common mode as well as its differential mode.
+vrfp rfin_p 0 dc 0 ac 1 portnum 1 z0 50
+vrfn rfin_n 0 dc 0 ac 1 portnum 2 z0 50
+vant ant 0 dc 0 ac 1 portnum 3 z0 50
 rlna rxo 0 50
 
 .control
@@ -36,5 +36,5 @@ op
 set wr_singlescale
 wrdata sp_tx_op.dat $mos_nets
 sp lin 237 1g 60g
-wrdata sp_tx.dat s_1_1 s_1_2 s_2_1 s_2_2
+wrdata sp_tx.dat s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 .endc

@@ -121,6 +121,59 @@ def test_rollett_takes_worst_point_either_order():
         assert delta == pytest.approx(0.5)
 
 
+def resistive(y_siemens, z0=50.0):
+    """A network of the admittance matrix y at two frequencies, every port on z0."""
+    import skrf
+
+    y = np.array([y_siemens, y_siemens], complex)
+    return skrf.Network(frequency=skrf.Frequency.from_f([1, 2], unit="GHz"), s=skrf.network.y2s(y, z0), z0=z0)
+
+
+def input_impedance(network, port):
+    reflection = network.s[0, port, port]
+    return (network.z0[0, port] * (1 + reflection) / (1 - reflection)).real
+
+
+def test_mixed_mode_references_known_answer():
+    # 25 ohm from each pin to ground: 50 ohm differential and 12.5 ohm common, which
+    # against 100 and 25 ohm both reflect -1/3
+    mixed = measure.mixed_mode(resistive(np.diag([1 / 25, 1 / 25, 1 / 50])), 0, 1)
+    assert np.allclose(mixed.z0[0], [100, 25, 50])
+    assert mixed.s[0, 0, 0] == pytest.approx(-1 / 3)
+    assert mixed.s[0, 1, 1] == pytest.approx(-1 / 3)
+    assert input_impedance(mixed, 0) == pytest.approx(50)
+    assert input_impedance(mixed, 1) == pytest.approx(12.5)
+    # 100 ohm across the pins alone: matched in differential, open in common mode
+    across = 1 / 100
+    mixed = measure.mixed_mode(resistive([[across, -across, 0], [-across, across, 0], [0, 0, 1 / 50]]), 0, 1)
+    assert abs(mixed.s[0, 0, 0]) == pytest.approx(0, abs=1e-12)
+    assert mixed.s[0, 1, 1] == pytest.approx(1)
+
+
+def test_mixed_mode_sign_follows_the_pins():
+    import skrf
+
+    s = np.zeros((2, 3, 3), complex)
+    s[:, 2, 0], s[:, 2, 1] = 0.5, -0.5   # the antenna takes the difference of the pins
+    s[:, 0, 2], s[:, 1, 2] = 0.5, -0.5
+    net = skrf.Network(frequency=skrf.Frequency.from_f([1, 2], unit="GHz"), s=s, z0=50)
+    forward = measure.mixed_mode(net, 0, 1)
+    assert forward.s[0, 2, 0] == pytest.approx(math.sqrt(0.5))
+    assert abs(forward.s[0, 2, 1]) == pytest.approx(0, abs=1e-12)
+    assert measure.mixed_mode(net, 1, 0).s[0, 2, 0] == pytest.approx(-math.sqrt(0.5))
+
+
+def test_mixed_mode_refuses_bad_ports():
+    import skrf
+
+    f = skrf.Frequency.from_f([1, 2], unit="GHz")
+    with pytest.raises(MeasureError):
+        measure.mixed_mode(skrf.Network(frequency=f, s=np.zeros((2, 3, 3)), z0=[50, 50, 75]), 0, 1)
+    with pytest.raises(MeasureError):
+        measure.mixed_mode(skrf.Network(frequency=f, s=np.zeros((2, 3, 3)), z0=50), 1, 1)
+    with pytest.raises(MeasureError):
+        measure.mixed_mode(skrf.Network(frequency=f, s=np.zeros((2, 3, 3)), z0=50), 0, 3)
+
 def test_touchstone_missing_and_garbled(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_touchstone(tmp_path / "none.s2p")

@@ -50,11 +50,22 @@ def test_touchstone_keeps_each_port_reference(tmp_path):
     assert np.allclose(abs(net.s[:, 1, 0]), 10.0)
 
 
+def single_ended(mixed):
+    """The 50 ohm single-ended S matrix (p, n, ant) of a mixed-mode one (d, c, ant)."""
+    root = 1 / math.sqrt(2)
+    transform = np.array([[root, -root, 0], [root, root, 0], [0, 0, 1]])
+    return transform.T @ mixed @ transform
+
+
 def test_tx_figures_known_answer(tmp_path):
     f = np.linspace(1e9, 60e9, 237)
     s21 = np.where((f >= 24.25e9) & (f <= 29.5e9), 20.0 - (f - 24.25e9) / 1e9, 30.0)
     s21[np.argmin(abs(f - 28e9))] = 16.0
-    write_sp(tmp_path / "sp_tx.dat", f, two_port(f, s21))
+    mixed = np.zeros((f.size, 3, 3), complex)
+    mixed[:, ::2, ::2] = two_port(f, s21)
+    # common mode to ant: S11 0, ant's S22 0.3 and S12 S21 = 0.5, so K = 1.16 and |delta| = 0.5
+    mixed[:, 1, 2], mixed[:, 2, 1] = 0.1, 5.0
+    write_sp(tmp_path / "sp_tx.dat", f, single_ended(mixed))
     write_op(tmp_path, "sp_tx", {"v(xcore.xsw.gate)": 1.2, "v(rxo)": 0.01})
     figures = post_sp.reduce_tx(tmp_path)
     assert figures["mos_vmax_v"] == pytest.approx(1.2)
@@ -64,8 +75,34 @@ def test_tx_figures_known_answer(tmp_path):
     assert figures["s21_ripple_db"] == pytest.approx(s21[inside].max() - s21[inside].min(), abs=1e-6)
     assert figures["s21_ripple_db"] > 5
     assert figures["rl_in_min_db"] == pytest.approx(-20 * np.log10(0.2), abs=1e-6)
-    k, delta = measure.stability(post_sp.network(tmp_path / "sp_tx.dat", (100.0, 50.0)), 1e9, 60e9)
+    written = measure.read_touchstone(tmp_path / "sp_tx.ts")
+    assert np.allclose(written.z0[0], [100, 50])
+    k, delta = measure.stability(written, 1e9, 60e9)
     assert figures["k_min"] == pytest.approx(k) and figures["delta_max"] == pytest.approx(delta)
+    # differential: S11 0.2, S22 0.3, and S12 S21 of 0.316 outside the band
+    delta = 0.06 - 0.01 * 10 ** 1.5
+    assert figures["k_min"] == pytest.approx((1 - 0.04 - 0.09 + delta ** 2) / (2 * 0.01 * 10 ** 1.5))
+    assert figures["k_cm_min"] == pytest.approx(1.16)
+    assert figures["delta_cm_max"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("unstable", ["differential", "common"])
+def test_tx_keeps_the_modes_apart(tmp_path, unstable):
+    f = np.linspace(1e9, 60e9, 237)
+    mixed = np.zeros((f.size, 3, 3), complex)
+    mixed[:, ::2, ::2] = two_port(f, 20.0)
+    mixed[:, 1, 1], mixed[:, 1, 2], mixed[:, 2, 1] = 0.1, 0.01, 0.1
+    # a mode with S11 0.9, S22 0.3 and S12 S21 of 0.5 has K = 0.15
+    if unstable == "common":
+        mixed[:, 1, 1], mixed[:, 1, 2], mixed[:, 2, 1] = 0.9, 0.1, 5.0
+    else:
+        mixed[:, 0, 0], mixed[:, 0, 2], mixed[:, 2, 0] = 0.9, 0.1, 5.0
+    write_sp(tmp_path / "sp_tx.dat", f, single_ended(mixed))
+    write_op(tmp_path, "sp_tx")
+    figures = post_sp.reduce_tx(tmp_path)
+    unstable_k = pytest.approx((1 - 0.81 - 0.09 + 0.23 ** 2) / 1.0)
+    assert figures["k_cm_min" if unstable == "common" else "k_min"] == unstable_k
+    assert figures["k_min" if unstable == "common" else "k_cm_min"] > 4
 
 
 @pytest.mark.parametrize("weaker", ["receive", "transmit"])
@@ -91,7 +128,8 @@ def test_rx_takes_the_worse_two_port(tmp_path, weaker):
     assert figures["k_min"] == pytest.approx(ks[0 if weaker == "receive" else 1][0])
 
 
-@pytest.mark.parametrize("text", [None, "", "1e9 0.1 0\n2e9 0.1\n", "2e9 " + "0.1 " * 8 + "\n1e9 " + "0.1 " * 8 + "\n"])
+@pytest.mark.parametrize("text", [None, "", "1e9 0.1 0\n2e9 0.1\n", "2e9 " + "0.1 " * 18 + "\n1e9 " + "0.1 " * 18 + "\n",
+                                  "1e9 " + "0.1 " * 8 + "\n2e9 " + "0.1 " * 8 + "\n"])
 def test_sp_rejects_missing_or_garbled(tmp_path, text, capsys):
     if text is not None:
         (tmp_path / "sp_tx.dat").write_text(text)
