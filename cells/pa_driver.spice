@@ -1,58 +1,57 @@
 .subckt pa_driver b_p b_n c_p c_n vb isense gnd
 
 * CE UNITS, P SIDE
-* Each unit's 300 ohm emitter resistor is bypassed through 0.94 pF and 31 ohm, which
-* leaves some RF degeneration for linearity.
 xqp1 c_p b_p ep1 gnd npn13G2 Nx=1
 xrep1 ep1 gnd gnd rppd w=2u l=2u b=0 m=1
-xcep1 ep1 dp1 cap_cmim w=25u l=25u m=1
-xrdp1 dp1 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqp2 c_p b_p ep2 gnd npn13G2 Nx=1
 xrep2 ep2 gnd gnd rppd w=2u l=2u b=0 m=1
-xcep2 ep2 dp2 cap_cmim w=25u l=25u m=1
-xrdp2 dp2 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqp3 c_p b_p ep3 gnd npn13G2 Nx=1
 xrep3 ep3 gnd gnd rppd w=2u l=2u b=0 m=1
-xcep3 ep3 dp3 cap_cmim w=25u l=25u m=1
-xrdp3 dp3 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqp4 c_p b_p ep4 gnd npn13G2 Nx=1
 xrep4 ep4 gnd gnd rppd w=2u l=2u b=0 m=1
-xcep4 ep4 dp4 cap_cmim w=25u l=25u m=1
-xrdp4 dp4 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqp5 c_p b_p ep5 gnd npn13G2 Nx=1
 xrep5 ep5 gnd gnd rppd w=2u l=2u b=0 m=1
-xcep5 ep5 dp5 cap_cmim w=25u l=25u m=1
-xrdp5 dp5 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqp6 c_p b_p ep6 gnd npn13G2 Nx=1
 xrep6 ep6 gnd gnd rppd w=2u l=2u b=0 m=1
-xcep6 ep6 dp6 cap_cmim w=25u l=25u m=1
-xrdp6 dp6 gnd gnd rsil w=0.5u l=1u b=0 m=1
 
 * CE UNITS, N SIDE
 xqn1 c_n b_n en1 gnd npn13G2 Nx=1
 xren1 en1 gnd gnd rppd w=2u l=2u b=0 m=1
-xcen1 en1 dn1 cap_cmim w=25u l=25u m=1
-xrdn1 dn1 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqn2 c_n b_n en2 gnd npn13G2 Nx=1
 xren2 en2 gnd gnd rppd w=2u l=2u b=0 m=1
-xcen2 en2 dn2 cap_cmim w=25u l=25u m=1
-xrdn2 dn2 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqn3 c_n b_n en3 gnd npn13G2 Nx=1
 xren3 en3 gnd gnd rppd w=2u l=2u b=0 m=1
-xcen3 en3 dn3 cap_cmim w=25u l=25u m=1
-xrdn3 dn3 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqn4 c_n b_n en4 gnd npn13G2 Nx=1
 xren4 en4 gnd gnd rppd w=2u l=2u b=0 m=1
-xcen4 en4 dn4 cap_cmim w=25u l=25u m=1
-xrdn4 dn4 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqn5 c_n b_n en5 gnd npn13G2 Nx=1
 xren5 en5 gnd gnd rppd w=2u l=2u b=0 m=1
-xcen5 en5 dn5 cap_cmim w=25u l=25u m=1
-xrdn5 dn5 gnd gnd rsil w=0.5u l=1u b=0 m=1
 xqn6 c_n b_n en6 gnd npn13G2 Nx=1
 xren6 en6 gnd gnd rppd w=2u l=2u b=0 m=1
-xcen6 en6 dn6 cap_cmim w=25u l=25u m=1
-xrdn6 dn6 gnd gnd rsil w=0.5u l=1u b=0 m=1
+
+* EMITTER BYPASS
+* Each emitter is bypassed to its twin on the other side, not to ground. The
+* differential mode sees 0.94 pF and 31 ohm to its virtual ground, which leaves some RF
+* degeneration for linearity, and the common mode keeps all 300 ohm. That holds the
+* common-mode input resistance positive in the band, where the common-mode load of
+* xfmr_is, fed back through Cbc and Cn, would otherwise make it negative.
+xrdp1 ep1 dp1 gnd rsil w=0.5u l=1u b=0 m=1
+xcd1 dp1 dn1 cap_cmim w=17.7u l=17.7u m=1
+xrdn1 en1 dn1 gnd rsil w=0.5u l=1u b=0 m=1
+xrdp2 ep2 dp2 gnd rsil w=0.5u l=1u b=0 m=1
+xcd2 dp2 dn2 cap_cmim w=17.7u l=17.7u m=1
+xrdn2 en2 dn2 gnd rsil w=0.5u l=1u b=0 m=1
+xrdp3 ep3 dp3 gnd rsil w=0.5u l=1u b=0 m=1
+xcd3 dp3 dn3 cap_cmim w=17.7u l=17.7u m=1
+xrdn3 en3 dn3 gnd rsil w=0.5u l=1u b=0 m=1
+xrdp4 ep4 dp4 gnd rsil w=0.5u l=1u b=0 m=1
+xcd4 dp4 dn4 cap_cmim w=17.7u l=17.7u m=1
+xrdn4 en4 dn4 gnd rsil w=0.5u l=1u b=0 m=1
+xrdp5 ep5 dp5 gnd rsil w=0.5u l=1u b=0 m=1
+xcd5 dp5 dn5 cap_cmim w=17.7u l=17.7u m=1
+xrdn5 en5 dn5 gnd rsil w=0.5u l=1u b=0 m=1
+xrdp6 ep6 dp6 gnd rsil w=0.5u l=1u b=0 m=1
+xcd6 dp6 dn6 cap_cmim w=17.7u l=17.7u m=1
+xrdn6 en6 dn6 gnd rsil w=0.5u l=1u b=0 m=1
 
 * INPUT LOADING
 * At Vce = vcc the avalanche current out of the bases makes the input resistance

@@ -14,8 +14,8 @@
 
 * RF chain
 xin rfin_p rfin_n b1_p b1_n ct_drv gnd xfmr_in
-* The centre tap is fed through 20 ohm to damp the driver's common mode, whose input
-* resistance the avalanche current makes negative near 28 GHz.
+* The centre tap is fed through 20 ohm to damp the driver's common mode above the band,
+* where its input resistance is still negative (30 to 42 GHz).
 xrct ct_drv vb_drv gnd rppd w=10u l=0.5u b=0 m=1
 
 * input match

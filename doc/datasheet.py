@@ -40,6 +40,7 @@ CHARACTERISTICS = [
     ("Input return loss in the band, lowest", "sp_tx", "rl_in_db", "dB", EXTRACTED, 1),
     ("Output return loss in the band, lowest", "sp_tx", "rl_out_db", "dB", EXTRACTED, 1),
     ("Rollett K, 1 to 60 GHz, TX, lowest", "sp_tx", "k_min", "", EXTRACTED, 2),
+    ("Rollett K of the input common mode to ant, 1 to 60 GHz, TX, lowest", "sp_tx", "k_cm_min", "", EXTRACTED, 0),
     ("Rollett K, 1 to 60 GHz, RX, lowest", "sp_rx", "k_min", "", EXTRACTED, 3),
     ("RX loss, antenna to receive port, highest in the band", "sp_rx", "loss_max_db", "dB", EXTRACTED, 2),
     ("Saturated output power at 28 GHz", "power", "psat_dbm", "dBm", EXTRACTED, 2),

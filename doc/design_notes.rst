@@ -99,6 +99,63 @@ Driver common-mode oscillation near 36 GHz
    resistor, scratch .sp runs). sp_tx at tt after the change: S21 of 26.5 dB at the
    band's low point and K of 32.
 
+Input common mode on a centre-tapped source
+   The kick bench fed each rfin pin from 50 ohm to ground, whose 25 ohm of common mode
+   hid a fault, and sp_tx drove a floating 100 ohm port, which holds no common mode.
+   Fed instead from a 100 ohm source whose centre-tapped winding (2 nH a half, k 0.99)
+   returns the common mode through 0.2 nH and 1 ohm, the driver's common mode
+   oscillated at 25.5 to 27.5 GHz at every corner. The kick read a ring of 530 to
+   1200 mV at the driver collectors' common mode, 155 to 420 mV peak-to-peak at the
+   bases and 73 to 263 mV at ant, sustained to 200 ns. In mixed mode the input common
+   mode's Rollett K to ant was -665 to -1166, and its impedance at the pins had a
+   negative real part from 22.25 to 26 GHz (-8.8 ohm at tt, -23.8 ohm at ff_cold).
+
+   Cause: every emitter was bypassed to ground, so the common mode had the full gain
+   of the differential mode. The collectors' common-mode load is the inductance of the
+   xfmr_is primary halves to their vcc tap, and fed back through Cbc and the
+   neutralising capacitors, which add in common mode, it made the driver's common-mode
+   input resistance negative from 19 to 42 GHz (-13.1 ohm at tt and -18.8 ohm at
+   ff_cold, at the bases with xfmr_in taken off, scratch AC runs). xfmr_in's winding
+   capacitance carried it to the pins.
+
+   - Fix: each unit's emitter is bypassed to its twin on the other side through
+     31 ohm, one 0.47 pF MIM and 31 ohm, in place of 0.94 pF and 31 ohm to ground on
+     each side. The differential mode sees the same network to its virtual ground, and
+     the common mode keeps the 300 ohm of each unit. In the band the driver's
+     common-mode input resistance is now 2.4 ohm (ss_cold) to 13 ohm. From 30.5 to
+     42 GHz it is still negative (-7.9 ohm at worst, ff_cold), where the 20 ohm in
+     xfmr_in's centre tap damps it. At the pins the input common mode then has a real
+     part of 2.2 ohm or more and K of 290 or more from 1 to 60 GHz, at the four
+     corners and at the five crossed corners of benches/crossed.py (sp_tx by
+     ``signoff sim`` on a scratch copy of its configuration).
+   - Tried: 10 ohm in series with the xfmr_is centre tap, with the new bypass, made the
+     driver's common-mode input resistance positive at every frequency (3.2 ohm or
+     more), but its 60 mV drop on the driver's collectors moved the band, to 3.97 dB of
+     ripple at ff_cold (3.74 dB before) and 1.95 dB at tt against the 2 dB of
+     ripple_tt. 5 ohm left -1.4 ohm at ff_cold and 3.86 dB of ripple. With the new
+     bypass and no 20 ohm in xfmr_in's centre tap, the pins' real part fell to 0.34 ohm.
+   - The differential figures hold. sp_tx at the four corners reads S21, ripple and
+     input match within 0.01 dB and K within 0.01 of the circuit before, and sp_rx at
+     tt is unchanged. The power bench reads psat within 0.03 dB and amam within
+     0.003 dB (0.360 dB at ss_hot). rule_vcb_drv falls from 3.578 to 3.370 V at
+     ff_cold, and rule_vcb_out rises from 3.774 to 3.796 V there against the 3.8 V row,
+     because the harmonics at the output collectors shift in phase when the driver
+     carries less common-mode second harmonic.
+   - The kick with the centre-tapped source reads a ring of 0.0007 to 0.0014 mV and a
+     tail of 0.012 to 0.030 mV, largest at the bases' common mode as it settles after
+     the supply step. With tap leads of 0.1 to 1 nH at ss_cold and ff_cold, 8 ns
+     scratch kicks decayed, with under 1 nV at ant.
+
+   The benches keep both cases. sp_tx takes each input pin as a 50 ohm port, and
+   post_sp.py reduces the three ports to mixed mode (measure.mixed_mode). The
+   differential port (100 ohm) to ant gives the locked figures, now with the common
+   mode on 25 ohm rather than the 5 kohm of the floating port, which moved K by 0.07
+   and S21 by 0.02 dB at most. The common-mode port (25 ohm) to ant, with the
+   differential port on 100 ohm, gives k_tx_cm and delta_tx_cm. The kick takes rfin
+   from the centre-tapped source and also reads the bases' common mode. Run side by
+   side at tt, sp_tx's third port adds about 1.5 s to its 6 s, and the kick takes the
+   same time as before (194 against 197 s).
+
 RX loss at the slow corners
    With 114 fF on each end of the lambda4 pi, the RX loss rose towards the row at the
    ss corners. The ant-side MIM was raised to 171 fF, and the extra 57 fF also tuned the

@@ -10,7 +10,7 @@ requirements, the plan and the circuit files, who worked by hand from the model 
 and with short scratch runs, and showed four more cases (V1 to V4). The next stage,
 the passives drawn and modelled electromagnetically, went to one reviewer with the
 requirements, the plan and the circuit files, who showed five cases (E1 to E5), and
-three more were measured on the landed circuit (M1 to M3). Each row gives the
+four more were measured on the landed circuit (M1 to M4). Each row gives the
 failing case, its severity, the fix that is now in the design and the run that covers
 it. Severity is *blocking* where a binding row would fail and *major* where a row could
 pass on a faulty circuit. The results of those runs are in the README.
@@ -284,3 +284,9 @@ pass on a faulty circuit. The results of those runs are in the README.
        the fitted balun_out. Phases between the four were not run.
      - runs/ruggedness.csv; tests/test_ruggedness.py; signoff/pending
        (ruggedness_vswr).
+   * - M4
+     - A centre-tapped source with a 0.2 nH tap lead made the driver's common mode
+       oscillate near 27 GHz.
+     - blocking
+     - Emitter bypass from each p unit to its n twin, not ground.
+     - kick with that source, k_tx_cm and delta_tx_cm.
