@@ -51,9 +51,10 @@ rlna rxo 0 50
 * the AC analysis at 28 GHz. KLU factors the extracted core's matrix in half the time of
 * the default solver. SPICE's default reltol of 1e-3 would save a fifth more, but it moved
 * the driver's mean base current in the hold from -128 to -9 uA at tt, so the run keeps
-* 1e-4. The run stops 2 ps past 16 ns: with le_line bypassed (a fault entry) at ss_hot, a
-* run to 16 ns reached 1.9 fs short of its end in 0.5 ps steps, and ngspice found no
-* solution for the 1.9 fs step that was left.
+* 1e-4. The run stops 2.25 ps past 16 ns, half a step off the 0.5 ps grid. With le_line
+* bypassed (a fault entry), runs that ended on the grid were left a last step of a few
+* femtoseconds or less (1.9 fs at ss_hot, 6e-25 s at ff_cold), for which ngspice found no
+* solution.
 .options method=gear klu
 .control
 save $mos_nets
@@ -65,7 +66,7 @@ save v(env) v(ant) v(vcc) i(vcc)
 + @q.xcore.xdrv.xqp4.qnpn13g2[ib] @q.xcore.xdrv.xqp5.qnpn13g2[ib] @q.xcore.xdrv.xqp6.qnpn13g2[ib]
 + @q.xcore.xdrv.xqn1.qnpn13g2[ib] @q.xcore.xdrv.xqn2.qnpn13g2[ib] @q.xcore.xdrv.xqn3.qnpn13g2[ib]
 + @q.xcore.xdrv.xqn4.qnpn13g2[ib] @q.xcore.xdrv.xqn5.qnpn13g2[ib] @q.xcore.xdrv.xqn6.qnpn13g2[ib]
-tran 0.5p 16.002n 0 0.5p
+tran 0.5p 16.00225n 0 0.5p
 let ib_drv = @q.xcore.xdrv.xqp1.qnpn13g2[ib] + @q.xcore.xdrv.xqp2.qnpn13g2[ib] + @q.xcore.xdrv.xqp3.qnpn13g2[ib] + @q.xcore.xdrv.xqp4.qnpn13g2[ib] + @q.xcore.xdrv.xqp5.qnpn13g2[ib] + @q.xcore.xdrv.xqp6.qnpn13g2[ib] + @q.xcore.xdrv.xqn1.qnpn13g2[ib] + @q.xcore.xdrv.xqn2.qnpn13g2[ib] + @q.xcore.xdrv.xqn3.qnpn13g2[ib] + @q.xcore.xdrv.xqn4.qnpn13g2[ib] + @q.xcore.xdrv.xqn5.qnpn13g2[ib] + @q.xcore.xdrv.xqn6.qnpn13g2[ib]
 set wr_singlescale
 wrdata power.dat v(env) ib_drv v(ant) v(vcc) i(vcc)

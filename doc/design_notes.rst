@@ -357,6 +357,15 @@ Power bench's last step with le_line bypassed
    On scratch copies of the run folders the faulted deck then runs through at ss_hot and
    reads amam 0.845 dB against the 0.5 dB row (0.294 dB on the good circuit).
 
+   With the driver's emitters bypassed to their twins, the clean-clone run of 7395348
+   failed its faults check the same way at ff_cold. The faulted run had reached
+   16.002 ns within rounding, and ngspice found no solution for the last step of
+   6e-25 s. Fix: the deck stops at 16.00225 ns, half a step off the 0.5 ps grid, so a
+   run on the grid ends with a step of 0.25 ps. On scratch copies of that run's folders
+   the faulted deck runs through at all four corners and reads amam 1.09 to 2.98 dB,
+   and the good circuit at ff_cold reads the same figures within 0.002 ns of fitted
+   time constant and 0.01 mV of vcas_hold.
+
 Bench time-outs after the loaded run
    The clean-clone run of 92e09e4 shared the machine with make ruggedness and make
    overdrive, and its longest runs (runs/cpu_time.csv) put power at 1,739 s, kick at
