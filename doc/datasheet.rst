@@ -107,24 +107,24 @@ device limits were checked in simulation, not breakdown figures.
 
 The input power rating comes from ``make overdrive`` (benches/overdrive.py, results in
 runs/overdrive.csv), which steps the drive from +2 to +11 dBm in 3 dB steps at every
-corner and reads the device peaks at the end of each 1.5 ns level. With balun_out drawn
-at 60 um, the largest peaks at +2 dBm are 3.77 V collector to base in the cascode and
-3.57 V in the driver (both ff_cold). At +5 dBm the driver reaches 3.86 V at tt and the
-cascode 4.01 V at ff_cold, so the rating is +2 dBm (+5 dBm before the redraw). The
-driver sets it at tt, ss_hot and ss_cold, because the output stage saturates and its
-swing hardly grows while the driver's keeps growing, and the cascode joins it at
-ff_cold. The levels are
-shorter than the thermal settling of the power bench's hold (a time constant of 1.7 to
-2.4 ns), so these are the peaks of a drive that has just arrived.
+corner and reads the device peaks at the end of each 1.5 ns level. The largest peaks at
++2 dBm are 3.79 V collector to base in the cascode and 3.36 V in the driver (both
+ff_cold). At +5 dBm the cascode reaches 4.02 V and the driver 4.04 V at ff_cold, so the
+rating is +2 dBm, while the other corners hold every device within its limit at +5 dBm
+(3.77 V in the driver at tt). At +8 dBm the driver passes 3.8 V at every corner,
+because the output stage saturates and its swing hardly grows while the driver's keeps
+growing. The levels are shorter than the thermal settling of the power bench's hold (a
+time constant of 0.8 to 2.5 ns), so these are the peaks of a drive that has just
+arrived.
 
 The load VSWR rating comes from ``make ruggedness`` (benches/ruggedness.py, results in
 runs/ruggedness.csv), which holds the top drive of the power bench, +2 dBm available at
 28 GHz, into 50 ohm and into a 3:1 load at 0, 90, 180 and 270 degrees at ff_cold, the
-corner of the highest swing, and reads the settled peaks. With balun_out drawn at
-60 um, the cascode's collector-base peak is 3.77 V into 50 ohm, 4.25 V at 0 degrees
-(150 ohm) and 4.13 V at 90 degrees (30 + j40 ohm), against the 3.8 V BVcbo minimum, and
-3.68 and 3.05 V at 180 and 270 degrees; the driver's is 3.67 V at most. So no load VSWR
-above a matched load is rated (3:1 was rated before the redraw, at 3.64 V), and the row
+corner of the highest swing, and reads the settled peaks. The cascode's collector-base
+peak is 3.796 V into 50 ohm, 4.27 V at 0 degrees (150 ohm) and 4.12 V at 90 degrees
+(30 + j40 ohm), against the 3.8 V BVcbo minimum, and 3.66 and 3.06 V at 180 and
+270 degrees; the driver's is 3.45 V at most. So no load VSWR above a matched load is
+rated (3:1 was rated before balun_out was redrawn at 60 um, at 3.64 V), and the row
 stays in signoff/pending. Phases between the four, and loads between 1:1 and 3:1, were
 not run.
 
@@ -171,23 +171,24 @@ which netlist made each figure:
    :header: Parameter, Min, Typ, Max, Unit, Netlist
    :widths: 44, 9, 9, 9, 8, 11
 
-   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 21.4, 24.4, 27.4, dB, extracted
+   "Small-signal gain, 24.25 to 29.5 GHz, lowest", 21.4, 24.4, 27.5, dB, extracted
    "Small-signal gain at 28 GHz", 22.2, 25.2, 28.3, dB, extracted
    "Input return loss in the band, lowest", 11.2, 13.7, 14.1, dB, extracted
-   "Output return loss in the band, lowest", 1.3, 1.6, 2.1, dB, extracted
-   "Rollett K, 1 to 60 GHz, TX, lowest", 9.92, 21.19, 38.88, , extracted
+   "Output return loss in the band, lowest", 1.2, 1.6, 2.1, dB, extracted
+   "Rollett K, 1 to 60 GHz, TX, lowest", 9.89, 21.13, 38.78, , extracted
+   "Rollett K of the input common mode to ant, 1 to 60 GHz, TX, lowest", 290, 482, 806, , extracted
    "Rollett K, 1 to 60 GHz, RX, lowest", 1.003, 1.003, 1.003, , extracted
    "RX loss, antenna to receive port, highest in the band", 1.09, 1.19, 1.24, dB, extracted
-   "Saturated output power at 28 GHz", 12.16, 13.29, 14.09, dBm, extracted
+   "Saturated output power at 28 GHz", 12.17, 13.29, 14.12, dBm, extracted
    "Gain at 28 GHz, -50 dBm drive", 22.2, 25.1, 28.3, dB, extracted
    "Gain deviation up to 3 dBm output", 0.12, 0.18, 0.36, dB, extracted
-   "Peak power-added efficiency", 13.5, 15.8, 16.1, %, extracted
-   "ITRS figure of merit", 74.6, 79.3, 83.4, , extracted
-   "Output 1 dB compression point", 6.2, 8.3, 10.2, dBm, model
-   "Model against transistors, gain at 3 dBm output", 0.003, 0.014, 0.015, dB, model
-   "AM-PM at 3 dBm output", -0.58, 0.04, 0.40, deg, model
-   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -30.8, -29.1, -25.2, dB, model
-   "ACLR, same signal, worse side", -36.0, -35.2, -31.6, dB, model
+   "Peak power-added efficiency", 13.5, 15.8, 16.3, %, extracted
+   "ITRS figure of merit", 74.6, 79.3, 83.5, , extracted
+   "Output 1 dB compression point", 6.2, 8.3, 10.3, dBm, model
+   "Model against transistors, gain at 3 dBm output", 0.002, 0.014, 0.016, dB, model
+   "AM-PM at 3 dBm output", -0.53, 0.09, 0.43, deg, model
+   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -30.7, -29.1, -25.1, dB, model
+   "ACLR, same signal, worse side", -35.9, -35.2, -31.6, dB, model
    "Quiescent DC power, TX, no drive", , 83.3, , mW, extracted
    "Supply current in RX", , 10.39, , mA, extracted
    "28 GHz gain of the whole IP after the pins set TX", 22.2, 25.1, 28.2, dB, extracted
@@ -195,10 +196,10 @@ which netlist made each figure:
    "Self-test, st_start to done", 1.17, 1.27, 1.50, us, extracted
    "Self-test clock", 42, 52, 59, MHz, schematic
    "Self-test oscillator start", 24, 27, 35, ns, schematic
-   "Window-comparator trip error, 20 seeds", 5.8, 7.7, 8.0, %, extracted
+   "Window-comparator trip error, 20 seeds", 6.1, 8.1, 8.1, %, extracted
    "Bias loop phase margin", 77, 78, 82, deg, extracted
 
-Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 92e09e4 (trip is the worst of its 20 seeded samples at each corner).
+Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 5afa0b0 (trip is the worst of its 20 seeded samples at each corner).
 
 .. end of characteristics table
 
@@ -209,8 +210,12 @@ input_match), by xfmr_in with 1.07 kohm and 20 fF across the driver bases. The o
 return loss is low because the output balun is sized for the load line of the output
 stage, not for a conjugate match, and a system that needs a matched output must place
 an isolator after it. The in-band S21 ripple is 1.82 dB at tt (project row ripple_tt,
-2 dB) and 1.13 to 3.74 dB over the corners, against the project's row of 3 dB at every
+2 dB) and 1.13 to 3.73 dB over the corners, against the project's row of 3 dB at every
 corner, which is open at ff_cold.
+
+Rollett K in TX is given for the differential input (100 ohm) to ant and for the input's
+common mode (25 ohm) to ant, each with the other input mode on its reference, so that a
+source with a centre tap or any other common-mode path at rfin is covered.
 
 Typical curves
 ==============
@@ -399,7 +404,7 @@ open:
 
 - xfmr_is is simulated as a hand-set lumped model; the other five passives run on
   models fitted to their EM results (Layout);
-- the band's ripple is 3.74 dB at ff_cold against the project's row of 3 dB at every
+- the band's ripple is 3.73 dB at ff_cold against the project's row of 3 dB at every
   corner (signoff/pending);
 - into a 3:1 load at 0 and 90 degrees at ff_cold the cascode's collector-base peak
   exceeds 3.8 V, so no load VSWR above matched is rated (signoff/pending);

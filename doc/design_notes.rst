@@ -141,6 +141,13 @@ Input common mode on a centre-tapped source
      ff_cold, and rule_vcb_out rises from 3.774 to 3.796 V there against the 3.8 V row,
      because the harmonics at the output collectors shift in phase when the driver
      carries less common-mode second harmonic.
+   - ``make overdrive`` and ``make ruggedness`` on the new circuit (runs/overdrive.csv,
+     runs/ruggedness.csv): at +2 dBm the largest peaks are 3.79 V in the cascode and
+     3.36 V in the driver, and at +5 dBm only ff_cold passes 3.8 V (cascode 4.02 V,
+     driver 4.04 V), where before the driver passed it at tt as well (3.86 V). So the
+     input rating stays at +2 dBm. Into 3:1 at ff_cold the cascode reads 4.27 V at
+     0 degrees and 4.12 V at 90 degrees (4.25 and 4.13 V before), and the driver 3.45 V
+     at most (3.67 V before).
    - The kick with the centre-tapped source reads a ring of 0.0007 to 0.0014 mV and a
      tail of 0.012 to 0.030 mV, largest at the bases' common mode as it settles after
      the supply step. With tap leads of 0.1 to 1 nH at ss_cold and ff_cold, 8 ns
@@ -154,7 +161,9 @@ Input common mode on a centre-tapped source
    differential port on 100 ohm, gives k_tx_cm and delta_tx_cm. The kick takes rfin
    from the centre-tapped source and also reads the bases' common mode. Run side by
    side at tt, sp_tx's third port adds about 1.5 s to its 6 s, and the kick takes the
-   same time as before (194 against 197 s).
+   same time as before (194 against 197 s). The clean-clone runs of 5afa0b0 and of the
+   commit before, one after the other on one machine, took 5,101 and 4,939 core-seconds
+   (signoff/pending, ci_cpu_time).
 
 RX loss at the slow corners
    With 114 fF on each end of the lambda4 pi, the RX loss rose towards the row at the

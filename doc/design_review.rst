@@ -240,7 +240,7 @@ pass on a faulty circuit. The results of those runs are in the README.
        100 um of strap moves the trap from 59 to 48.5 GHz.
      - major
      - Not built yet. The core runs the fitted balun_out (60 um) with the trap
-       unchanged, and the cascode's collector-base peak at ff_cold is 3.77 V against
+       unchanged, and the cascode's collector-base peak at ff_cold is 3.796 V against
        3.8 V, so the trap's return path decides this row's margin.
      - signoff/pending (output_network_em); power at ff_cold (rule_vcb_out).
    * - E5
@@ -278,7 +278,7 @@ pass on a faulty circuit. The results of those runs are in the README.
      - major
      - ``make ruggedness`` drives +2 dBm into 50 ohm and into 3:1 at 0, 90, 180 and 270
        degrees at ff_cold. With balun_out at 60 um the cascode's settled collector-base
-       peak is 3.77 V into 50 ohm, 4.25 V at 0 degrees and 4.13 V at 90 degrees, so the
+       peak is 3.796 V into 50 ohm, 4.27 V at 0 degrees and 4.12 V at 90 degrees, so the
        datasheet rates no load VSWR above matched (3:1 with the hand-set balun_out, at
        3.64 V). Not fixed: le_line and the output match are to be load-pulled again on
        the fitted balun_out. Phases between the four were not run.
