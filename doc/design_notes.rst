@@ -114,7 +114,7 @@ Input common mode on a centre-tapped source
    of the differential mode. The collectors' common-mode load is the inductance of the
    xfmr_is primary halves to their vcc tap, and fed back through Cbc and the
    neutralising capacitors, which add in common mode, it made the driver's common-mode
-   input resistance negative from 19 to 42 GHz (-13.1 ohm at tt and -18.8 ohm at
+   input resistance negative from 18.5 to 42 GHz (-13.1 ohm at tt and -18.8 ohm at
    ff_cold, at the bases with xfmr_in taken off, scratch AC runs). xfmr_in's winding
    capacitance carried it to the pins.
 
@@ -148,22 +148,25 @@ Input common mode on a centre-tapped source
      input rating stays at +2 dBm. Into 3:1 at ff_cold the cascode reads 4.27 V at
      0 degrees and 4.12 V at 90 degrees (4.25 and 4.13 V before), and the driver 3.45 V
      at most (3.67 V before).
+   - ``make le-margin`` on the new circuit (runs/le_line_margin.csv) reads amam at ss_hot
+     0.526 dB with le_line 30 pH short (0.519 dB before), 0.360 dB at its value and
+     0.353 dB 30 pH long, and holds at tt (0.387 dB at worst).
    - The kick with the centre-tapped source reads a ring of 0.0007 to 0.0014 mV and a
      tail of 0.012 to 0.030 mV, largest at the bases' common mode as it settles after
      the supply step. With tap leads of 0.1 to 1 nH at ss_cold and ff_cold, 8 ns
      scratch kicks decayed, with under 1 nV at ant.
 
-   The benches keep both cases. sp_tx takes each input pin as a 50 ohm port, and
-   post_sp.py reduces the three ports to mixed mode (measure.mixed_mode). The
-   differential port (100 ohm) to ant gives the locked figures, now with the common
-   mode on 25 ohm rather than the 5 kohm of the floating port, which moved K by 0.07
-   and S21 by 0.02 dB at most. The common-mode port (25 ohm) to ant, with the
-   differential port on 100 ohm, gives k_tx_cm and delta_tx_cm. The kick takes rfin
-   from the centre-tapped source and also reads the bases' common mode. Run side by
-   side at tt, sp_tx's third port adds about 1.5 s to its 6 s, and the kick takes the
-   same time as before (194 against 197 s). The clean-clone runs of 5afa0b0 and of the
-   commit before, one after the other on one machine, took 5,101 and 4,939 core-seconds
-   (signoff/pending, ci_cpu_time).
+   The benches now hold the input's common mode. sp_tx takes each input pin as a 50 ohm
+   port, and post_sp.py reduces the three ports to mixed mode (measure.mixed_mode). The
+   differential port (100 ohm) to ant gives the locked figures, now with the common mode
+   on 25 ohm rather than the 5 kohm of the floating port, which moved K by 0.07 and S21
+   by 0.02 dB at most. The common-mode port (25 ohm) to ant, with the differential port
+   on 100 ohm, gives k_tx_cm and delta_tx_cm. The kick takes rfin from the
+   centre-tapped source and also reads the bases' common mode. Run side by side at tt,
+   sp_tx's third port adds about 1.5 s to its 6 s, and the kick takes the same time as
+   before (194 against 197 s). The clean-clone runs of 5afa0b0 and of 47ebc5f, one after
+   the other on one machine, took 5,101 and 4,939 core-seconds (signoff/pending,
+   ci_cpu_time).
 
 RX loss at the slow corners
    With 114 fF on each end of the lambda4 pi, the RX loss rose towards the row at the

@@ -221,7 +221,7 @@ pass on a faulty circuit. The results of those runs are in the README.
        The load-pull on its fitted model and the extracted cells met the AM-AM aim
        from 81 to 96 pH at tt and ss_hot with the hand-set balun_out. On the fitted
        balun_out, the power bench holds amam with le_line 30 pH either side at tt, but at
-       ss_hot 30 pH short reads 0.519 dB against 0.5 dB; the load-pull is not rerun yet.
+       ss_hot 30 pH short reads 0.526 dB against 0.5 dB; the load-pull is not rerun yet.
        Its EM run does not hold the array's emitter bus yet.
      - make loadpull, make le-margin (runs/loadpull.csv, runs/le_line_margin.csv);
        tests/test_fit.py, tests/test_le_margin.py; signoff/pending

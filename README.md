@@ -52,10 +52,12 @@ that the output match presents from 24 to 30 GHz, after 'High-linearity wideband
 amplifier for millimetre-wave 5G base stations', section 2. The extracted output stage
 adds about 150 fF from each emitter side to ground, which would resonate with a longer
 line inside the band. le_line is therefore 96 pH a side, drawn as a line over its own
-ground strap. The load-pull on the extracted cells with le_line's fitted model
-(doc/plots/loadpull.png, runs/loadpull.csv) meets the 0.4 dB aim on the presented loads
-from 66 to 96 pH at tt and from 81 pH up at ss_hot, and the power bench holds the amam
-row with le_line 30 pH above and below its value at both corners (runs/le_line_margin.csv).
+ground strap. The load-pull on the extracted cells with le_line's fitted model and the
+hand-set balun_out (doc/plots/loadpull.png, runs/loadpull.csv) meets the 0.4 dB aim on
+the presented loads from 66 to 96 pH at tt and from 81 pH up at ss_hot. On the fitted
+balun_out the power bench holds the amam row with le_line 30 pH above and below its
+value at tt, but at ss_hot 30 pH short reads 0.526 dB (runs/le_line_margin.csv), so
+le_line is to be load-pulled again (signoff/pending, le_line_em_loadpull).
 
 ![Load-pull at 28 GHz, tt and ss_hot](doc/plots/loadpull.png)
 
