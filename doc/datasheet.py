@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import pa_model  # noqa: E402
 import post_power  # noqa: E402
-from results_table import read_figures  # noqa: E402
+from results_table import DERIVED, ResultsError, read_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
@@ -57,7 +57,7 @@ CHARACTERISTICS = [
     ("Supply current in RX", "idle", "irx_ma", "mA", EXTRACTED, 2),
     ("28 GHz gain of the whole IP after the pins set TX", "top", "gain28_db", "dB", EXTRACTED, 1),
     ("TX turn-on, tx_en to stage currents within 1%", "top", "tx_on_ns", "ns", EXTRACTED, 0),
-    ("Self-test, st_start to done", "top", "selftest_us", "us", EXTRACTED, 2),
+    ("Self-test, st_start edge to done", "top", "st_start_to_done_us", "us", EXTRACTED, 2),
     ("Self-test clock", "osc", "freq_mhz", "MHz", SCHEMATIC, 0),
     ("Self-test oscillator start", "osc", "start_ns", "ns", SCHEMATIC, 0),
     ("Window-comparator trip error, 20 seeds", "trip", "err_pct", "%", EXTRACTED, 1),
@@ -132,6 +132,12 @@ def figure_values(spec):
         required = ("tt",) if bench == "idle" else CORNERS
         for corner, folder in folders(spec, bench, required).items():
             printed = logged(folder)
+            for (derived_bench, derived_figure), work_out in DERIVED.items():
+                if derived_bench == bench:
+                    try:
+                        printed[derived_figure] = work_out(folder, printed)
+                    except ResultsError as error:
+                        raise DatasheetError(str(error))
             if bench == "sp_tx":
                 printed["rl_in_db"], printed["rl_out_db"] = return_losses(measure.read_touchstone(folder / "sp_tx.ts"))
             if bench == "model":

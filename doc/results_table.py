@@ -23,7 +23,7 @@ OTHER = [
     ("sp_tx", "s21_28_db", "S21 at 28 GHz", "dB", "min"),
     ("top", "gain28_db", "28 GHz gain of the whole IP", "dB", "min"),
     ("top", "tx_on_ns", "TX turn-on, tx_en to the stage currents within 1%", "ns", "max"),
-    ("top", "selftest_us", "self-test, st_start to done", "us", "max"),
+    ("top", "st_start_to_done_us", "self-test, st_start edge to done", "us", "max"),
     ("power", "psat_tau_ns", "fitted time constant of the top drive hold", "ns", "max"),
     ("power", "vce_out_max_v", "cascode peak Vce, settled", "V", "max"),
     ("power", "vce_drv_max_v", "driver peak Vce, settled", "V", "max"),
@@ -125,6 +125,65 @@ def read_figures(log):
     return figures
 
 
+def spice_number(text):
+    """A SPICE number with its scale suffix (300n, 1.5u, 2meg, 1e-9) as a float."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    lowered = text.strip().lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * scales[suffix]
+    return float(lowered)
+
+
+def edge_time_s(deck, source):
+    """The time at which the PWL of the named voltage source in a deck leaves its first value.
+
+    The top bench raises st_start from such a source (vstart); the edge is taken where
+    its ramp begins.
+    """
+    deck = Path(deck)
+    if not deck.is_file():
+        raise ResultsError(f"{deck}: no such file")
+    lines = [line for line in deck.read_text().splitlines() if line.split()[:1] == [source]]
+    if len(lines) != 1:
+        raise ResultsError(f"{deck}: {len(lines)} lines for source {source}, not one")
+    line = lines[0].lower()
+    if "pwl(" not in line or ")" not in line.split("pwl(", 1)[1]:
+        raise ResultsError(f"{deck}: {source} has no pwl(...)")
+    points = line.split("pwl(", 1)[1].split(")", 1)[0].split()
+    if len(points) < 4 or len(points) % 2:
+        raise ResultsError(f"{deck}: {source} pwl is not time and value pairs")
+    try:
+        first_value = spice_number(points[1])
+        times = [spice_number(point) for point in points[0::2]]
+    except ValueError:
+        raise ResultsError(f"{deck}: {source} pwl has a time or first value that is not a number")
+    for index in range(1, len(times)):
+        if times[index] < times[index - 1]:
+            raise ResultsError(f"{deck}: {source} pwl times fall")
+        value = points[2 * index + 1]
+        try:
+            same = spice_number(value) == first_value
+        except ValueError:
+            same = False
+        if not same:
+            return times[index - 1]
+    raise ResultsError(f"{deck}: {source} pwl never leaves {points[1]}")
+
+
+def st_start_to_done_us(folder, figures):
+    """The self-test time from the st_start edge: the top bench's selftest_us counts from
+    the start of its transient, and its deck (run.sp in the run folder) raises st_start
+    through vstart."""
+    if "selftest_us" not in figures:
+        raise ResultsError(f"{folder}: no figure selftest_us")
+    return figures["selftest_us"] - 1e6 * edge_time_s(Path(folder) / "run.sp", "vstart")
+
+
+# Figures worked out from a run folder's logged figures and its deck
+DERIVED = {("top", "st_start_to_done_us"): st_start_to_done_us}
+
+
 def other_figures(spec):
     """Each OTHER figure at each corner that ran it, from the run folders under spec/."""
     found = {}
@@ -137,6 +196,8 @@ def other_figures(spec):
             values = {}
             for log in logs:
                 values |= read_figures(log)
+            if (bench, figure) in DERIVED:
+                values[figure] = DERIVED[(bench, figure)](folder, values)
             if figure not in values:
                 raise ResultsError(f"{folder}: no figure {figure}")
             found.setdefault((bench, figure), []).append((corner, values[figure]))

@@ -97,3 +97,50 @@ def test_a_row_at_one_corner_other_than_tt_shows_its_value(tmp_path, monkeypatch
     lines = results_table.table(config, values)
     assert lines[2] == "| hot | ≤ 0.5 |  | 0.32 (ss_hot) | schematic | met |"
     assert lines[3] == "| typ | ≤ 0.5 | 0.16 | tt only | schematic | met |"
+
+
+def write_deck(folder, line):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(f"* deck\nvtest p_test 0 pwl(0 0 50n 0 51n {{vddd}})\n{line}\nrstart p_start st_start 50\n")
+    return folder / "run.sp"
+
+
+def test_edge_time_of_a_pwl_source(tmp_path):
+    deck = write_deck(tmp_path / "a", "vstart p_start 0 pwl(0 0 300n 0 301n {vddd})")
+    assert results_table.edge_time_s(deck, "vstart") == pytest.approx(300e-9, rel=1e-12)
+    assert results_table.edge_time_s(deck, "vtest") == pytest.approx(50e-9, rel=1e-12)
+    deck = write_deck(tmp_path / "b", "vstart p_start 0 pwl(0 0 0.6u 0 0.601u 1.2)")
+    assert results_table.edge_time_s(deck, "vstart") == pytest.approx(600e-9, rel=1e-12)
+
+
+def test_self_test_time_counts_from_the_st_start_edge(tmp_path):
+    for edge, expected in (("300n", 0.97), ("600n", 0.67)):
+        folder = tmp_path / edge
+        write_deck(folder, f"vstart p_start 0 pwl(0 0 {edge} 0 1u 1.2)")
+        assert results_table.st_start_to_done_us(folder, {"selftest_us": 1.27}) == pytest.approx(expected, abs=1e-9)
+
+
+def test_self_test_time_in_the_other_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "OTHER", [("top", "st_start_to_done_us", "self-test", "us", "max")])
+    spec = tmp_path / "spec"
+    write_run(spec, "top", "tt", "selftest_us = 1.27\n")
+    write_deck(spec / "top" / "tt", "vstart p_start 0 pwl(0 0 300n 0 301n {vddd})")
+    write_run(spec, "top", "ss_cold", "selftest_us = 1.505\n")
+    write_deck(spec / "top" / "ss_cold", "vstart p_start 0 pwl(0 0 300n 0 301n {vddd})")
+    lines = results_table.other_table(results_table.other_figures(spec))
+    assert lines[-1] == "| self-test (us) | top | 0.97 | 1.205 (ss_cold) |"
+
+
+def test_a_missing_or_garbled_st_start_source_fails(tmp_path):
+    with pytest.raises(ResultsError):
+        results_table.st_start_to_done_us(tmp_path / "none", {"selftest_us": 1.27})
+    folder = tmp_path / "nofigure"
+    write_deck(folder, "vstart p_start 0 pwl(0 0 300n 0 301n {vddd})")
+    with pytest.raises(ResultsError):
+        results_table.st_start_to_done_us(folder, {})
+    for name, line in (("nosource", "* no source"), ("dc", "vstart p_start 0 dc 0"),
+                       ("odd", "vstart p_start 0 pwl(0 0 300n)"), ("word", "vstart p_start 0 pwl(0 0 soon 0 301n 1)"),
+                       ("flat", "vstart p_start 0 pwl(0 0 300n 0)"), ("back", "vstart p_start 0 pwl(0 0 300n 0 100n 1)")):
+        deck = write_deck(tmp_path / name, line)
+        with pytest.raises(ResultsError):
+            results_table.edge_time_s(deck, "vstart")
