@@ -193,13 +193,13 @@ which netlist made each figure:
    "Supply current in RX", , 10.39, , mA, extracted
    "28 GHz gain of the whole IP after the pins set TX", 22.2, 25.1, 28.2, dB, extracted
    "TX turn-on, tx_en to stage currents within 1%", 39, 39, 40, ns, extracted
-   "Self-test, st_start to done", 1.17, 1.27, 1.50, us, extracted
+   "Self-test, st_start edge to done", 0.87, 0.97, 1.20, us, extracted
    "Self-test clock", 42, 52, 59, MHz, schematic
    "Self-test oscillator start", 24, 27, 35, ns, schematic
    "Window-comparator trip error, 20 seeds", 6.1, 8.1, 8.1, %, extracted
    "Bias loop phase margin", 77, 78, 82, deg, extracted
 
-Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 5afa0b0 (trip is the worst of its 20 seeded samples at each corner).
+Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 5b0aeba (trip is the worst of its 20 seeded samples at each corner).
 
 .. end of characteristics table
 
