@@ -77,6 +77,9 @@ trip-nominal: all
 crossed: all
 	$(PYTHON) benches/crossed.py
 
+crossed-trip: all
+	$(PYTHON) benches/crossed.py --trip
+
 # Device peaks above the top drive, at every corner
 overdrive: all
 	$(PYTHON) benches/overdrive.py
@@ -162,4 +165,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed overdrive ruggedness returns touchstone datasheet seq-flow seq-flow-plot em fit test check clean
+.PHONY: all seq-tb gds drc plots loadpull passives trip-nominal crossed crossed-trip overdrive ruggedness returns touchstone datasheet seq-flow seq-flow-plot em fit test check clean

@@ -1,13 +1,19 @@
 """Runs the shortest bench of each block, and the power bench, at the crossed corners,
-outside CI.
+outside CI, and the trip row at them with its seeds.
 
 Usage: python3 benches/crossed.py [BENCH ...]
+       python3 benches/crossed.py --trip
 
-The corners below cross what the locked corners keep together: MOS against HBT and
-passive corners, and temperature against supply. A configuration holding them is
-written to build/crossed/, each bench is run there with `signoff sim`, and every
-figure goes to runs/crossed_corners.csv. A run that prints no figure is written as
-such and makes the script exit 1.
+The corners below are every crossing of the supply range (2.375 and 2.625 V) and the
+temperature range (-40 and 85 C) with typical, slow and fast transistors that the
+locked corners do not hold, and two that cross the MOS corner against the HBT and
+passive corners. A configuration holding them is written to build/crossed/. Without
+--trip each bench is run there with `signoff sim`, and every figure goes to
+runs/crossed_corners.csv; a run that prints no figure is written as such and makes the
+script exit 1. With --trip the configuration's one row, trip_crossed (the trip row of
+the specification with its 20 seeds at every crossed corner), is run with
+`signoff run --only spec`, and its values go to runs/crossed_trip.csv; the script exits
+as signoff does.
 """
 
 import csv
@@ -21,13 +27,36 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ["power", "sp_tx", "sp_rx", "bias_loop", "idle", "trip", "osc"]
 
+TYPICAL = dict(res=None, cap=None, hbt=None)
+SLOW = dict(res="wcs", cap="wcs", hbt="wcs")
+FAST = dict(res="bcs", cap="bcs", hbt="bcs")
+LOW = dict(vdd=2.375, vddd=1.08)
+HIGH = dict(vdd=2.625, vddd=1.32)
+
 CORNERS = [
-    dict(name="ss_cold_high", process="ss", vdd=2.625, temp=-40, res="wcs", cap="wcs", hbt="wcs", vddd=1.32),
-    dict(name="ff_hot_low", process="ff", vdd=2.375, temp=85, res="bcs", cap="bcs", hbt="bcs", vddd=1.08),
-    dict(name="ff_hot_high", process="ff", vdd=2.625, temp=85, res="bcs", cap="bcs", hbt="bcs", vddd=1.32),
-    dict(name="ss_mos_fast_hbt", process="ss", vdd=2.625, temp=-40, res="bcs", cap="bcs", hbt="bcs", vddd=1.08),
-    dict(name="ff_mos_slow_hbt", process="ff", vdd=2.375, temp=85, res="wcs", cap="wcs", hbt="wcs", vddd=1.32),
+    dict(name="tt_cold_low", process="tt", temp=-40, **LOW, **TYPICAL),
+    dict(name="tt_cold_high", process="tt", temp=-40, **HIGH, **TYPICAL),
+    dict(name="tt_hot_low", process="tt", temp=85, **LOW, **TYPICAL),
+    dict(name="tt_hot_high", process="tt", temp=85, **HIGH, **TYPICAL),
+    dict(name="ss_cold_high", process="ss", temp=-40, **HIGH, **SLOW),
+    dict(name="ss_hot_high", process="ss", temp=85, **HIGH, **SLOW),
+    dict(name="ff_cold_low", process="ff", temp=-40, **LOW, **FAST),
+    dict(name="ff_hot_low", process="ff", temp=85, **LOW, **FAST),
+    dict(name="ff_hot_high", process="ff", temp=85, **HIGH, **FAST),
+    dict(name="ss_mos_fast_hbt", process="ss", temp=-40, vdd=2.625, vddd=1.08, **FAST),
+    dict(name="ff_mos_slow_hbt", process="ff", temp=85, vdd=2.375, vddd=1.32, **SLOW),
 ]
+
+# The specification's trip row (signoff/unapa28.limits.toml) at every crossed corner
+TRIP_ROW = """[[spec]]
+name = "trip_crossed"
+figure = "trip.err_pct"
+max = 10
+unit = "%"
+samples = 20
+corners = [{corners}]
+about = "window-comparator trip points against their nominal edges, before trim, both stages and both edges, 20 fixed seeds (transistors), at the crossed corners"
+"""
 
 FIGURE = re.compile(r"^(\S+) (\S+): (.*)$")
 
@@ -36,13 +65,29 @@ def corner_table(corner):
     lines = ["[[corner]]"]
     for key in ("name", "process", "vdd", "temp", "res", "cap", "hbt"):
         value = corner[key]
-        lines.append(f"{key} = {value!r}".replace("'", '"'))
+        if value is not None:
+            lines.append(f"{key} = {value!r}".replace("'", '"'))
     lines.append(f"params = {{ vddd = {corner['vddd']} }}")
     return "\n".join(lines)
 
 
+def without_tables(text, kinds):
+    """The TOML text with every array-of-tables entry of the given kinds taken out, each
+    from its header to the next header or comment block at the top level."""
+    kept, dropping = [], False
+    for line in text.splitlines():
+        header = line.strip()
+        if header.startswith("[") or header.startswith("#"):
+            dropping = header in {f"[[{kind}]]" for kind in kinds} or (dropping and header.startswith("#"))
+        if not dropping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def write_config(folder):
-    """The project's own configuration with the crossed corners in place of the locked ones."""
+    """The project's own configuration with the crossed corners in place of the locked
+    ones, its own rows and faults (which name the locked corners) taken out, and the trip
+    row at every crossed corner."""
     text = (ROOT / "signoff" / "unapa28.toml").read_text()
     config = tomllib.loads(text)
     body = text.split("\n", 1)[1] if text.startswith("include") else text
@@ -50,9 +95,11 @@ def write_config(folder):
             'no_liberty = "crossed corners, benches only"', ""]
     if "models" in config:
         body = re.sub(r"\[models\]\nno_liberty = .*\n", "", body)
+    body = without_tables(body, ("spec", "fault"))
+    row = TRIP_ROW.format(corners=", ".join(f'"{corner["name"]}"' for corner in CORNERS))
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "crossed.toml"
-    path.write_text("\n".join(head) + "\n" + "\n\n".join(corner_table(c) for c in CORNERS) + "\n" + body)
+    path.write_text("\n".join(head) + "\n" + "\n\n".join(corner_table(c) for c in CORNERS) + "\n" + body + "\n" + row)
     return path
 
 
@@ -82,9 +129,29 @@ def run_bench(config, bench):
     return rows, failed
 
 
+def run_trip(config):
+    """The trip row at every crossed corner; its values, as signoff leaves them, go to
+    runs/crossed_trip.csv."""
+    name = config.stem
+    result = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "spec"], cwd=ROOT)
+    values = ROOT / "build" / "signoff" / name / "spec" / "values.csv"
+    if not values.is_file():
+        print(f"no values: {values.relative_to(ROOT)}", file=sys.stderr)
+        return 1
+    out = ROOT / "runs" / "crossed_trip.csv"
+    lines = values.read_text().splitlines()
+    with out.open("w") as handle:
+        handle.write("# generated by benches/crossed.py --trip (make crossed-trip) from the values of "
+                     "`signoff run build/crossed/crossed.toml --only spec`\n")
+        handle.write("\n".join(lines) + "\n")
+    return result.returncode
+
+
 def main(argv):
-    benches = argv[1:] or BENCHES
     config = write_config(ROOT / "build" / "crossed")
+    if argv[1:] == ["--trip"]:
+        return run_trip(config)
+    benches = argv[1:] or BENCHES
     with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(lambda bench: run_bench(config, bench), benches))
     rows = [row for bench_rows, _ in results for row in bench_rows]
