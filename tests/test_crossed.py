@@ -37,3 +37,15 @@ def test_every_supply_and_temperature_crossing_is_held_once():
 def test_tables_of_a_kind_are_taken_out_to_the_next_header():
     text = "a = 1\n[[spec]]\nname = \"x\"\n# comment\n[[bench]]\nname = \"b\"\n[[fault]]\nname = \"f\"\n[spice]\nk = 2\n"
     assert crossed.without_tables(text, ("spec", "fault")) == "a = 1\n[[bench]]\nname = \"b\"\n[spice]\nk = 2\n"
+
+
+def test_sample_figures_take_each_stage_s_worst_edge(tmp_path):
+    (tmp_path / "post.log").write_text("drv_lo_err_pct = 3.1\ndrv_hi_err_pct = -7.5\nout_lo_err_pct = -0.2\n"
+                                       "out_hi_err_pct = 0.4\nerr_pct = 7.5\nnote = text\n")
+    assert crossed.sample_figures(tmp_path) == (7.5, 7.5, 0.4)
+
+
+def test_a_run_without_err_pct_has_no_figures(tmp_path):
+    assert crossed.sample_figures(tmp_path) is None
+    (tmp_path / "post.log").write_text("err_pct = nan?\n")
+    assert crossed.sample_figures(tmp_path) is None
