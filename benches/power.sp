@@ -20,8 +20,13 @@ xbsw sw_on a_sw vddd 0 sg13g2_buf_1
 xbtest test_en a_test vddd 0 sg13g2_buf_1
 
 * CORE
+* The two centre-tap supply pins are tied to vcc, as every deck that saves the lv MOS
+* nets places the core alike. The ties are 1 mohm: with 0 V sources there, KLU found
+* no operating point for the power deck at ss_hot.
+rtdrv vcc vcc_drv 1m
+rtout vcc vcc_out 1m
 xcore rfin_p rfin_n ant rxo iref en_drv en_out sw_on test_en cmp_lo cmp_hi clk
-+ vcc vcc vcc vddd 0 unapa28_core
++ vcc vcc_drv vcc_out vddd 0 unapa28_core
 
 * DRIVE
 * Each side's source amplitude follows the available power in dBm through amp(), and

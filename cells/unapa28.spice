@@ -29,7 +29,10 @@ xcb1b b1_n b1_p cap_cmim w=2.5u l=2.5u m=1
 
 * stages
 xdrv b1_p b1_n c1_p c1_n vb_drv isense gnd pa_driver
-xis c1_p c1_n vcc_drv b2_p b2_n vb_rf gnd xfmr_is
+* The driver's collectors are fed through drv_feed, which puts Rs/3 in their supply in
+* test, so that they sit as far below vcc as the driver replica's on isense.
+xfeed vcc_drv ct_is test_en vcc gnd drv_feed
+xis c1_p c1_n ct_is b2_p b2_n vb_rf gnd xfmr_is
 xout b2_p b2_n e2_p e2_n c2_p c2_n vb_rf vcas isense gnd pa_output
 * The output stage's bases and replicas take their bias through 10 ohm, which damps a
 * common-mode oscillation near 42 GHz through le_line's shared return. Replicas and

@@ -34,7 +34,7 @@ Block diagram
 
 ::
 
-                vcc                 vcc                       vcc (centre tap)
+                vcc          vcc, drv_feed                    vcc (centre tap)
                  |                   |                           |
   rfin_p  +---------+  +---------+  +---------+  +-----------+  +-----------+    ant
   ------->| xfmr_in |--|pa_driver|--| xfmr_is |--| pa_output |--| balun_out |--+------> 50 ohm
@@ -302,6 +302,15 @@ st_start is synchronised in two cycles and edge-detected in one, and each phase 
 at 90 MHz, the two extremes of st_osc. The sequencer's testbench runs the sequence at
 both extremes, and the whole-IP bench runs it on the transistor circuit with st_osc at
 each corner (the self-test row of the table above).
+
+Each replica runs at its stage's Vce. The output replica is cascoded on vcas like its
+stage. The driver replica's collectors sit on the sense resistor Rs, about 0.5 V below
+vcc, so with test_en high drv_feed feeds the driver's collectors through Rs/3 of the
+same resistor unit, on which the stage's 12 units drop as much as the replica's 4 on
+Rs. With test_en low a PMOS shorts Rs/3 (5 to 8 mV of drop at the quiescent current,
+scratch operating points). The trip error over 20 seeds is 4.4% at worst at eleven
+crossed corners, every crossing of supply and temperature with tt, ss and ff
+transistors among them (make crossed-trip, runs/crossed_trip.csv).
 
 The replica units sit on each stage's own bias line (vb), so the self-test sees the
 bias chain and not the stage's own devices. The list below follows from the circuit.

@@ -293,6 +293,69 @@ Centre-tap switch in saturation
    holds its base when off, because its Vce is then the whole of vcc. The power deck
    then ran at tt (psat 12.15 dBm, amam 0.19 dB).
 
+Driver replica at its stage's Vce, with a steered gate drive
+   The trip row holds at every corner, and every crossing of vcc and temperature with
+   tt, ss and ff transistors is one. make crossed-trip (runs/crossed_trip.csv of
+   b91ae45, every cell from its schematic) ran it with its 20 seeds at the eleven
+   crossed corners of benches/crossed.py. It missed at tt_hot_high (11.59%), ss_hot_high
+   (11.03%) and ff_hot_high (12.23%), one seed each and all on the driver's edges, and
+   tt_cold_high sample 11 printed no value (the operating point of its fine sweep
+   failed). With nominal devices at tt the driver replica read 2.2 and 2.6% below its
+   share of the stage's current at -40 C and 2.375 V, 3.5 and 3.8% at 27 C and 2.5 V,
+   and 5.9 and 6.1% at 85 C and 2.625 V (``signoff sim signoff/unapa28.toml trip
+   --corner tt --samples 0 --at temp=... --at vdd=... --at vddd=...``). Cause: the
+   replica's collectors sit on Rs about 0.5 V below the stage's (review row B4), and the
+   stage's self-heating and avalanche, which grow with Vce and with temperature, lift
+   its current and not the replica's. The locked corners pair 2.375 V with 85 C, so
+   they hid the growth.
+
+   Fix: the centre-tap feed of Driver replica below its stage, with a gate drive that
+   steers a current. The new block drv_feed sits between the vcc_drv pin and the
+   xfmr_is centre tap. Rs/3 (15 units of Rs's rppd, 87 ohm) feeds the tap, and a
+   2400 um sg13_lv PMOS shorts it outside test. Its gate sits one Vsg of a PMOS diode
+   below vcc, which an npn mirror sinks about 50 uA from; the mirror's 58k reference
+   runs from vcc. In test an NMOS on test_en shorts the mirror's base and 200k takes
+   the gate to vcc. No npn saturates. The diode and the reference return to vcc, not
+   vcc_drv, so that vcc_drv carries the stage's current alone: with them on vcc_drv,
+   idle read 53 uA of driver current in RX (0.88% of 6 mA), against 14 nA now.
+
+   - Scratch operating points (a copy of the idle deck, the four corners and
+     ss_hot_high, ff_hot_high and ff_cold_low): Vsg 0.89 to 1.06 V, 0.85 to 1.39 ohm
+     and 5.2 to 8.3 mV of drop in TX.
+     In test the PMOS's gate is within 0.35 mV of vcc, and the tap sits 0.46 to 0.56 V
+     below vcc with the driver on.
+   - With nominal devices (``make trip-nominal``, runs/trip_nominal.txt) every flip lies
+     within 0.56% of its edge at the four corners. The driver reads 0.79 and 0.38% at
+     85 C and 2.625 V with tt, 0.40 and 0.09% with ss and 1.23 and 0.72% with ff, and
+     0.04 and -0.08% at -40 C and 2.375 V with tt (``signoff sim ... --at``).
+   - 20 seeds: 4.37% at worst over the eleven crossed corners (ff_hot_high, the
+     driver's edge; make crossed-trip, runs/crossed_trip.csv), every run with a value,
+     and 4.01% at worst over the four corners (ss_hot sample 5, ``signoff sim
+     signoff/unapa28.toml trip --corner tt,ss_hot,ss_cold,ff_cold --samples 20``), down
+     from 8.14%.
+   - Width. With 1600 um (1.3 to 2.1 ohm) the in-band ripple rose from 3.734 to
+     3.768 dB at ff_cold and from 1.816 to 1.839 dB at tt, because the drop on the
+     collectors moves the band (as 10 ohm in the centre tap did, Input common mode on a
+     centre-tapped source); a 1.8 pF MIM from the tap to ground did not change it. With
+     3200 um the ripple read 3.751 dB at ff_cold, but the cascode's peak Vcb at ff_cold
+     rose to 3.804 V against the 3.8 V of rule_vcb_out (3.796 V before, 3.798 V with
+     1600 um and 3.796 V with 2400 um, the same deck): that peak moves by some mV
+     whichever way the circuit changes. 2400 um gives 3.757 dB at ff_cold and 1.832 dB at
+     tt.
+   - Deck ties. The decks that save the lv MOS nets must place the core alike (the
+     generated list of benches/mos_nets.py), and the new PMOS has a terminal on vcc_drv,
+     so power, sp_tx, sp_rx, bias_loop and overdrive now tie vcc_drv and vcc_out to vcc
+     instead of placing the core on vcc alone. With 0 V sources as the ties the power
+     deck found no operating point under KLU (tt with 3200 um, ss_hot with 2400 um; the
+     same deck without KLU, or without the ties, found it). 1 mohm ties found it at
+     every corner. The load-pull deck, which builds its own two-stage chain with a
+     fixed sense resistor, still feeds the driver straight from vcc, and was not run
+     again.
+   - Whole IP at tt (``signoff sim ... top``, 3200 um): self-test word 127, 25.10 dB at
+     28 GHz and a TX turn-on of 41.2 ns (39.3 ns before), since test_en falls as tx_en
+     rises and the PMOS closes with the stage already on. DC power at tt rises by
+     0.19 mW and the RX supply current by 80 uA (idle).
+
 Trip sweep cost
    The trip deck took 15 to 36 s a run, half of the CI CPU time. Most of it went into
    eleven analyses, each of which restarts from reset and solves its own operating

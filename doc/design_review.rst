@@ -39,10 +39,9 @@ pass on a faulty circuit. The results of those runs are in the README.
      - Replicas do not share their stage's temperature or avalanche, which moves the
        sensed current by 16 to 20%.
      - blocking
-     - Each replica runs within 0.6 V of its stage's Vce during the self-test. The
-       output replica is cascoded on vcas and the driver replica's collector sits on
-       the sense resistor from vcc, which leaves the driver 3.7 to 4.0% of systematic
-       trip error (B4).
+     - Each replica runs at its stage's Vce during the self-test: the output replica
+       is cascoded on vcas, and in test the driver's collectors are fed through Rs/3
+       (B4).
      - trip with self-heating on, stage and replica currents printed at each flip;
        ``make trip-nominal`` gives the systematic part with nominal devices.
    * - D3
@@ -139,17 +138,12 @@ pass on a faulty circuit. The results of those runs are in the README.
        branch that gives Q = 15 at 28 GHz.
      - make passives (runs/passives.txt), make trip-nominal (runs/trip_nominal.txt).
    * - B4
-     - The driver replica's collectors sat 0.5 V below the stage's, which left
-       +3.5% of systematic trip error on the driver.
-     - major
-     - None kept. A feed of the xfmr_is centre tap through Rs/3 in test, shorted by a
-       PMOS outside test, brought the driver's nominal error to 0.2%, but its
-       saturating npn level shifter stalled the top bench at ff_cold, so it was taken
-       out and the 3.7 to 4.0% stays in the trip budget (design notes). At ff, 85 C
-       and 2.625 V, a crossed corner, the same offset grows to 6% and 2 of 20 seeds
-       miss the 10% row, which stays open in signoff/pending.
-     - make trip-nominal (runs/trip_nominal.txt), trip at every corner, and the seeded
-       trip run at ff, 85 C and 2.625 V (design notes, Crossed corners).
+     - The driver replica sat 0.5 V below its stage's Vce, reading up to 6% low; trip
+       failed at three crossed corners.
+     - blocking
+     - drv_feed: Rs/3 feeds the driver in test; a PMOS on a steered gate drive shorts
+       it otherwise.
+     - trip; make crossed-trip.
    * - B5
      - top ran gear with an unbounded step in the 28 GHz window, whose numerical loss
        read 0.8 to 1.0 dB low and would damp an oscillation above 40 GHz.
@@ -177,9 +171,9 @@ pass on a faulty circuit. The results of those runs are in the README.
        to 1.317 V, 3 to 5 mV under the 1.32 V rule, at a point that no locked corner
        runs.
      - major
-     - A 36k over 24k divider was tried first. The switch was then taken out for the
-       reason in B4, which removes the case.
-     - idle and power at the crossed corner ff_hot_high (runs/crossed_corners.csv).
+     - The gate now sits one PMOS diode's Vsg below vcc, 0.89 to 1.06 V (B4).
+     - power at every corner (rule_lv_mos); scratch operating points at three crossed
+       corners (design notes).
    * - V2
      - cas_bias was about 50 ohm at the slow corners, not the 26 ohm stated, so 0.38 mA
        of cascode base current would move vcas 20 mV at ss_hot, and no row judged the

@@ -7,7 +7,10 @@ cascode output stage through transformers, and an output balun takes the signal 
 single-ended 50 ohm antenna port. A shunt NMOS at the far end of a lumped quarter-wave pi
 forms the transmit/receive switch, so the same antenna port feeds an LNA in RX. A window
 comparator reads a replica of each stage's quiescent current, and a small SystemVerilog
-sequencer turns it into a pass/fail word for the production tester. The cascode bases
+sequencer turns it into a pass/fail word for the production tester. In test the driver's
+collectors are fed through a resistor (drv_feed) that drops as much as the driver
+replica's sense resistor, so stage and replica run at the same Vce; outside test a PMOS
+shorts it. The cascode bases
 sit on a diode stack (cas_bias) that sinks and sources their current, and the output
 balun's centre tap returns the collectors' even harmonics through a series-tuned trap.
 Each driver unit's emitter is bypassed to its twin on the other side rather than to
@@ -15,7 +18,7 @@ ground, so the driver's common mode keeps its degeneration and the input is stab
 any passive source at rfin, centre-tapped ones included.
 
 ```
-            vcc                 vcc                       vcc (centre tap)
+            vcc          vcc, drv_feed                    vcc (centre tap)
              |                   |                           |
 rfin_p  +---------+  +---------+  +---------+  +-----------+  +-----------+    ant
 ------->| xfmr_in |--|pa_driver|--| xfmr_is |--| pa_output |--| balun_out |--+------> 50 ohm
@@ -169,8 +172,11 @@ still bypassed to ground, made on the same machine just after it, took 4,939
 (runs/cpu_time_47ebc5f.csv). This run, of 5b0aeba, took 5,651 with scratch simulations
 of about 100 core-seconds beside it. The budget of no growth stands in signoff/pending
 (ci_cpu_time). The crossed corners (MOS against HBT and passive
-corners, temperature against supply) are in runs/crossed_corners.csv, from a run on an
-earlier circuit that was not made again. The [datasheet](doc/datasheet.rst) gives the figures as
+corners, temperature against supply) are in runs/crossed_corners.csv, from a run of five
+of them on an earlier circuit that was not made again. The trip row with its 20 seeds at
+all eleven, every crossing of supply and temperature with tt, ss and ff transistors
+among them, is in runs/crossed_trip.csv (make crossed-trip on today's circuit: 4.4% at
+worst). The [datasheet](doc/datasheet.rst) gives the figures as
 minimum, typical and maximum over the corners with their curves, the absolute maximum
 ratings and the self-test.
 
@@ -264,7 +270,8 @@ make targets outside CI, each of which rewrites its results:
 | `make le-margin` | the power bench at tt and ss_hot with le_line 30 pH above and below its fitted value | about 20 minutes on three cores | runs/le_line_margin.csv |
 | `make passives` | L and Q at 28 GHz and R at DC of each lumped winding | under a second | runs/passives.txt |
 | `make trip-nominal` | trip at every corner with nominal devices | 40 seconds | runs/trip_nominal.txt |
-| `make crossed` | the shortest bench of each block, and the power bench, at five crossed corners | about 25 minutes on three cores | runs/crossed_corners.csv |
+| `make crossed` | the shortest bench of each block, and the power bench, at the eleven crossed corners | not yet run at eleven; about 25 minutes on three cores at five | runs/crossed_corners.csv |
+| `make crossed-trip` | the trip row with its 20 seeds at the eleven crossed corners | about 7 minutes on eight cores | runs/crossed_trip.csv |
 | `make overdrive` | device peaks at +2 to +11 dBm drive, every corner | about 11 minutes on four cores | runs/overdrive.csv |
 | `make touchstone` | TX and RX S-parameters of every corner, for users | about 2 minutes | build/touchstone/*.ts |
 | `make datasheet COMMIT=...` | the datasheet's curves and characteristics table from a full run in build/signoff/unapa28 | a minute | doc/plots/ds_*.png, doc/datasheet.rst |
