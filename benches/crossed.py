@@ -73,7 +73,7 @@ def corner_table(corner):
 
 def without_tables(text, kinds):
     """The TOML text with every array-of-tables entry of the given kinds taken out, each
-    from its header to the next header or comment block at the top level."""
+    from its header to the next table header; comment lines in it or after it go too."""
     kept, dropping = [], False
     for line in text.splitlines():
         header = line.strip()

@@ -52,8 +52,11 @@ rtap tapr 0 1
 rant ant 0 50
 rlna rxo 0 50
 
-* KLU factors the extracted core's matrix in half the time of the default solver.
-.options klu
+* KLU factors the extracted core's matrix in half the time of the default solver. Under
+* KLU the operating point at tt found no solution in gmin or source stepping once
+* drv_feed's PMOS was in; 1 pS from every node to ground (rshunt) lets dynamic gmin
+* stepping finish, and moves no node by more than the solver's tolerance.
+.options klu rshunt=1e12
 .control
 save $mos_nets
 save v(ant) v(xcore.b1_p) v(xcore.b1_n) v(xcore.c1_p) v(xcore.c1_n) v(xcore.c2_p) v(xcore.c2_n)

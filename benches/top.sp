@@ -54,8 +54,10 @@ xip rfin_p rfin_n ant rxo iref tx_en rx_en test_en st_start
 * fraction that grows with the square of the step. trtol=1 puts the gain within 0.3 dB
 * of the AC analysis at tt and ss_cold. trtol=0.15 came within 0.1 dB, but with the
 * fitted xfmr_in's couplings its step collapsed at ss_cold near 300 ns. It holds for the
-* whole run, because ngspice takes no new options on resume.
-.options method=trap trtol=1 klu
+* whole run, because ngspice takes no new options on resume. At ss_hot the step collapsed
+* 5 ns after done, on a driver HBT at zero current, once drv_feed was in; 1 pS from every
+* node to ground (rshunt) carries the run through.
+.options method=trap trtol=1 klu rshunt=1e12
 .control
 * SELF-TEST
 * SPICE's default reltol serves the whole run and halves its time. The run
