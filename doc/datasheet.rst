@@ -175,31 +175,31 @@ which netlist made each figure:
    "Small-signal gain at 28 GHz", 22.2, 25.2, 28.3, dB, extracted
    "Input return loss in the band, lowest", 11.2, 13.7, 14.1, dB, extracted
    "Output return loss in the band, lowest", 1.2, 1.6, 2.1, dB, extracted
-   "Rollett K, 1 to 60 GHz, TX, lowest", 9.89, 21.13, 38.78, , extracted
-   "Rollett K of the input common mode to ant, 1 to 60 GHz, TX, lowest", 290, 482, 806, , extracted
+   "Rollett K, 1 to 60 GHz, TX, lowest", 9.84, 21.05, 38.80, , extracted
+   "Rollett K of the input common mode to ant, 1 to 60 GHz, TX, lowest", 408, 654, 1073, , extracted
    "Rollett K, 1 to 60 GHz, RX, lowest", 1.003, 1.003, 1.003, , extracted
    "RX loss, antenna to receive port, highest in the band", 1.09, 1.19, 1.24, dB, extracted
-   "Saturated output power at 28 GHz", 12.17, 13.29, 14.12, dBm, extracted
+   "Saturated output power at 28 GHz", 12.18, 13.28, 14.12, dBm, extracted
    "Gain at 28 GHz, -50 dBm drive", 22.2, 25.1, 28.3, dB, extracted
    "Gain deviation up to 3 dBm output", 0.12, 0.18, 0.36, dB, extracted
-   "Peak power-added efficiency", 13.5, 15.8, 16.3, %, extracted
+   "Peak power-added efficiency", 13.4, 15.8, 16.3, %, extracted
    "ITRS figure of merit", 74.6, 79.3, 83.5, , extracted
    "Output 1 dB compression point", 6.2, 8.3, 10.3, dBm, model
    "Model against transistors, gain at 3 dBm output", 0.002, 0.014, 0.016, dB, model
-   "AM-PM at 3 dBm output", -0.53, 0.09, 0.43, deg, model
-   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -30.7, -29.1, -25.1, dB, model
+   "AM-PM at 3 dBm output", -0.52, 0.09, 0.44, deg, model
+   "EVM, 400 MHz 64-QAM OFDM at 3 dBm output", -30.7, -29.1, -25.2, dB, model
    "ACLR, same signal, worse side", -35.9, -35.2, -31.6, dB, model
-   "Quiescent DC power, TX, no drive", , 83.3, , mW, extracted
-   "Supply current in RX", , 10.39, , mA, extracted
+   "Quiescent DC power, TX, no drive", , 83.5, , mW, extracted
+   "Supply current in RX", , 10.47, , mA, extracted
    "28 GHz gain of the whole IP after the pins set TX", 22.2, 25.1, 28.2, dB, extracted
-   "TX turn-on, tx_en to stage currents within 1%", 39, 39, 40, ns, extracted
+   "TX turn-on, tx_en to stage currents within 1%", 40, 41, 42, ns, extracted
    "Self-test, st_start edge to done", 0.87, 0.97, 1.20, us, extracted
    "Self-test clock", 42, 52, 59, MHz, schematic
    "Self-test oscillator start", 24, 27, 35, ns, schematic
-   "Window-comparator trip error, 20 seeds", 6.1, 8.1, 8.1, %, extracted
+   "Window-comparator trip error, 20 seeds", 3.3, 3.7, 4.0, %, extracted
    "Bias loop phase margin", 77, 78, 82, deg, extracted
 
-Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 5b0aeba (trip is the worst of its 20 seeded samples at each corner).
+Generated from the run folders of `signoff run signoff/unapa28.toml` on commit 5ba87ab (trip is the worst of its 20 seeded samples at each corner).
 
 .. end of characteristics table
 
@@ -209,8 +209,8 @@ same run. The input is matched to 10 dB or better over the band at every corner 
 input_match), by xfmr_in with 1.07 kohm and 20 fF across the driver bases. The output
 return loss is low because the output balun is sized for the load line of the output
 stage, not for a conjugate match, and a system that needs a matched output must place
-an isolator after it. The in-band S21 ripple is 1.82 dB at tt (project row ripple_tt,
-2 dB) and 1.13 to 3.73 dB over the corners, against the project's row of 3 dB at every
+an isolator after it. The in-band S21 ripple is 1.83 dB at tt (project row ripple_tt,
+2 dB) and 1.14 to 3.76 dB over the corners, against the project's row of 3 dB at every
 corner, which is open at ff_cold.
 
 Rollett K in TX is given for the differential input (100 ohm) to ant and for the input's
@@ -413,12 +413,10 @@ open:
 
 - xfmr_is is simulated as a hand-set lumped model; the other five passives run on
   models fitted to their EM results (Layout);
-- the band's ripple is 3.73 dB at ff_cold against the project's row of 3 dB at every
+- the band's ripple is 3.76 dB at ff_cold against the project's row of 3 dB at every
   corner (signoff/pending);
 - into a 3:1 load at 0 and 90 degrees at ff_cold the cascode's collector-base peak
   exceeds 3.8 V, so no load VSWR above matched is rated (signoff/pending);
-- at ff, 85 C and 2.625 V, a corner that the specification does not hold, 2 of 20
-  seeds put the trip error at 10.7 and 11.6% (signoff/pending);
 - on enable edges at ff_cold, logic nodes rise up to 19 mV above the 1.32 V logic
   supply for a few tens of ps, as any CMOS gate driven by a fast edge does, and no row
   reads the device rule on such edges (signoff/pending);

@@ -309,9 +309,9 @@ Driver replica at its stage's Vce, with a steered gate drive
    its current and not the replica's. The locked corners pair 2.375 V with 85 C, so
    they hid the growth.
 
-   Fix: the centre-tap feed of Driver replica below its stage, with a gate drive that
-   steers a current. The new block drv_feed sits between the vcc_drv pin and the
-   xfmr_is centre tap. Rs/3 (15 units of Rs's rppd, 87 ohm) feeds the tap, and a
+   Fix: the centre-tap feed of the note Driver replica below its stage comes back,
+   with a gate drive that steers a current. The new block drv_feed sits between the
+   vcc_drv pin and the xfmr_is centre tap. Rs/3 (15 units of Rs's rppd, 87 ohm) feeds the tap, and a
    2400 um sg13_lv PMOS shorts it outside test. Its gate sits one Vsg of a PMOS diode
    below vcc, which an npn mirror sinks about 50 uA from; the mirror's 58k reference
    runs from vcc. In test an NMOS on test_en shorts the mirror's base and 200k takes
@@ -330,9 +330,8 @@ Driver replica at its stage's Vce, with a steered gate drive
      0.04 and -0.08% at -40 C and 2.375 V with tt (``signoff sim ... --at``).
    - 20 seeds: 4.37% at worst over the eleven crossed corners (ff_hot_high, the
      driver's edge; make crossed-trip, runs/crossed_trip.csv), every run with a value,
-     and 4.01% at worst over the four corners (ss_hot sample 5, ``signoff sim
-     signoff/unapa28.toml trip --corner tt,ss_hot,ss_cold,ff_cold --samples 20``), down
-     from 8.14%.
+     and 4.01% at worst over the four corners (ss_hot sample 5, the clean-clone .ci/run
+     of 5ba87ab), down from 8.14% in that of 5b0aeba.
    - Width. With 1600 um (1.3 to 2.1 ohm) the in-band ripple rose from 3.734 to
      3.768 dB at ff_cold and from 1.816 to 1.839 dB at tt, because the drop on the
      collectors moves the band (as 10 ohm in the centre tap did, Input common mode on a
@@ -341,7 +340,7 @@ Driver replica at its stage's Vce, with a steered gate drive
      rose to 3.804 V against the 3.8 V of rule_vcb_out (3.796 V before, 3.798 V with
      1600 um and 3.796 V with 2400 um, the same deck): that peak moves by some mV
      whichever way the circuit changes. 2400 um gives 3.757 dB at ff_cold and 1.832 dB at
-     tt.
+     tt, and 3.796 V of that peak (the clean-clone .ci/run of 5ba87ab).
    - Deck ties. The decks that save the lv MOS nets must place the core alike (the
      generated list of benches/mos_nets.py), and the new PMOS has a terminal on vcc_drv,
      so power, sp_tx, sp_rx, bias_loop and overdrive now tie vcc_drv and vcc_out to vcc
@@ -351,10 +350,34 @@ Driver replica at its stage's Vce, with a steered gate drive
      every corner. The load-pull deck, which builds its own two-stage chain with a
      fixed sense resistor, still feeds the driver straight from vcc, and was not run
      again.
-   - Whole IP at tt (``signoff sim ... top``, 3200 um): self-test word 127, 25.10 dB at
-     28 GHz and a TX turn-on of 41.2 ns (39.3 ns before), since test_en falls as tx_en
-     rises and the PMOS closes with the stage already on. DC power at tt rises by
-     0.19 mW and the RX supply current by 80 uA (idle).
+   - Whole IP (the clean-clone .ci/run of 5ba87ab, against that of 5b0aeba): self-test
+     word 127, 25.11 dB at 28 GHz and a TX turn-on of 40.5 ns at tt (39.3 ns before),
+     and 22.15 dB and 42.1 ns at ss_hot (40.4 ns before), since test_en falls as tx_en
+     rises and the PMOS closes with the stage already on. The gate drive's 75 to 80 uA
+     outside test lifts DC power at tt by 0.19 mW, to 83.49 mW, and the RX supply
+     current by 80 uA, to 10.47 mA.
+   - Run time: that run took 5,697 core-seconds, and the clean-clone run of 5b0aeba
+     just after it on the same machine 5,740 (runs/cpu_time.csv and
+     runs/cpu_time_5b0aeba.csv). Power took 85 s and kick 33 s longer, and trip's
+     seeded samples 113 s shorter.
+
+Three stops in the first clean-clone run with drv_feed
+   The clean-clone .ci/run of 908e47a failed on three benches.
+
+   - The model bench's command includes the whole core, and its configuration lists the
+     cells it draws on; drv_feed was not among them, so ngspice read "unknown subckt
+     drv_feed". Fix: drv_feed is listed. At ss_hot the model then reads evm -25.17 dB
+     and amam 0.327 dB (``signoff sim ... model --corner ss_hot``).
+   - The kick deck's operating point at tt failed under KLU in gmin and source stepping
+     and in the transient operating point, with singular matrices at xcore.xwin.ys_lo
+     and xcore.vcas; the same deck with 1600 um of PMOS, or without KLU, found it in
+     dynamic gmin stepping (scratch copies of the run folder, op alone). Fix:
+     rshunt=1e12, 1 pS from every node to ground (the trip deck has 10 pS); the row then
+     reads 0.001 mV of ring and 0.019 mV of tail at tt.
+   - The top deck at ss_hot stopped at 1.421 us, 5 ns after done, with "timestep too
+     small" on xdrv.xqp1, an HBT at zero current (its self-heating node 5e-8 K above
+     ambient) while the output stage's bias turned off; no driver node moved. Fix: the
+     same 1 pS shunts, with which ss_hot and tt run through (word 127 at both).
 
 Trip sweep cost
    The trip deck took 15 to 36 s a run, half of the CI CPU time. Most of it went into
