@@ -360,6 +360,9 @@ Driver replica at its stage's Vce, with a steered gate drive
      just after it on the same machine 5,740 (runs/cpu_time.csv and
      runs/cpu_time_5b0aeba.csv). Power took 85 s and kick 33 s longer, and trip's
      seeded samples 113 s shorter.
+   - ``make le-margin`` on b8590b5 (runs/le_line_margin.csv) reads amam at ss_hot of
+     0.526, 0.360 and 0.353 dB with le_line 30 pH short, at its value and 30 pH long,
+     as before drv_feed, so 30 pH short still misses the 0.5 dB row (signoff/pending).
 
 Three stops in the first clean-clone run with drv_feed
    The clean-clone .ci/run of 908e47a failed on three benches.
