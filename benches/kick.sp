@@ -55,7 +55,8 @@ rlna rxo 0 50
 * KLU factors the extracted core's matrix in half the time of the default solver. Under
 * KLU the operating point at tt found no solution in gmin or source stepping once
 * drv_feed's PMOS was in; 1 pS from every node to ground (rshunt) lets dynamic gmin
-* stepping finish, and moves no node by more than the solver's tolerance.
+* stepping finish, with vcc, vcc_drv, the tap and the PMOS gate at the values that the
+* default solver finds without shunts (six digits, scratch operating points).
 .options klu rshunt=1e12
 .control
 save $mos_nets

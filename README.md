@@ -169,8 +169,8 @@ The run time of every bench at every corner is in runs/cpu_time.csv, from this r
 (5,697 core-seconds alone on the machine). The same run of 5b0aeba, whose circuit and
 benches are those before drv_feed, made on the same machine just after it, took 5,740
 (runs/cpu_time_5b0aeba.csv). The budget of no growth stands in signoff/pending
-(ci_cpu_time), with the earlier runs it rests on. The crossed corners (MOS against HBT and passive
-corners, temperature against supply) are in runs/crossed_corners.csv, from a run of five
+(ci_cpu_time), with the earlier runs it rests on. The crossed corners (MOS against HBT
+and passive corners, temperature against supply) are in runs/crossed_corners.csv, from a run of five
 of them on an earlier circuit that was not made again. The trip row with its 20 seeds at
 all eleven, every crossing of supply and temperature with tt, ss and ff transistors
 among them, is in runs/crossed_trip.csv (make crossed-trip on today's circuit: 4.4% at
